@@ -1,0 +1,32 @@
+ROOT := $(CURDIR)
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CONFIG := signoff/sc_integrator.toml
+LAYOUTS := cap_array
+
+.PHONY: all layout test drc lvs pex signoff clean
+
+all: layout
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# each script writes into an empty folder, so no stale .mag is read back
+build/gds/%.gds: layout/%.tcl lib/cap_pattern.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
+	test -s $@ || { cat build/layout/$*/magic.log; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+drc lvs pex:
+	signoff run $(CONFIG) --only $@
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

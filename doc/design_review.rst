@@ -1,0 +1,210 @@
+Design review
+=============
+
+The architecture of the stray-insensitive integrator was given, together with
+*Integrator and brown-out detector requirements*, to reviewers who had no part in
+it, as the paragraph "Design review" of the requirements asks. Each pass hunted
+one kind of failure across the whole design (ordinary operation, limits, errors
+and mode changes, and the budgets). The work was done by reading, by hand
+calculation, with ngspice operating points of kit devices and with behavioural
+decks, and nothing was built. The architecture was then fixed as the rows
+DR-1 to DR-11 below give, and no limit of the specification was eased.
+
+A second reading of the architecture and of the specification found four more
+cases, R2-1 to R2-4. They were read and not simulated, and the figures in their
+rows come from hand calculation only.
+
+At this stage only the capacitor array (cell ``cap_array``) is built and
+signed off. The test of each finding therefore comes with a later part, as
+the last column states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+   * - DR-1
+     - high
+     - The planned transmission gate (nfet 2 µm, pfet 4 µm, L 0.15 µm)
+       measured 4.1 kΩ at 0.9 V at tt 27 °C, 16.9 kΩ at ss −40 °C and about
+       70 kΩ at 1.0 V and ss −40 °C, and it sampled only 54% of a 1.1 V
+       input in phase 1 at ss −40 °C, for a coefficient error of −52% there.
+     - Every switch is a bootstrapped nfet_01v8 (cell ``bootsw``) with Ron of
+       at most 400 Ω from 0.4 V to 1.4 V at every corner and no device
+       terminal pair above 1.98 V. R2-3 narrows which pairs count.
+     - Comes with the ``bootsw`` cell, as its ron and stress rows at all 7
+       corners, and with coeff and settle at tt_cold and ss_cold.
+   * - DR-2
+     - high
+     - With 0.5 kΩ per switch the settling moved from 29.8 ns to 33.9 ns
+       (+14%), outside the 10% band of settle_predict, because the budget and
+       the tool had no switch term, the gm/ID tables stopped at VSB 0.4 V and
+       the bench timed from p2 although charge moves only once p2d closes.
+     - Switch resistance enters the settling budget. The gm/ID tables reach
+       VSB 1.3 V, and the delay from p2 to p2d is part of the prediction.
+     - Comes with the settling prediction and the ``bootsw`` ron bench, as a
+       tool test of the settling integration against a two-pole ngspice deck
+       with switch resistance and as settle_predict at every corner.
+   * - DR-3
+     - high
+     - With L = 0.5 µm in the output branch the OTA reached 57 dB at ss 125 °C
+       and ff 125 °C, below the 60 dB row, and 41 dB to 46 dB at the swing ends
+       at ss 125 °C, where 0.5% per cycle needs 47.7 dB.
+     - The output branch is sized for Vdsat ≤ 0.15 V at 125 °C, with L 2 µm
+       fold sources and L 1 µm cascodes and mirror. The sizer checks the gain
+       at both swing ends at every corner and rechecks both non-dominant
+       poles.
+     - Comes with the OTA (``ota_fc``) and its layout, as ota_dc at
+       vout = 0.45 V and 1.35 V at ss_hot and ff_hot and as swing at ss_hot.
+   * - DR-4
+     - medium
+     - At gm/ID 16 and ss −40 °C the input pair left the tail node at 0.10 V,
+       and at 0.056 V when phase 2 steers the current to one side, where the
+       tail lost a fifth of its current, while at 125 °C the same pair gave
+       0.58 mS against 0.75 mS.
+     - The pair is sized for gm ≥ 0.75 mS at ss 125 °C (W ≈ 40 µm,
+       L 0.5 µm), which runs it at gm/ID ≈ 21 at ss −40 °C with the tail node
+       near 0.15 V. The tail is at least 80 µm wide at L 1 µm. The fallback to
+       vcm = 1.0 V is removed, because it put the switches at their worst
+       point.
+     - Comes with the OTA and its layout, as the ss_cold operating point of
+       ``ota_fc`` with the tail's Vds − Vdsat ≥ 50 mV at rest and with 75 mV
+       of imbalance, and as a sizer test of gm at ss_hot.
+   * - DR-5
+     - high
+     - The OTA sizes lived only in the generated netlist, so tail_quarter
+       would have left the extracted tail at full width and passed settle,
+       and any resize would have broken LVS.
+     - ``layout/ota_fc.tcl`` reads every W, L and finger count from
+       ``design/ota_fc.spice``. The tail_quarter fault patches that file and
+       is built with ``make layout``.
+     - Comes with the OTA layout, as tail_quarter caught by spec:settle with
+       LVS clean in the faulted copy.
+   * - DR-6
+     - medium
+     - The benches read p2, p2d and sum, which were not labelled, and under a
+       layout fault a bench can probe only labelled nets, so each spec fault
+       would have ended in a void run, which is no catch.
+     - p1, p1d, p2, p2d, sum, cs_top and cs_bot are labelled on metal in the
+       top cell of ``sc_integrator``.
+     - Comes with the ``sc_integrator`` layout and its spec faults, where the
+       report.json of each fault must show the row failing on a figure.
+   * - DR-7
+     - medium
+     - The one_plate_bottom fault inverts the coefficient, so coeff_err reads
+       about 202% even with no stray and shows nothing of the (Cs + Cp)/Cf
+       error that the fault is meant to expose.
+     - coeff also prints coeff_mag_err_pct, a project row at 0.5% that
+       one_plate_bottom targets. spec:coeff_err stays as a second entry.
+     - Comes with the coeff bench and the one_plate_bottom fault, which must
+       fail coeff_mag_err with a value that matches Cp/Cs from ``strays`` on
+       the faulted extraction.
+   * - DR-8
+     - medium
+     - ngspice reports i(vdd) = −1 mA for a 1.8 kΩ load on 1.8 V, so an
+       idd_ma taken as the mean of i(vdd) would be negative and would meet its
+       lone maximum by its sign alone.
+     - idd_ma is −1000 times the mean of i(vdd).
+     - Comes with the coeff bench, as a case with a 1.8 kΩ load that must
+       print idd_ma = 1.00.
+   * - DR-9
+     - high
+     - At about 46 s of CPU per simulated µs for 110 transistors at
+       reltol 1e-6, coeff took about 43 s and swing 230 s to 450 s per corner,
+       which brought CI to about 66 minutes on 2 cores, over its time limit.
+     - The coefficient benches use reltol 1e-5 with inputs of ±0.4 V. coeff
+       runs six cycles and swing at most 40, and each run prints its CPU
+       seconds. The budget table is set again from the first timed run of the
+       extracted netlist.
+     - Comes with the first whole signoff run of the integrator on 2 cores,
+       where the CPU time of each bench in its log is held against the budget
+       table.
+   * - DR-10
+     - medium
+     - The swing bench named each level by its start and swept 150 mV upward
+       from it, so an OTA good from 0.45 V to 1.35 V would have read 0.75 Vpp
+       against the 0.8 V row.
+     - Each level is one pair of unequal opposite steps that straddles it and
+       is named by its centre. The levels are taken in one walk of at most 40
+       cycles, with 25 mV spacing only near the ends.
+     - Comes with the swing bench, run on a case whose gain edges are known
+       from a DC sweep of the OTA and must be found within 25 mV.
+   * - DR-11
+     - medium
+     - The difference method cancels only injection that repeats every cycle,
+       and the leak over unequal starting levels (0.007% to 0.034%) and the
+       release of reset (0.014% to 0.035%) together took most of the 0.05%
+       band of coeff_predict.
+     - One unmeasured cycle follows reset. The prediction runs the charge
+       model over the bench's input sequence with the extracted strays,
+       instead of the closed form alone. The in-circuit gain that this fix
+       first used is replaced under R2-2.
+     - Comes with the coeff bench and the charge model, as a tool test against
+       an ngspice deck of an ideal-gain OTA at A = 398 and 1000 within 0.005%
+       and as coeff_predict at every corner.
+   * - R2-1
+     - high
+     - The boost capacitor of a ``bootsw`` is charged only while the switch
+       is off, so with rst high from power-up the reset switch is never
+       boosted and Cf is not shorted, and a gate boosted once loses 0.5 V in
+       100 µs (200 fF at 1 nA, 125 °C) and opens during a long reset.
+     - vout must stay at vcm for as long as rst is high, from power-up on.
+       Two reset switches clocked on alternate phases while rst is high, one
+       recharging while the other conducts, are one way to meet this.
+     - Not built yet. A long-reset bench with rst high from power-up will
+       show it, since the present benches reset for one cycle only. The case
+       stands on the open list ``signoff/pending`` as
+       ``sc_integrator:review:reset_from_power_up``.
+   * - R2-2
+     - high
+     - The coeff post script feeds coeff_predict with the in-circuit gain of
+       the run that it predicts, so a sizer prediction of 70 dB against an
+       extracted 60 dB (0.043% against 0.137% at 1/β = 1.37) reads about zero
+       instead of the 0.094% that should fail the 0.05% limit.
+     - The prediction must use the gain that the sizer predicted for the
+       corner, fixed before the bench runs. The in-circuit gain is printed for
+       information only, because incomplete settling also shows up as a lower
+       gain.
+     - Not built yet. The coeff post script run with the gain that the sizer
+       predicted before the run will show it. The case stands on the open
+       list ``signoff/pending`` as
+       ``sc_integrator:review:coeff_predict_gain``.
+   * - R2-3
+     - medium
+     - The stress bench runs a lone ``bootsw`` whose output follows its input,
+       while inside the integrator the p1d gate reaches up to 2.2 V above
+       cs_bot at turn-on (vin = 1.3 V) and the reset gate 2.25 V above sum
+       (rst rising at vout = 1.35 V), both above 1.98 V.
+     - No switch inside ``sc_integrator`` may see more than 1.98 V from gate
+       to source, gate to drain or drain to source, including turn-on and
+       reset. The junctions are checked apart, because the bulk of
+       any such switch sees about 3.2 V. Measuring in circuit, as the next
+       column gives, is the suggested way.
+     - Not built yet. Stress measured on all five switches inside
+       ``sc_integrator``, at both input extremes and with reset from both
+       swing ends, will show it. The case stands on the open list
+       ``signoff/pending`` as ``sc_integrator:review:stress_in_circuit``.
+   * - R2-4
+     - medium
+     - The settle bench applies only vcm + 0.4 V, while vcm − 0.4 V raises sum
+       by 0.17 V and drives more than 100 µA of tail current through the
+       output-side input device, whose 100 µA fold source lets the fold node
+       collapse, so a negative step taking 42 ns would pass settle and coeff.
+     - The slower of the two input signs must settle within the settle row,
+       in the bench and in the tool's prediction. Timing both signs and
+       sizing the fold sources above the largest tail current during slewing
+       is the suggested way.
+     - Not built yet. settle run at both input signs will show it. The case
+       stands on the open list ``signoff/pending`` as
+       ``sc_integrator:review:settle_negative_step``.
+
+A coupling from cs_bot to sum or from cs_top to vout enters the coefficient
+through 1/Cf rather than 1/A. For that reason ``ricstray.tcl strays`` reports
+couplings to signal nets apart from strays to ground. This point was raised
+without a failing case in numbers.
+
+A finding whose test comes with a later part stays open until that part lands.

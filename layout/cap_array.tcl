@@ -1,0 +1,207 @@
+set root $env(ROOT)
+source $root/lib/cap_pattern.tcl
+
+set cs_units 2
+set cf_units 8
+
+set pitch_x 18.0
+set pitch_y 20.0
+set half_cap 7.75
+set half_contact 7.55
+set half_top 7.555
+set half_plate 7.95
+set half_bar 8.05
+set ring_inner 8.95
+set ring_outer 10.45
+set pin_x_gap 2.5
+
+proc grid {value} {
+    return [expr {round($value / 0.005)}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    label $name c $layer
+    port make
+}
+
+set rows [cap_pattern::place $cs_units $cf_units]
+set nrows [llength $rows]
+set ncols [llength [lindex $rows 0]]
+
+load cap_array -force
+snap internal
+box values 0 0 0 0
+
+proc x_of {col} { return [expr {$col * $::pitch_x}] }
+proc y_of {row} { return [expr {$row * $::pitch_y}] }
+
+# units
+for {set r 0} {$r < $nrows} {incr r} {
+    for {set c 0} {$c < $ncols} {incr c} {
+        set x [x_of $c]
+        set y [y_of $r]
+        rect m3 [expr {$x - $half_plate}] [expr {$y - $half_plate}] \
+            [expr {$x + $half_plate}] [expr {$y + $half_plate}]
+        rect mimcap [expr {$x - $half_cap}] [expr {$y - $half_cap}] \
+            [expr {$x + $half_cap}] [expr {$y + $half_cap}]
+        rect mimcc [expr {$x - $half_contact}] [expr {$y - $half_contact}] \
+            [expr {$x + $half_contact}] [expr {$y + $half_contact}]
+        rect m4 [expr {$x - $half_top}] [expr {$y - $half_top}] \
+            [expr {$x + $half_top}] [expr {$y + $half_top}]
+    }
+}
+
+# active columns: one plate and one top bar across the row gap
+set lower [y_of 1]
+set upper [y_of 2]
+set gap_mid [expr {($lower + $upper) / 2.0}]
+set s_cols {}
+set f_cols {}
+for {set c 0} {$c < $ncols} {incr c} {
+    set kind [lindex $rows 1 $c]
+    if {$kind eq "D"} continue
+    if {$kind eq "S"} { lappend s_cols $c } else { lappend f_cols $c }
+    set x [x_of $c]
+    rect m3 [expr {$x - $half_plate}] [expr {$lower + $half_plate}] \
+        [expr {$x + $half_plate}] [expr {$upper - $half_plate}]
+    rect m4 [expr {$x - $half_bar}] [expr {$lower + $half_top}] \
+        [expr {$x + $half_bar}] [expr {$upper - $half_top}]
+}
+
+set right_edge [expr {[x_of [expr {$ncols - 1}]] + $ring_outer + $pin_x_gap}]
+
+# Strips in the gaps stay 1.65 um or more from every mimcap that they do not
+# belong to, because Magic's capm.11 asks 1.34 um to unrelated metal3.
+
+# vout: Cf plates up into the top gap
+set top_strip_lo [expr {$upper + 9.6}]
+set top_strip_hi [expr {$upper + 10.4}]
+foreach c $f_cols {
+    set x [x_of $c]
+    rect m3 [expr {$x - $half_plate}] [expr {$upper + $half_plate}] \
+        [expr {$x + $half_plate}] $top_strip_hi
+}
+set left [expr {[x_of [lindex $f_cols 0]] - $half_plate}]
+rect m3 $left $top_strip_lo $right_edge $top_strip_hi
+
+# cs_bot: Cs plates down into the bottom gap
+set bottom_strip_lo [expr {$lower - 10.2}]
+set bottom_strip_hi [expr {$lower - 9.4}]
+foreach c $s_cols {
+    set x [x_of $c]
+    rect m3 [expr {$x - $half_plate}] $bottom_strip_lo \
+        [expr {$x + $half_plate}] [expr {$lower - $half_plate}]
+}
+set left [expr {[x_of [lindex $s_cols 0]] - $half_plate}]
+rect m3 $left $bottom_strip_lo $right_edge $bottom_strip_hi
+
+# sum and cs_top on metal5 over the row gap
+set sum_lo [expr {$gap_mid + 0.8}]
+set sum_hi [expr {$gap_mid + 2.4}]
+set top_lo [expr {$gap_mid - 2.4}]
+set top_hi [expr {$gap_mid - 0.8}]
+set left [expr {[x_of [lindex $f_cols 0]] - $half_bar}]
+rect m5 $left $sum_lo $right_edge $sum_hi
+set left [expr {[x_of [lindex $s_cols 0]] - $half_bar}]
+rect m5 $left $top_lo $right_edge $top_hi
+foreach c $f_cols {
+    set x [x_of $c]
+    foreach dx {-5.0 0.0 5.0} {
+        rect via4 [expr {$x + $dx - 0.59}] [expr {$gap_mid + 1.01}] \
+            [expr {$x + $dx + 0.59}] [expr {$gap_mid + 2.19}]
+    }
+}
+foreach c $s_cols {
+    set x [x_of $c]
+    foreach dx {-5.0 0.0 5.0} {
+        rect via4 [expr {$x + $dx - 0.59}] [expr {$gap_mid - 2.19}] \
+            [expr {$x + $dx + 0.59}] [expr {$gap_mid - 1.01}]
+    }
+}
+
+# dummies: plates reach outwards to the ring, top plates tied to them
+proc outward {r c} {
+    global nrows ncols
+    if {$r == 0} { return s }
+    if {$r == $nrows - 1} { return n }
+    if {$c == 0} { return w }
+    return e
+}
+proc span {centre lo hi dir} {
+    # a range measured outwards from a unit centre
+    if {$dir > 0} {
+        return [list [expr {$centre + $lo}] [expr {$centre + $hi}]]
+    }
+    return [list [expr {$centre - $hi}] [expr {$centre - $lo}]]
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    for {set c 0} {$c < $ncols} {incr c} {
+        if {[lindex $rows $r $c] ne "D"} continue
+        set x [x_of $c]
+        set y [y_of $r]
+        set side [outward $r $c]
+        set dir [expr {$side in {n e} ? 1 : -1}]
+        if {$side in {n s}} {
+            lassign [span $y $half_plate $ring_outer $dir] a b
+            rect m3 [expr {$x - $half_plate}] $a [expr {$x + $half_plate}] $b
+            lassign [span $y 8.95 9.35 $dir] a b
+            rect via3 [expr {$x - 6.0}] $a [expr {$x + 6.0}] $b
+            lassign [span $y 7.0 9.40 $dir] a b
+            rect m4 [expr {$x - 6.05}] $a [expr {$x + 6.05}] $b
+            lassign [span $y 9.60 10.20 $dir] a b
+            rect via2 [expr {$x - 6.0}] $a [expr {$x + 6.0}] $b
+        } else {
+            lassign [span $x $half_plate $ring_outer $dir] a b
+            rect m3 $a [expr {$y - $half_plate}] $b [expr {$y + $half_plate}]
+            lassign [span $x 8.95 9.35 $dir] a b
+            rect via3 $a [expr {$y - 6.0}] $b [expr {$y + 6.0}]
+            lassign [span $x 7.0 9.40 $dir] a b
+            rect m4 $a [expr {$y - 6.05}] $b [expr {$y + 6.05}]
+            lassign [span $x 9.60 10.20 $dir] a b
+            rect via2 $a [expr {$y - 6.0}] $b [expr {$y + 6.0}]
+        }
+    }
+}
+
+# ring: p+ tap up to metal2, under the dummy extensions
+set x0 [expr {[x_of 0] - $ring_outer}]
+set x1 [expr {[x_of [expr {$ncols - 1}]] + $ring_outer}]
+set y0 [expr {[y_of 0] - $ring_outer}]
+set y1 [expr {[y_of [expr {$nrows - 1}]] + $ring_outer}]
+set width [expr {$ring_outer - $ring_inner}]
+proc ring {layer x0 y0 x1 y1 inset width} {
+    set a [expr {$x0 + $inset}]
+    set b [expr {$y0 + $inset}]
+    set c [expr {$x1 - $inset}]
+    set d [expr {$y1 - $inset}]
+    rect $layer $a $b $c [expr {$b + $width}]
+    rect $layer $a [expr {$d - $width}] $c $d
+    rect $layer $a $b [expr {$a + $width}] $d
+    rect $layer [expr {$c - $width}] $b $c $d
+}
+ring psd $x0 $y0 $x1 $y1 0.0 $width
+ring psc $x0 $y0 $x1 $y1 0.9 0.17
+ring li $x0 $y0 $x1 $y1 0.0 $width
+ring mcon $x0 $y0 $x1 $y1 0.35 0.17
+ring m1 $x0 $y0 $x1 $y1 0.0 $width
+ring via1 $x0 $y0 $x1 $y1 1.1 0.26
+ring m2 $x0 $y0 $x1 $y1 0.0 $width
+
+# pins
+set px [expr {$right_edge - 1.0}]
+pin cs_top m5 $px $top_lo $right_edge $top_hi
+pin sum m5 $px $sum_lo $right_edge $sum_hi
+pin vout m3 $px $top_strip_lo $right_edge $top_strip_hi
+pin cs_bot m3 $px $bottom_strip_lo $right_edge $bottom_strip_hi
+pin vss m2 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $width}]
+
+select top cell
+save cap_array
+gds write $root/build/gds/cap_array.gds
+quit -noprompt

@@ -158,7 +158,7 @@ the last column states.
      - Not built yet. A long-reset bench with rst high from power-up will
        show it, since the present benches reset for one cycle only. The case
        stands on the open list ``signoff/pending`` as
-       ``sc_integrator:review:reset_from_power_up``.
+       ``review:sc_integrator:reset_from_power_up``.
    * - R2-2
      - high
      - The coeff post script feeds coeff_predict with the in-circuit gain of
@@ -172,7 +172,7 @@ the last column states.
      - Not built yet. The coeff post script run with the gain that the sizer
        predicted before the run will show it. The case stands on the open
        list ``signoff/pending`` as
-       ``sc_integrator:review:coeff_predict_gain``.
+       ``review:sc_integrator:coeff_predict_gain``.
    * - R2-3
      - medium
      - The stress bench runs a lone ``bootsw`` whose output follows its input,
@@ -187,7 +187,7 @@ the last column states.
      - Not built yet. Stress measured on all five switches inside
        ``sc_integrator``, at both input extremes and with reset from both
        swing ends, will show it. The case stands on the open list
-       ``signoff/pending`` as ``sc_integrator:review:stress_in_circuit``.
+       ``signoff/pending`` as ``review:sc_integrator:stress_in_circuit``.
    * - R2-4
      - medium
      - The settle bench applies only vcm + 0.4 V, while vcm − 0.4 V raises sum
@@ -200,7 +200,7 @@ the last column states.
        is the suggested way.
      - Not built yet. settle run at both input signs will show it. The case
        stands on the open list ``signoff/pending`` as
-       ``sc_integrator:review:settle_negative_step``.
+       ``review:sc_integrator:settle_negative_step``.
 
 A coupling from cs_bot to sum or from cs_top to vout enters the coefficient
 through 1/Cf rather than 1/A. For that reason ``ricstray.tcl strays`` reports

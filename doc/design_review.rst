@@ -205,6 +205,8 @@ the last column states.
 A coupling from cs_bot to sum or from cs_top to vout enters the coefficient
 through 1/Cf rather than 1/A. For that reason ``ricstray.tcl strays`` reports
 couplings to signal nets apart from strays to ground. This point was raised
-without a failing case in numbers.
+without a failing case in numbers. The array bench of the capacitor array
+already prints the couplings of cs_bot, cs_top and sum apart from their
+strays to vss.
 
 A finding whose test comes with a later part stays open until that part lands.

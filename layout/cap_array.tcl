@@ -57,7 +57,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# active columns: one plate and one top bar across the row gap
+# active columns, one plate and one top bar each
 set lower [y_of 1]
 set upper [y_of 2]
 set gap_mid [expr {($lower + $upper) / 2.0}]
@@ -76,10 +76,10 @@ for {set c 0} {$c < $ncols} {incr c} {
 
 set right_edge [expr {[x_of [expr {$ncols - 1}]] + $ring_outer + $pin_x_gap}]
 
-# Strips in the gaps stay 1.65 um or more from every mimcap that they do not
-# belong to, because Magic's capm.11 asks 1.34 um to unrelated metal3.
+# strips keep 1.65 um from every mimcap of another net, because Magic's
+# capm.11 asks 1.34 um from unrelated metal3
 
-# vout: Cf plates up into the top gap
+# vout strip, Cf plates reach up to it
 set top_strip_lo [expr {$upper + 9.6}]
 set top_strip_hi [expr {$upper + 10.4}]
 foreach c $f_cols {
@@ -90,7 +90,7 @@ foreach c $f_cols {
 set left [expr {[x_of [lindex $f_cols 0]] - $half_plate}]
 rect m3 $left $top_strip_lo $right_edge $top_strip_hi
 
-# cs_bot: Cs plates down into the bottom gap
+# cs_bot strip, Cs plates reach down to it
 set bottom_strip_lo [expr {$lower - 10.2}]
 set bottom_strip_hi [expr {$lower - 9.4}]
 foreach c $s_cols {
@@ -125,7 +125,7 @@ foreach c $s_cols {
     }
 }
 
-# dummies: plates reach outwards to the ring, top plates tied to them
+# dummies, tied to the ring
 proc outward {r c} {
     global nrows ncols
     if {$r == 0} { return s }
@@ -134,7 +134,6 @@ proc outward {r c} {
     return e
 }
 proc span {centre lo hi dir} {
-    # a range measured outwards from a unit centre
     if {$dir > 0} {
         return [list [expr {$centre + $lo}] [expr {$centre + $hi}]]
     }
@@ -169,7 +168,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# ring: p+ tap up to metal2, under the dummy extensions
+# p+ tap ring up to metal2
 set x0 [expr {[x_of 0] - $ring_outer}]
 set x1 [expr {[x_of [expr {$ncols - 1}]] + $ring_outer}]
 set y0 [expr {[y_of 0] - $ring_outer}]

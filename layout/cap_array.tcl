@@ -133,11 +133,20 @@ proc outward {r c} {
     if {$c == 0} { return w }
     return e
 }
-proc span {centre lo hi dir} {
-    if {$dir > 0} {
-        return [list [expr {$centre + $lo}] [expr {$centre + $hi}]]
+proc side_rect {layer x y side near far half} {
+    # from near to far outwards of the unit centre, half wide either side
+    if {$side in {n e}} {
+        set a $near
+        set b $far
+    } else {
+        set a [expr {-$far}]
+        set b [expr {-$near}]
     }
-    return [list [expr {$centre - $hi}] [expr {$centre - $lo}]]
+    if {$side in {n s}} {
+        rect $layer [expr {$x - $half}] [expr {$y + $a}] [expr {$x + $half}] [expr {$y + $b}]
+    } else {
+        rect $layer [expr {$x + $a}] [expr {$y - $half}] [expr {$x + $b}] [expr {$y + $half}]
+    }
 }
 for {set r 0} {$r < $nrows} {incr r} {
     for {set c 0} {$c < $ncols} {incr c} {
@@ -145,26 +154,11 @@ for {set r 0} {$r < $nrows} {incr r} {
         set x [x_of $c]
         set y [y_of $r]
         set side [outward $r $c]
-        set dir [expr {$side in {n e} ? 1 : -1}]
-        if {$side in {n s}} {
-            lassign [span $y $half_plate $ring_outer $dir] a b
-            rect m3 [expr {$x - $half_plate}] $a [expr {$x + $half_plate}] $b
-            lassign [span $y 8.95 9.35 $dir] a b
-            rect via3 [expr {$x - 6.0}] $a [expr {$x + 6.0}] $b
-            lassign [span $y 7.0 9.40 $dir] a b
-            rect m4 [expr {$x - 6.05}] $a [expr {$x + 6.05}] $b
-            lassign [span $y 9.60 10.20 $dir] a b
-            rect via2 [expr {$x - 6.0}] $a [expr {$x + 6.0}] $b
-        } else {
-            lassign [span $x $half_plate $ring_outer $dir] a b
-            rect m3 $a [expr {$y - $half_plate}] $b [expr {$y + $half_plate}]
-            lassign [span $x 8.95 9.35 $dir] a b
-            rect via3 $a [expr {$y - 6.0}] $b [expr {$y + 6.0}]
-            lassign [span $x 7.0 9.40 $dir] a b
-            rect m4 $a [expr {$y - 6.05}] $b [expr {$y + 6.05}]
-            lassign [span $x 9.60 10.20 $dir] a b
-            rect via2 $a [expr {$y - 6.0}] $b [expr {$y + 6.0}]
-        }
+        side_rect m3 $x $y $side $half_plate $ring_outer $half_plate
+        # via3 1.2 um clear of the mimcap, as the kit's generator places it
+        side_rect via3 $x $y $side 8.95 9.35 6.0
+        side_rect m4 $x $y $side 7.0 9.40 6.05
+        side_rect via2 $x $y $side 9.60 10.20 6.0
     }
 }
 

@@ -18,7 +18,6 @@ if {[file exists $listing]} {
 }
 
 set failed_names {}
-proc tcltest::cleanupTestsHook {} {}
 rename tcltest::test tcltest::RealTest
 proc tcltest::test {name args} {
     set before $tcltest::numTests(Failed)

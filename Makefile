@@ -22,10 +22,11 @@ build/gds/%.gds: layout/%.tcl lib/cap_pattern.tcl
 test:
 	tclsh tests/all.tcl
 
-drc lvs pex:
+# the checks judge what is built, so every layout comes first
+drc lvs pex: layout
 	signoff run $(CONFIG) --only $@
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:

@@ -12,13 +12,14 @@ other cell, bench, command and fault is still open and stands in
 
 ## On a fresh machine
 
-    make signoff    # the main job: signoff run of every configuration
+    make signoff    # the main job: every layout, then signoff run of every configuration
     make test       # the Tcl tests, closing with "N passed, N failed"
 
-`make layout` writes every GDS into `build/gds/` from the Magic scripts under
-`layout/`. `make drc`, `make lvs` and `make pex` run one check of
-`signoff run signoff/sc_integrator.toml --only`, and `make clean` removes
-`build/`.
+`make signoff` first runs `make layout`, which writes every GDS into
+`build/gds/` from the Magic scripts under `layout/`, and then judges what was
+built with `signoff run signoff/sc_integrator.toml`. `make drc`, `make lvs` and
+`make pex` build the layouts in the same way and run one check of that
+configuration with `--only`. `make clean` removes `build/`.
 
 ## Tools
 
@@ -27,8 +28,8 @@ Netgen, KLayout and ngspice 45, the sky130A kit under `$PDK_ROOT`, and
 `tclsh` with tcltest. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the open list.
 `.ci/run` installs the Debian packages that it uses (make, patch, tcl and
-tcllib) and runs `make test`, `make layout` and
-`signoff run signoff/sc_integrator.toml`.
+tcllib), runs the two commands above as a new user would, `make test` and then
+`make signoff`, and prints `signoff/pending`.
 
 ## Layout of the repository
 

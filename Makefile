@@ -12,7 +12,7 @@ all: layout
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # each script writes into an empty folder, so no stale .mag is read back
-build/gds/%.gds: layout/%.tcl lib/cap_pattern.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard lib/*.tcl)
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \

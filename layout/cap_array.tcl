@@ -1,4 +1,5 @@
 set root $env(ROOT)
+source $root/lib/draw.tcl
 source $root/lib/cap_pattern.tcl
 
 set cs_units 2
@@ -14,21 +15,6 @@ set half_bar 8.05
 set ring_inner 8.95
 set ring_outer 10.45
 set pin_x_gap 2.5
-
-proc grid {value} {
-    return [expr {round($value / 0.005)}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    label $name c $layer
-    port make
-}
 
 set rows [cap_pattern::place $cs_units $cf_units]
 set nrows [llength $rows]

@@ -1,0 +1,45 @@
+# writes the ron bench's figures into build/ron/CORNER.csv for the settling
+# model; a run on the schematic goes to CORNER.schematic.csv instead
+
+proc ron_table {folder netlist corner out} {
+    set handle [open [file join $folder run.log]]
+    set log [read $handle]
+    close $handle
+    set rows {}
+    foreach {-> whole fraction value} [regexp -all -inline -line {^ron_(\d)p(\d)\s*=\s*(\S+)} $log] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ron_${whole}p$fraction = '$value' is not a resistance"
+        }
+        lappend rows [list $whole.$fraction $value]
+    }
+    if {[llength $rows] != 11} {
+        error "[llength $rows] ron figures in [file join $folder run.log], 11 expected"
+    }
+
+    set handle [open $netlist]
+    set cells [read $handle]
+    close $handle
+    set name $corner
+    if {![string match "*extracted by Magic*" $cells]} {
+        append name .schematic
+    }
+
+    file mkdir $out
+    set path [file join $out $name.csv]
+    set handle [open $path w]
+    puts $handle "vin_v,ron_ohm"
+    foreach row [lsort -real -index 0 $rows] {
+        puts $handle [join $row ,]
+    }
+    close $handle
+    return $path
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        ron_table $env(SIGNOFF_DIR) $env(SIGNOFF_NETLIST) $env(SIGNOFF_CORNER) build/ron
+    } message]} {
+        puts stderr "ron_table: $message"
+        exit 1
+    }
+}

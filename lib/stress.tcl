@@ -1,0 +1,298 @@
+source [file join [file dirname [info script]] rawfile.tcl]
+
+namespace eval stress {
+    namespace export read_netlist devices measure
+}
+
+proc stress::Lines {path} {
+    if {![file readable $path]} {
+        error "no readable netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # continuation lines joined, comments dropped
+    set lines {}
+    set number 0
+    foreach raw [split $text \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {\s[;$].*$} $line "" line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path:$number: continuation with nothing to continue"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# subcircuit name -> dict ports, instances {name nodes model}
+proc stress::read_netlist {path} {
+    set cells {}
+    set current ""
+    foreach entry [Lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                error "$path:$number: .subckt inside $current"
+            }
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0 || $word eq "params:"} break
+                lappend ports $word
+            }
+            if {$current eq "" || ![llength $ports]} {
+                error "$path:$number: .subckt without a name or ports: $line"
+            }
+            dict set cells $current [dict create ports $ports instances {}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$current eq ""} {
+                error "$path:$number: .ends outside a subcircuit"
+            }
+            set current ""
+            continue
+        }
+        if {$current eq ""} continue
+        set letter [string index $first 0]
+        if {$letter eq "x"} {
+            set plain {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend plain $word
+            }
+            if {[llength $plain] < 2} {
+                error "$path:$number: instance without nodes or model: $line"
+            }
+            dict with cells $current {
+                lappend instances [list $first [lrange $plain 0 end-1] [lindex $plain end]]
+            }
+        } elseif {[string first $letter "rclvibegfhdmqjk"] < 0 || [llength $words] < 3} {
+            error "$path:$number: unparsed line in $current: $line"
+        }
+    }
+    if {$current ne ""} {
+        error "$path: subcircuit $current has no .ends"
+    }
+    return $cells
+}
+
+# the top-level line of an instance in a deck: name -> {nodes model}
+proc stress::deck_instance {path name} {
+    set name [string tolower $name]
+    foreach entry [Lines $path] {
+        set words [regexp -all -inline {\S+} [string tolower [lindex $entry 1]]]
+        if {[lindex $words 0] eq $name} {
+            set plain {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend plain $word
+            }
+            return [list [lrange $plain 0 end-1] [lindex $plain end]]
+        }
+    }
+    error "deck $path has no instance $name"
+}
+
+proc stress::Node {node map prefix} {
+    if {[dict exists $map $node]} {
+        return [dict get $map $node]
+    }
+    if {$node in {0 gnd}} {
+        return 0
+    }
+    return $prefix.$node
+}
+
+# every mos device at or under a cell, as {path kind d g s b} with global nodes
+proc stress::Flatten {cells cell map prefix} {
+    set found {}
+    foreach instance [dict get $cells $cell instances] {
+        lassign $instance name nodes model
+        set path $prefix.$name
+        set global {}
+        foreach node $nodes {
+            lappend global [Node $node $map $prefix]
+        }
+        if {[regexp {^sky130_fd_pr__([np])fet_} $model -> kind]} {
+            if {[llength $global] != 4} {
+                error "$path: a $model needs 4 nodes, not [llength $global]"
+            }
+            lappend found [list $path $kind {*}$global]
+        } elseif {[dict exists $cells $model]} {
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $global]} {
+                error "$path: $model has [llength $ports] ports, the instance gives [llength $global]"
+            }
+            set inner {}
+            foreach port $ports node $global {
+                dict set inner $port $node
+            }
+            lappend found {*}[Flatten $cells $model $inner $path]
+        } elseif {![string match sky130_fd_pr__* $model]} {
+            error "$path: no subcircuit $model in the netlist"
+        }
+    }
+    return $found
+}
+
+# devices under each instance path (x1 or x1.x2), top-level nodes by the deck
+proc stress::devices {netlist deck paths} {
+    set cells [read_netlist $netlist]
+    set found {}
+    foreach path $paths {
+        set parts [split [string tolower $path] .]
+        lassign [deck_instance $deck [lindex $parts 0]] nodes model
+        set prefix [lindex $parts 0]
+        foreach part [lrange $parts 1 end] {
+            if {![dict exists $cells $model]} {
+                error "$path: no subcircuit $model in $netlist"
+            }
+            set map {}
+            foreach port [dict get $cells $model ports] node $nodes {
+                dict set map $port $node
+            }
+            set match {}
+            foreach instance [dict get $cells $model instances] {
+                if {[lindex $instance 0] eq $part} {
+                    set match $instance
+                }
+            }
+            if {$match eq ""} {
+                error "$path: no instance $part in $model"
+            }
+            set inner {}
+            foreach node [lindex $match 1] {
+                lappend inner [Node $node $map $prefix]
+            }
+            set nodes $inner
+            set model [lindex $match 2]
+            set prefix $prefix.$part
+        }
+        if {![dict exists $cells $model]} {
+            error "$path: no subcircuit $model in $netlist"
+        }
+        set ports [dict get $cells $model ports]
+        if {[llength $ports] != [llength $nodes]} {
+            error "$path: $model has [llength $ports] ports, the instance gives [llength $nodes]"
+        }
+        set map {}
+        foreach port $ports node $nodes {
+            dict set map $port $node
+        }
+        set under [Flatten $cells $model $map $prefix]
+        if {![llength $under]} {
+            error "$path: $model holds no mos device"
+        }
+        lappend found {*}$under
+    }
+    return $found
+}
+
+# largest terminal-pair voltage and junction biases over a transient; the
+# substrate node, when given, also checks each pfet's n-well against it
+proc stress::measure {raw devices {substrate ""}} {
+    set names [dict get $raw names]
+    set column {}
+    set index 0
+    foreach name $names {
+        dict set column $name $index
+        incr index
+    }
+    set nodes {}
+    foreach device $devices {
+        lappend nodes {*}[lrange $device 2 5]
+    }
+    if {$substrate ne ""} {
+        lappend nodes $substrate
+    }
+    set where {}
+    foreach node [lsort -unique $nodes] {
+        if {$node eq "0"} continue
+        if {![dict exists $column v($node)]} {
+            error "raw file has no voltage of node $node"
+        }
+        dict set where $node [dict get $column v($node)]
+    }
+    set time [dict get $column time]
+
+    set best [dict create stress {-1 {}} forward {-1e9 {}} reverse {-1e9 {}}]
+    foreach row [dict get $raw data] {
+        set volts {0 0.0}
+        dict for {node place} $where {
+            dict set volts $node [lindex $row $place]
+        }
+        set now [lindex $row $time]
+        foreach device $devices {
+            lassign $device path kind d g s b
+            set vd [dict get $volts $d]
+            set vg [dict get $volts $g]
+            set vs [dict get $volts $s]
+            set vb [dict get $volts $b]
+            foreach pair {gs gd ds} x [list $vg $vg $vd] y [list $vs $vd $vs] {
+                set value [expr {abs($x - $y)}]
+                if {$value > [lindex [dict get $best stress] 0]} {
+                    dict set best stress [list $value "$path $pair at $now"]
+                }
+            }
+            if {$kind eq "n"} {
+                set junctions [list db [expr {$vb - $vd}] sb [expr {$vb - $vs}]]
+            } else {
+                set junctions [list db [expr {$vd - $vb}] sb [expr {$vs - $vb}]]
+                if {$substrate ne ""} {
+                    lappend junctions well [expr {[dict get $volts $substrate] - $vb}]
+                }
+            }
+            foreach {junction value} $junctions {
+                if {$value > [lindex [dict get $best forward] 0]} {
+                    dict set best forward [list $value "$path $junction at $now"]
+                }
+                if {-$value > [lindex [dict get $best reverse] 0]} {
+                    dict set best reverse [list [expr {-$value}] "$path $junction at $now"]
+                }
+            }
+        }
+    }
+    return $best
+}
+
+proc stress::main {argv} {
+    set substrate ""
+    if {[lindex $argv 0] eq "-substrate"} {
+        set substrate [string tolower [lindex $argv 1]]
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] < 4} {
+        error "usage: stress.tcl ?-substrate NODE? RAW NETLIST DECK INSTANCE ..."
+    }
+    lassign $argv rawpath netlist deck
+    set devices [devices $netlist $deck [lrange $argv 3 end]]
+    set best [measure [rawfile::read_real $rawpath] $devices $substrate]
+    lassign [dict get $best stress] value at
+    puts [format "stress_max_v = %.4f" $value]
+    puts "stress worst: $at"
+    lassign [dict get $best forward] value at
+    puts [format "junction_fwd_v = %.4f" $value]
+    puts "junction forward worst: $at"
+    lassign [dict get $best reverse] value at
+    puts [format "junction_rev_v = %.4f" $value]
+    puts "junction reverse worst: $at"
+    puts "devices: [llength $devices]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {stress::main $argv} message]} {
+        puts stderr "stress: $message"
+        exit 1
+    }
+}

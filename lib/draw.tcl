@@ -14,3 +14,45 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
+
+# a kit device drawn by its generator, its origin put at x y
+proc device {name model x y args} {
+    set cell [magic::gencell_makecell sky130::$model {*}$args]
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    identify $name
+}
+
+# via1 centred on x y, metal1 and metal2 running on past it along h or v
+proc via1 {x y m1_along m2_along} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach {layer along} [list m1 $m1_along m2 $m2_along] {
+        if {$along eq "h"} {
+            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        } else {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+# tap strip along its longer side: psd or nsd, one contact row, li and metal1
+proc tap {type x0 y0 x1 y1} {
+    set contact [dict get {psd psc nsd nsc} $type]
+    rect $type $x0 $y0 $x1 $y1
+    if {$x1 - $x0 >= $y1 - $y0} {
+        set c0 [expr {$x0 + 0.12}]
+        set c1 [expr {$x1 - 0.12}]
+        set mid [expr {($y0 + $y1) / 2.0}]
+        rect $contact $c0 [expr {$mid - 0.085}] $c1 [expr {$mid + 0.085}]
+        rect li [expr {$c0 - 0.08}] [expr {$mid - 0.085}] [expr {$c1 + 0.08}] [expr {$mid + 0.085}]
+        rect mcon $c0 [expr {$mid - 0.085}] $c1 [expr {$mid + 0.085}]
+        rect m1 [expr {$c0 - 0.06}] [expr {$mid - 0.115}] [expr {$c1 + 0.06}] [expr {$mid + 0.115}]
+    } else {
+        set c0 [expr {$y0 + 0.12}]
+        set c1 [expr {$y1 - 0.12}]
+        set mid [expr {($x0 + $x1) / 2.0}]
+        rect $contact [expr {$mid - 0.085}] $c0 [expr {$mid + 0.085}] $c1
+        rect li [expr {$mid - 0.085}] [expr {$c0 - 0.08}] [expr {$mid + 0.085}] [expr {$c1 + 0.08}]
+        rect mcon [expr {$mid - 0.085}] $c0 [expr {$mid + 0.085}] $c1
+        rect m1 [expr {$mid - 0.115}] [expr {$c0 - 0.06}] [expr {$mid + 0.115}] [expr {$c1 + 0.06}]
+    }
+}

@@ -7,7 +7,8 @@ proc ron_table {folder netlist corner out} {
     close $handle
     set rows {}
     foreach {-> whole fraction value} [regexp -all -inline -line {^ron_(\d)p(\d)\s*=\s*(\S+)} $log] {
-        if {![string is double -strict $value] || $value <= 0} {
+        # nan and inf pass string is double, so the number's form is checked
+        if {![regexp {^[0-9.]+([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
             error "ron_${whole}p$fraction = '$value' is not a resistance"
         }
         lappend rows [list $whole.$fraction $value]

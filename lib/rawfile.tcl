@@ -15,7 +15,7 @@ proc rawfile::read_real {path} {
     set points -1
     set format ""
     while {[gets $handle line] >= 0} {
-        set line [string trimright $line \r]
+        set line [string trimright $line]
         if {$line in {Binary: Values:}} {
             set format [string trimright $line :]
             break

@@ -34,6 +34,8 @@ proc stress::Lines {path} {
 
 # subcircuit name -> dict ports, instances {name nodes model}
 proc stress::read_netlist {path} {
+    # fewest words of each element kind; a mos line must name a kit fet
+    set least {r 4 c 4 l 4 d 4 v 3 i 3 b 4 e 5 g 5 f 5 h 5 q 5 j 5 k 4}
     set cells {}
     set current ""
     foreach entry [Lines $path] {
@@ -65,7 +67,7 @@ proc stress::read_netlist {path} {
         }
         if {$current eq ""} continue
         set letter [string index $first 0]
-        if {$letter eq "x"} {
+        if {$letter eq "x" || ($letter eq "m" && [regexp {^sky130_fd_pr__[np]fet_} [lindex $words 5]])} {
             set plain {}
             foreach word [lrange $words 1 end] {
                 if {[string first = $word] >= 0} break
@@ -77,7 +79,9 @@ proc stress::read_netlist {path} {
             dict with cells $current {
                 lappend instances [list $first [lrange $plain 0 end-1] [lindex $plain end]]
             }
-        } elseif {[string first $letter "rclvibegfhdmqjk"] < 0 || [llength $words] < 3} {
+        } elseif {$first in {.param .model .option .options}} {
+            continue
+        } elseif {![dict exists $least $letter] || [llength $words] < [dict get $least $letter]} {
             error "$path:$number: unparsed line in $current: $line"
         }
     }
@@ -158,8 +162,12 @@ proc stress::devices {netlist deck paths} {
             if {![dict exists $cells $model]} {
                 error "$path: no subcircuit $model in $netlist"
             }
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $nodes]} {
+                error "$path: $model has [llength $ports] ports, the instance gives [llength $nodes]"
+            }
             set map {}
-            foreach port [dict get $cells $model ports] node $nodes {
+            foreach port $ports node $nodes {
                 dict set map $port $node
             }
             set match {}

@@ -1,0 +1,6 @@
+* garbled stand-in: clk_b is missing from the port list
+.subckt bootsw a b clk vdd vss
+b_switch a b i = v(clk) > 0.9 ? (v(a) - v(b)) / (100 + 100 * v(a)) : 0
+* b leaks to vss, or i(vdv) is exactly 0 once b meets a and the divide stops the bench
+r_leak b vss 1t
+.ends bootsw

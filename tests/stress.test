@@ -1,0 +1,324 @@
+source [file join $::root lib stress.tcl]
+
+set stress_cells [file join $::root tests cases stress_cells.spice]
+
+# pair: 1.5 V gate-source on xone at 20 ns, 1.7 V drain-source on xtwo at 60 ns
+set pair_sources {
+vd1 d1 0 0.75
+vg1 g1 0 pwl(0 0 19n 0 20n 1.5 21n 1.5 22n 0)
+vs1 s1 0 0
+vd2 d2 0 pwl(0 0 59n 0 60n 1.7 61n 1.7 62n 0)
+vg2 g2 0 0.85
+vs2 s2 0 0
+}
+
+# deck around the stand-in cells, run in its own folder
+proc stress_sim {name netlist body {control {write stress.raw}}} {
+    set folder [file join $::root build tests stress $name]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set handle [open $deck w]
+    puts $handle "stress stand-in $name"
+    puts $handle ".include $netlist"
+    puts $handle $body
+    puts $handle ".control\ntran 0.1n 100n\n$control\n.endc\n.end"
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $deck 2>@1}
+    cd $here
+    return [list $folder $deck [file join $folder stress.raw]]
+}
+
+# lib/stress.tcl as a script, stdout and stderr apart
+proc stress_post {folder args} {
+    set errors [file join $folder post.err]
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root lib stress.tcl] {*}$args 2> $errors} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            set code -1
+        }
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set handle [open $errors]
+    set message [read $handle]
+    close $handle
+
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+        if {[regexp {^(stress|junction forward|junction reverse) worst: (\S+) (\w+) at (\S+)$} $line -> kind path pair time]} {
+            dict set figures [lindex $kind end] [list $path $pair $time]
+        }
+    }
+    return [dict create code $code figures $figures output $output message $message]
+}
+
+proc nanoseconds {time} {
+    format %.0f [expr {$time * 1e9}]
+}
+
+# max of a [[spec]] row of the signoff configuration
+proc spec_max {name} {
+    set handle [open [file join $::root signoff sc_integrator.toml]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set rows {}
+    set row {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            lappend rows $row
+            set row {}
+            if {$line eq "\[\[spec\]\]"} {
+                set row {table spec}
+            }
+            continue
+        }
+        if {[dict exists $row table] && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            dict set row $key $value
+        }
+    }
+    lappend rows $row
+    foreach row $rows {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            return [dict get $row max]
+        }
+    }
+    error "no spec row $name"
+}
+
+# a failed run: exit code, a stress figure printed, stdout, and the expected message
+proc failure {run pattern} {
+    list [dict get $run code] [regexp -line {^stress_max_v} [dict get $run output]] \
+        [dict get $run output] [regexp $pattern [dict get $run message]]
+}
+
+test stress-worst-order {the larger of two stresses is named, in either order of the devices} -body {
+    lassign [stress_sim worst-order $stress_cells "
+xab d1 g1 s1 d2 g2 s2 0 pair
+xba d1 g1 s1 d2 g2 s2 0 pair_swapped
+$pair_sources"] folder deck raw
+    set found {}
+    foreach instance {xab xba} {
+        set figures [dict get [stress_post $folder $raw $stress_cells $deck $instance] figures]
+        lassign [dict get $figures stress] path pair time
+        lappend found [dict get $figures stress_max_v] $path $pair [nanoseconds $time]
+    }
+    set found
+} -result {1.7000 xab.xtwo ds 60 1.7000 xba.xtwo ds 60}
+
+test stress-peak-mid-run {the peak of the run is kept, not the last point} -body {
+    lassign [stress_sim peak-mid-run $stress_cells {
+xdut d g s 0 one_nfet
+vd d 0 0.2
+vg g 0 pwl(0 0 40n 1.6 100n 1.2)
+vs s 0 0
+}] folder deck raw
+    set figures [dict get [stress_post $folder $raw $stress_cells $deck xdut] figures]
+    lassign [dict get $figures stress] path pair time
+    list [dict get $figures stress_max_v] $pair [nanoseconds $time]
+} -result {1.6000 gs 40}
+
+test stress-past-limit {1.99 V gate-drain is printed as such and fails the stress row} -body {
+    lassign [stress_sim past-limit $stress_cells {
+xdut d g s 0 one_nfet
+vd d 0 0
+vg g 0 1.99
+vs s 0 1.0
+}] folder deck raw
+    set figures [dict get [stress_post $folder $raw $stress_cells $deck xdut] figures]
+    set value [dict get $figures stress_max_v]
+    list [expr {abs($value - 1.99) <= 1e-3}] [lindex [dict get $figures stress] 1] \
+        [expr {$value > [spec_max stress]}]
+} -result {1 gd 1}
+
+test stress-inside-limit {1.97 V gate-drain stays under the stress row} -body {
+    lassign [stress_sim inside-limit $stress_cells {
+xdut d g s 0 one_nfet
+vd d 0 0
+vg g 0 1.97
+vs s 0 1.0
+}] folder deck raw
+    set figures [dict get [stress_post $folder $raw $stress_cells $deck xdut] figures]
+    set value [dict get $figures stress_max_v]
+    list [expr {abs($value - 1.97) <= 1e-3}] [expr {$value < [spec_max stress]}]
+} -result {1 1}
+
+test junction-nfet-source {nfet body above its source is forward bias, 0.31 over and 0.29 under 0.3 V} -body {
+    lassign [stress_sim nfet-source $stress_cells {
+xover d g 0 b_over one_nfet
+xunder d g 0 b_under one_nfet
+vd d 0 1.0
+vg g 0 0
+vb_over b_over 0 0.31
+vb_under b_under 0 0.29
+}] folder deck raw
+    set over [dict get [stress_post $folder $raw $stress_cells $deck xover] figures]
+    set under [dict get [stress_post $folder $raw $stress_cells $deck xunder] figures]
+    list [dict get $over junction_fwd_v] [lindex [dict get $over forward] 1] \
+        [dict get $under junction_fwd_v] [expr {[dict get $under junction_fwd_v] < 0.3}]
+} -result {0.3100 sb 0.2900 1}
+
+test junction-pfet-drain {pfet drain above its body is forward bias, the same voltages on an nfet are not} -body {
+    lassign [stress_sim pfet-drain $stress_cells {
+xp d 0 s b one_pfet
+xn d 0 s b one_nfet
+vd d 0 1.2
+vs s 0 1.0
+vb b 0 1.0
+}] folder deck raw
+    set pfet [dict get [stress_post $folder $raw $stress_cells $deck xp] figures]
+    set nfet [dict get [stress_post $folder $raw $stress_cells $deck xn] figures]
+    list [dict get $pfet junction_fwd_v] [lindex [dict get $pfet forward] 1] \
+        [dict get $nfet junction_fwd_v] [dict get $nfet junction_rev_v] [lindex [dict get $nfet reverse] 1]
+} -result {0.2000 db 0.0000 0.2000 db}
+
+test junction-pfet-well {a substrate above the pfet body forward-biases the n-well} -body {
+    lassign [stress_sim pfet-well $stress_cells {
+xp w 0 w w one_pfet
+vw w 0 1.0
+vsub sub 0 1.25
+}] folder deck raw
+    set with [dict get [stress_post $folder -substrate sub $raw $stress_cells $deck xp] figures]
+    set without [dict get [stress_post $folder $raw $stress_cells $deck xp] figures]
+    list [dict get $with junction_fwd_v] [lindex [dict get $with forward] 1] [dict get $without junction_fwd_v]
+} -result {0.2500 well 0.0000}
+
+test stress-nested {xdut.xsub reaches the nested device through the ports of outer} -body {
+    lassign [stress_sim nested $stress_cells {
+xdut n1 n2 n3 outer
+v1 n1 0 1.0
+v2 n2 0 1.9
+v3 n3 0 0.2
+}] folder deck raw
+    set nested [dict get [stress_post $folder $raw $stress_cells $deck xdut.xsub] figures]
+    set whole [dict get [stress_post $folder $raw $stress_cells $deck xdut] figures]
+    list [stress::devices $stress_cells $deck xdut.xsub] \
+        [dict get $nested stress_max_v] [lrange [dict get $nested stress] 0 1] \
+        [dict get $whole stress_max_v] [lrange [dict get $whole stress] 0 1]
+} -result {{{xdut.xsub.xdev n n1 xdut.mid n3 0}} 1.4500 {xdut.xsub.xdev gs} 1.7000 {xdut.xother gd}}
+
+test stress-fail-missing-node {a raw file without a device node fails} -body {
+    lassign [stress_sim missing-node $stress_cells "xab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources" \
+        {write stress.raw v(d1) v(g1) v(s1)}] folder deck raw
+    failure [stress_post $folder $raw $stress_cells $deck xab] {no voltage of node d2}
+} -result {1 0 {} 1}
+
+test stress-fail-unparsed {a line inside a subcircuit that is no element fails} -body {
+    lassign [stress_sim unparsed $stress_cells "xab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources"] folder deck raw
+    set garbled [file join $::root tests cases stress_garbage.spice]
+    failure [stress_post $folder $raw $garbled $deck xab] {unparsed line in pair: garbage here}
+} -result {1 0 {} 1}
+
+test stress-fail-no-instance {an instance the deck does not hold fails} -body {
+    lassign [stress_sim no-instance $stress_cells "xab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources"] folder deck raw
+    failure [stress_post $folder $raw $stress_cells $deck xnone] {no instance xnone}
+} -result {1 0 {} 1}
+
+test stress-fail-truncated {a binary raw file cut short fails} -body {
+    lassign [stress_sim truncated $stress_cells "xab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources"] folder deck raw
+    set handle [open $raw rb]
+    set bytes [read $handle]
+    close $handle
+    set cut [file join $folder cut.raw]
+    set handle [open $cut wb]
+    puts -nonewline $handle [string range $bytes 0 end-100]
+    close $handle
+    failure [stress_post $folder $cut $stress_cells $deck xab] {cut short}
+} -result {1 0 {} 1}
+
+test stress-fail-no-raw {a missing raw file fails} -body {
+    lassign [stress_sim no-raw $stress_cells "xab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources"] folder deck raw
+    failure [stress_post $folder [file join $folder absent.raw] $stress_cells $deck xab] {no readable raw file}
+} -result {1 0 {} 1}
+
+test stress-fail-no-mos {a subcircuit without a mos device fails} -body {
+    lassign [stress_sim no-mos $stress_cells {
+xempty a 0 no_mos
+va a 0 1.0
+}] folder deck raw
+    failure [stress_post $folder $raw $stress_cells $deck xempty] {no_mos holds no mos device}
+} -result {1 0 {} 1}
+
+test stress-ascii-binary {ascii and binary raw files of one run give the same figures} -body {
+    lassign [stress_sim ascii-binary $stress_cells "xab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources" \
+        "write stress.raw\nset filetype=ascii\nwrite ascii.raw"] folder deck raw
+    set binary [dict get [stress_post $folder $raw $stress_cells $deck xab] figures]
+    set ascii [dict get [stress_post $folder [file join $folder ascii.raw] $stress_cells $deck xab] figures]
+    set differ {}
+    foreach name {stress_max_v junction_fwd_v junction_rev_v} {
+        if {[dict get $binary $name] != [dict get $ascii $name]} {
+            lappend differ $name
+        }
+    }
+    foreach name {stress forward reverse} {
+        lassign [dict get $binary $name] path pair time
+        lassign [dict get $ascii $name] ascii_path ascii_pair ascii_time
+        if {$path ne $ascii_path || $pair ne $ascii_pair || abs($time - $ascii_time) > 1e-18} {
+            lappend differ $name
+        }
+    }
+
+    # every value, not only the worst
+    set first [rawfile::read_real $raw]
+    set second [rawfile::read_real [file join $folder ascii.raw]]
+    if {[dict get $first names] ne [dict get $second names] || [dict get $first points] != [dict get $second points]} {
+        lappend differ header
+    }
+    foreach row [dict get $first data] other [dict get $second data] {
+        foreach x $row y $other {
+            if {abs($x - $y) > 1e-12 * max(abs($x), 1e-9)} {
+                lappend differ data
+                break
+            }
+        }
+    }
+    lsort -unique $differ
+} -result {}
+
+test stress-m-line {a kit fet written as an m line is a device, and a parameter line is read past} -body {
+    set deck [file join $::root build tests stress m-line.sp]
+    file mkdir [file dirname $deck]
+    set handle [open $deck w]
+    puts $handle "m-line stand-in\nxdut d g s 0 with_param\n.end"
+    close $handle
+    stress::devices [file join $::root tests cases stress_lines.spice] $deck xdut
+} -result {{xdut.m1 n d g s 0}}
+
+test stress-fail-junk-words {a junk line of three words inside a subcircuit fails} -body {
+    list [catch {stress::read_netlist [file join $::root tests cases stress_junk.spice]} message] \
+        [regexp {unparsed line in junk: garbage here now} $message]
+} -result {1 1}
+
+test stress-fail-ports-mid-path {a port count that differs part way down a path fails} -body {
+    set deck [file join $::root build tests stress ports-mid-path.sp]
+    file mkdir [file dirname $deck]
+    set handle [open $deck w]
+    puts $handle "ports stand-in\nxdut n1 n3 outer\n.end"
+    close $handle
+    list [catch {stress::devices $stress_cells $deck xdut.xsub} message] \
+        [regexp {outer has 3 ports, the instance gives 2} $message]
+} -result {1 1}
+
+test raw-padded-header {a raw file from ngspice -r, whose point count is padded with spaces, is read} -body {
+    set folder [file join $::root build tests stress padded]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder batch.sp]
+    set handle [open $deck w]
+    puts $handle "padded stand-in\n.include $stress_cells\nxab d1 g1 s1 d2 g2 s2 0 pair\n$pair_sources\n.tran 0.1n 100n\n.end"
+    close $handle
+    set raw [file join $folder batch.raw]
+    catch {exec ngspice -b -r $raw $deck 2>@1}
+    set handle [open $raw rb]
+    set padded [regexp -line {^No\. Points: \d+ +$} [read $handle]]
+    close $handle
+    set data [rawfile::read_real $raw]
+    list $padded [expr {[dict get $data points] > 100}] [lindex [dict get $data names] 0]
+} -result {1 1 time}

@@ -6,8 +6,9 @@ integrator on SKY130 at 1.8 V, built from `nfet_01v8`, `pfet_01v8` and
 sets the capacitors, the switches and the OTA, and a capacitive-divider
 brown-out detector on the same clock follows the integrator.
 
-The capacitor array (`cap_array`) is drawn, extracted and signed off. Every
-other cell, bench, command and fault is still open and stands in
+The capacitor array (`cap_array`) and the bootstrapped switch (`bootsw`) are
+drawn, extracted and signed off, with the switch's ron and stress benches.
+Every other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.
 
 ## On a fresh machine
@@ -37,8 +38,8 @@ tcllib), runs the two commands above as a new user would, `make test` and then
 |---|---|
 | design/ | hand-written SPICE schematics of the cells |
 | layout/ | Magic Tcl layout scripts |
-| lib/ | Tcl modules of the tool (the array placement so far) |
-| benches/ | ngspice decks that signoff runs |
+| lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader and the device-voltage measurement |
+| benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
 | doc/ | datasheets and the design review, in reStructuredText |

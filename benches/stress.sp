@@ -19,6 +19,12 @@ vclkb clk_b 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)
 tran 10p 250n
 write stress.raw
 
+* boost, gate above the tracked side late in the on phase
+let boost_lo = v(xlo.g) - v(a_lo)
+let boost_hi = v(xhi.g) - v(a_hi)
+meas tran boost_lo_v find boost_lo at=195n
+meas tran boost_hi_v find boost_hi at=195n
+
 * charge left on b when the switch opens at 200 ns
 meas tran b_lo_on find v(b_lo) at=199n
 meas tran b_lo_off find v(b_lo) at=215n

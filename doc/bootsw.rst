@@ -142,13 +142,55 @@ takes the largest gate-source, gate-drain or drain-source voltage of any of
 them at any time point (stress_max_v), and the largest forward and reverse
 bias of any junction (junction_fwd_v, junction_rev_v). A missing node, an
 unread netlist line or a short raw file stops it with a message and no
-figure. The charge left on b when the switch opens is q_inj_lo_fc and
-q_inj_hi_fc. Both benches print their CPU time as cpu_s.
+figure. The bench also prints the boost at 195 ns (boost_lo_v and
+boost_hi_v), and the charge left on b when the switch opens (q_inj_lo_fc and
+q_inj_hi_fc). Both benches print their CPU time as cpu_s.
 
-Results on the schematic
-------------------------
+Layout
+------
 
-From ``make signoff`` on the schematic, before the layout existed.
+``layout/bootsw.tcl`` draws the cell with the kit's device generators and
+routes it on li1, metal1 and metal2. It is 15.0 µm by 13.35 µm
+(200.25 µm², bootsw.area_um2). The nfets stand in one row above the vss rail,
+with a p+ tap strip under the rail. Four metal2 tracks (clk_b, clk, mid and
+pg) run between that row and the two n-wells. The well on vdd holds xpgcas,
+xpgup and xmidup, the well on top holds xconn and xcharge with an n+ tap of
+its own, and the two wells are 1.3 µm apart. The MiM sits at the upper right.
+top reaches its plate by a short strap and one via stack, and carries 6.4 fF
+of wiring capacitance, of which 3.0 fF is to bot and 2.0 fF to vss. xsw is
+one device of two fingers, which the extraction gives as two devices of
+4 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - edge
+   * - a
+     - metal2
+     - west
+   * - b
+     - metal2
+     - east
+   * - clk, clk_b
+     - metal2
+     - west
+   * - vdd
+     - metal1
+     - top rail
+   * - vss
+     - metal1
+     - bottom rail
+
+``make signoff`` passes drc (the kit's KLayout deck and Magic's full rules),
+lvs (14 devices and 6 ports) and pex (27.0 fF of wiring) for the cell.
+
+Results
+-------
+
+From ``make signoff`` on the extracted cell, with the same benches on the
+schematic beside it.
 
 .. list-table::
    :header-rows: 1
@@ -157,51 +199,94 @@ From ``make signoff`` on the schematic, before the layout existed.
      - ron_max_ohm
      - stress_max_v
      - junction_fwd_v
+     - boost_lo_v
      - q_inj_fc (ron)
+   * - tt
+     - 235.0
+     - 1.905
+     - 0.388
+     - 1.354
+     - −6.94
+   * - tt_cold
+     - 210.8
+     - 1.898
+     - 0.445
+     - 1.350
+     - −6.76
+   * - tt_hot
+     - 272.3
+     - 1.910
+     - 0.320
+     - 1.358
+     - −7.16
+   * - ss_cold
+     - 221.9
+     - 1.901
+     - 0.422
+     - 1.387
+     - −6.74
+   * - ss_hot
+     - 293.1
+     - 1.917
+     - 0.308
+     - 1.395
+     - −7.18
+   * - ff_cold
+     - 175.6
+     - 1.895
+     - 0.467
+     - 1.311
+     - −6.77
+   * - ff_hot
+     - 270.6
+     - 1.905
+     - 0.340
+     - 1.326
+     - −7.11
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ron_max_ohm, schematic
+     - stress_max_v, schematic
    * - tt
      - 179.6
      - 1.894
-     - 0.340
-     - −7.14
    * - tt_cold
      - 154.1
      - 1.888
-     - 0.387
-     - −6.98
    * - tt_hot
      - 216.7
      - 1.900
-     - 0.281
-     - −7.32
    * - ss_cold
      - 164.1
      - 1.937
-     - 0.369
-     - −6.95
    * - ss_hot
      - 236.0
      - 1.907
-     - 0.272
-     - −7.34
    * - ff_cold
      - 127.0
      - 1.886
-     - 0.406
-     - −6.98
    * - ff_hot
      - 212.3
      - 1.894
-     - 0.299
-     - −7.26
 
-The largest on-resistance is always at a = 1.4 V. The worst stress is xpgclk's
-gate-source voltage at ss_cold, while bot is pulled below vss by the charge
-that top gives to g as the switch closes.
+The largest on-resistance is always at a = 1.4 V. The extracted cell reads
+about 25% more than the schematic, because the junctions and wiring on g and
+top lower the boost by 0.06 V at a = 0.4 V and by 0.12 V at a = 1.4 V.
+q_inj_lo_fc and q_inj_hi_fc of the stress bench lie between −5.5 fC and
+−7.4 fC at every corner. A ron run took 4.1 s to 6.8 s of CPU and a stress
+run 3.5 s to 4.7 s (cpu_s), model loading included.
 
-The lone cell forward-biases a junction by up to 0.41 V (ff_cold). The worst
-is xcharge's source junction as the switch opens, where top falls below vdd
-for less than a nanosecond before xcharge pulls it back. The integrator's own
-junction rows judge this inside the block, and they are still open.
+On the extracted cell the worst stress is xpgtrack's drain-source voltage as
+the switch closes. On the schematic it is xpgclk's gate-source voltage at
+ss_cold, while bot is pulled below vss by the charge that top gives to g.
+
+The lone cell forward-biases a junction by up to 0.47 V (ff_cold). The worst
+is xcharge's vdd side as the switch opens, where top falls below vdd for less
+than a nanosecond before xcharge pulls it back. The integrator's own junction
+rows judge this inside the block, and they are still open.
 
 Boost against a hand calculation
 --------------------------------
@@ -215,6 +300,13 @@ xpgtrack and 0.49 fF of overlap for xcharge, 17.0 fF in all, and it leaves out
 the junctions on g and top. The boost by hand is then 1.8 × 57.2 / 74.2 =
 1.387 V.
 
-The stress bench's raw file at tt gives 1.416 V at a = 0.4 V and 1.336 V at
+The stress bench prints the boost at 195 ns as boost_lo_v and boost_hi_v, and
+the same values read from its raw file by ``lib/rawfile.tcl`` agree to
+1e-4 V. On the schematic at tt they are 1.416 V at a = 0.4 V and 1.336 V at
 a = 1.4 V, where the gate capacitance of xsw is larger. The hand figure lies
 between the two and 2% below the first.
+
+The on-resistance was held against a second simulation: an operating point of
+xsw alone at tt, with its source at 0.9 V, its drain at 0.91 V and its gate
+1.376 V above the source (the mean of the two boosts), gives 151.3 Ω, against
+ron_0p9 = 157.0 Ω of the ron bench on the schematic.

@@ -14,9 +14,9 @@ A second reading of the architecture and of the specification found four more
 cases, R2-1 to R2-4. They were read and not simulated, and the figures in their
 rows come from hand calculation only.
 
-At this stage only the capacitor array (cell ``cap_array``) is built and
-signed off. The test of each finding therefore comes with a later part, as
-the last column states.
+At this stage the capacitor array (cell ``cap_array``) and the bootstrapped
+switch (cell ``bootsw``) are built and signed off. The test of every other
+finding comes with a later part, as the last column states.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,10 @@ the last column states.
      - Every switch is a bootstrapped nfet_01v8 (cell ``bootsw``) with Ron of
        at most 400 Ω from 0.4 V to 1.4 V at every corner and no device
        terminal pair above 1.98 V. R2-3 narrows which pairs count.
-     - Comes with the ``bootsw`` cell, as its ron and stress rows at all 7
-       corners, and with coeff and settle at tt_cold and ss_cold.
+     - The project rows ron (ron.ron_max_ohm) and stress
+       (stress.stress_max_v) of the extracted ``bootsw`` at all 7 corners in
+       ``make signoff``: at most 293 Ω (ss_hot) and 1.917 V (ss_hot). coeff
+       and settle at tt_cold and ss_cold come with the integrator.
    * - DR-2
      - high
      - With 0.5 kΩ per switch the settling moved from 29.8 ns to 33.9 ns

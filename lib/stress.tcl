@@ -118,6 +118,22 @@ proc stress::Node {node map prefix} {
     return $prefix.$node
 }
 
+# port name -> node of an instance of a subcircuit, the counts checked
+proc stress::PortMap {cells model nodes where} {
+    if {![dict exists $cells $model]} {
+        error "$where: no subcircuit $model in the netlist"
+    }
+    set ports [dict get $cells $model ports]
+    if {[llength $ports] != [llength $nodes]} {
+        error "$where: $model has [llength $ports] ports, the instance gives [llength $nodes]"
+    }
+    set map {}
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    return $map
+}
+
 # every mos device at or under a cell, as {path kind d g s b} with global nodes
 proc stress::Flatten {cells cell map prefix} {
     set found {}
@@ -134,14 +150,7 @@ proc stress::Flatten {cells cell map prefix} {
             }
             lappend found [list $path $kind {*}$global]
         } elseif {[dict exists $cells $model]} {
-            set ports [dict get $cells $model ports]
-            if {[llength $ports] != [llength $global]} {
-                error "$path: $model has [llength $ports] ports, the instance gives [llength $global]"
-            }
-            set inner {}
-            foreach port $ports node $global {
-                dict set inner $port $node
-            }
+            set inner [PortMap $cells $model $global $path]
             lappend found {*}[Flatten $cells $model $inner $path]
         } elseif {![string match sky130_fd_pr__* $model]} {
             error "$path: no subcircuit $model in the netlist"
@@ -159,17 +168,7 @@ proc stress::devices {netlist deck paths} {
         lassign [deck_instance $deck [lindex $parts 0]] nodes model
         set prefix [lindex $parts 0]
         foreach part [lrange $parts 1 end] {
-            if {![dict exists $cells $model]} {
-                error "$path: no subcircuit $model in $netlist"
-            }
-            set ports [dict get $cells $model ports]
-            if {[llength $ports] != [llength $nodes]} {
-                error "$path: $model has [llength $ports] ports, the instance gives [llength $nodes]"
-            }
-            set map {}
-            foreach port $ports node $nodes {
-                dict set map $port $node
-            }
+            set map [PortMap $cells $model $nodes $path]
             set match {}
             foreach instance [dict get $cells $model instances] {
                 if {[lindex $instance 0] eq $part} {
@@ -187,18 +186,7 @@ proc stress::devices {netlist deck paths} {
             set model [lindex $match 2]
             set prefix $prefix.$part
         }
-        if {![dict exists $cells $model]} {
-            error "$path: no subcircuit $model in $netlist"
-        }
-        set ports [dict get $cells $model ports]
-        if {[llength $ports] != [llength $nodes]} {
-            error "$path: $model has [llength $ports] ports, the instance gives [llength $nodes]"
-        }
-        set map {}
-        foreach port $ports node $nodes {
-            dict set map $port $node
-        }
-        set under [Flatten $cells $model $map $prefix]
+        set under [Flatten $cells $model [PortMap $cells $model $nodes $path] $prefix]
         if {![llength $under]} {
             error "$path: $model holds no mos device"
         }

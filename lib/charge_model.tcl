@@ -1,0 +1,108 @@
+namespace eval charge_model {
+    namespace export run
+}
+
+# capacitors as {name value node_a node_b}, and for each phase the nodes that
+# its switches join to a net (vin, gnd or sum); sum and out are never switched
+proc charge_model::Circuit {plates cs cf cx cp} {
+    set amplifier [list [list cf $cf sum out] [list cx $cx sum gnd]]
+    switch -- $plates {
+        one {
+            set capacitors [list [list cs $cs top gnd] [list cp $cp top gnd]]
+            set phase1 {top vin}
+            set phase2 {top sum}
+        }
+        two {
+            set capacitors [list [list cs $cs left right] [list cp $cp right gnd]]
+            set phase1 {left vin right gnd}
+            set phase2 {left gnd right sum}
+        }
+        default {
+            error "plates must be one or two, not '$plates'"
+        }
+    }
+    return [list [concat $capacitors $amplifier] $phase1 $phase2]
+}
+
+proc charge_model::Net {phase node} {
+    if {[dict exists $phase $node]} {
+        return [dict get $phase $node]
+    }
+    return $node
+}
+
+# voltage of a net with the summing node at vx and the OTA holding vo = -A*vx
+proc charge_model::Voltage {net vx vin gain} {
+    switch -- $net {
+        gnd { return 0.0 }
+        vin { return $vin }
+        sum { return $vx }
+        out { return [expr {0.0 - $gain * $vx}] }
+    }
+    error "no voltage for net '$net'"
+}
+
+# charge on the plates that sit on the summing node in this phase
+proc charge_model::Charge {capacitors plates phase} {
+    set charge 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor name value a b
+        lassign [dict get $plates $name] va vb
+        if {[Net $phase $a] eq "sum"} {
+            set charge [expr {$charge + $value * ($va - $vb)}]
+        }
+        if {[Net $phase $b] eq "sum"} {
+            set charge [expr {$charge + $value * ($vb - $va)}]
+        }
+    }
+    return $charge
+}
+
+proc charge_model::Place {capacitors phase vx vin gain} {
+    set plates {}
+    foreach capacitor $capacitors {
+        lassign $capacitor name value a b
+        dict set plates $name [list \
+            [Voltage [Net $phase $a] $vx $vin $gain] \
+            [Voltage [Net $phase $b] $vx $vin $gain]]
+    }
+    return $plates
+}
+
+# one value of vin a cycle; returns vo at the end of each phase 2
+proc charge_model::run {plates cs cf cx cp gain inputs} {
+    lassign [Circuit $plates $cs $cf $cx $cp] capacitors phase1 phase2
+
+    # discharged at the start
+    set state {}
+    foreach capacitor $capacitors {
+        dict set state [lindex $capacitor 0] {0.0 0.0}
+    }
+
+    set outputs {}
+    foreach vin $inputs {
+        # phase 1: plates switched to a source follow it, the rest keep their voltages
+        foreach capacitor $capacitors {
+            lassign $capacitor name value a b
+            lassign [dict get $state $name] va vb
+            if {[dict exists $phase1 $a]} {
+                set va [Voltage [dict get $phase1 $a] 0.0 $vin 0.0]
+            }
+            if {[dict exists $phase1 $b]} {
+                set vb [Voltage [dict get $phase1 $b] 0.0 $vin 0.0]
+            }
+            dict set state $name [list $va $vb]
+        }
+
+        # phase 2: the joined plates keep their charge, which is linear in vx,
+        # so two trial voltages give the one that conserves it
+        set held [Charge $capacitors $state $phase2]
+        set at_zero [Charge $capacitors [Place $capacitors $phase2 0.0 $vin $gain] $phase2]
+        set at_one [Charge $capacitors [Place $capacitors $phase2 1.0 $vin $gain] $phase2]
+        set vx [expr {($held - $at_zero) / ($at_one - $at_zero)}]
+        set state [Place $capacitors $phase2 $vx $vin $gain]
+
+        lappend outputs [lindex [dict get $state cf] 1]
+    }
+    return $outputs
+}

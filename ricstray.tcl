@@ -108,18 +108,18 @@ proc ricstray::Finite {figures} {
 proc ricstray::coeff {options} {
     dict with options {}
     set coefficient [closed_form::coefficient $plates $cs $cf $cx $cp $gain]
-    set error [expr {100 * [closed_form::coefficient_error $plates $cs $cf $cx $cp $gain]}]
+    set coefficient_error [expr {100 * [closed_form::coefficient_error $plates $cs $cf $cx $cp $gain]}]
     set gain_error [expr {100 * [closed_form::gain_error $cs $cf $cx $cp $gain]}]
     set leak [closed_form::leak $cs $cf $cx $cp $gain]
     set pole [closed_form::pole $plates $cs $cf $cx $cp $gain]
     set memory [closed_form::memory $cs $cf $cx $cp $gain]
     set dc_gain [closed_form::dc_gain $plates $cs $cf $cx $cp $gain]
-    Finite [list $coefficient $error $gain_error $leak $pole $memory $dc_gain]
+    Finite [list $coefficient $coefficient_error $gain_error $leak $pole $memory $dc_gain]
 
     set lines [Case $options]
     lappend lines \
         [format "coeff = %.9g" $coefficient] \
-        [format "coeff_err_pct = %.9g" $error] \
+        [format "coeff_err_pct = %.9g" $coefficient_error] \
         [format "gain_err_pct = %.9g" $gain_error] \
         [format "leak = %.9g" $leak] \
         [format "pole = %.9g" $pole] \

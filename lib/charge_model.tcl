@@ -43,11 +43,11 @@ proc charge_model::Voltage {net vx vin gain} {
 }
 
 # charge on the plates that sit on the summing node in this phase
-proc charge_model::Charge {capacitors plates phase} {
+proc charge_model::Charge {capacitors state phase} {
     set charge 0.0
     foreach capacitor $capacitors {
         lassign $capacitor name value a b
-        lassign [dict get $plates $name] va vb
+        lassign [dict get $state $name] va vb
         if {[Net $phase $a] eq "sum"} {
             set charge [expr {$charge + $value * ($va - $vb)}]
         }
@@ -59,14 +59,14 @@ proc charge_model::Charge {capacitors plates phase} {
 }
 
 proc charge_model::Place {capacitors phase vx vin gain} {
-    set plates {}
+    set state {}
     foreach capacitor $capacitors {
         lassign $capacitor name value a b
-        dict set plates $name [list \
+        dict set state $name [list \
             [Voltage [Net $phase $a] $vx $vin $gain] \
             [Voltage [Net $phase $b] $vx $vin $gain]]
     }
-    return $plates
+    return $state
 }
 
 # one value of vin a cycle; returns vo at the end of each phase 2

@@ -8,7 +8,8 @@ brown-out detector on the same clock follows the integrator.
 
 The capacitor array (`cap_array`) and the bootstrapped switch (`bootsw`) are
 drawn, extracted and signed off, with the switch's ron and stress benches.
-Every other cell, bench, command and fault is still open and stands in
+The sizing tool's `coeff` and `sweep` commands are written and tested. Every
+other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.
 
 ## On a fresh machine
@@ -32,17 +33,72 @@ signed off. `SIGNOFF OPEN` means that every failing item is on the open list.
 tcllib), runs the two commands above as a new user would, `make test` and then
 `make signoff`, and prints `signoff/pending`.
 
+## Sizing tool
+
+    tclsh ricstray.tcl coeff -cs C -cf C -cp C [-cx C] [-gain A] [-plates one|two]
+    tclsh ricstray.tcl sweep -cs C -cf C -cp C -vin V -cycles N [-cx C] [-gain A] [-plates one|two]
+
+Numbers take SPICE suffixes (t, g, meg, k, m, u, n, p, f, a). The defaults
+are `-cx 0.5p`, `-gain 1000` and `-plates two`. `coeff` prints the closed form
+of the per-cycle coefficient, the error of its magnitude against Cs/Cf, the
+first-order gain error, the leak, the pole, the memory 1/(1 − pole) in cycles
+and the DC gain. The one-plate integrator inverts, so its coefficient and DC
+gain are negative.
+
+    $ tclsh ricstray.tcl coeff -cs 1p -cf 4p -cp 0.1p -plates one
+    plates = one
+    cs = 1p
+    cf = 4p
+    cx = 500f
+    cp = 100f
+    gain = 1000
+    coeff = -0.274615538
+    coeff_err_pct = 9.8462153
+    gain_err_pct = 0.14
+    leak = 0.000274615538
+    pole = 0.999725384
+    memory_cycles = 3641.45455
+    dc_gain = -1000
+
+`sweep` holds `-vin` for `-cycles` cycles and prints the output after each
+cycle in volts, from the plate-by-plate charge model and from the closed-form
+recursion, then their largest relative and absolute differences.
+
+    $ tclsh ricstray.tcl sweep -cs 1p -cf 4p -cp 0.3p -vin 10m -cycles 3
+    plates = two
+    cs = 1p
+    cf = 4p
+    cx = 500f
+    cp = 300f
+    gain = 1000
+    vin = 10m
+    cycles = 3
+    cycle charge_model_v closed_form_v
+    1 2.496380248639e-03 2.496380248639e-03
+    2 4.991950348414e-03 4.991950348414e-03
+    3 7.486710562241e-03 7.486710562241e-03
+    largest_rel_diff = 1.738e-16 at cycle 2
+    largest_abs_diff_v = 8.674e-19 at cycle 2
+
+An unknown option or command, a missing value, a garbled number, a
+capacitance or gain that is not above zero, a negative stray (`-cp` and `-cx`
+may be zero), fewer than one cycle or a plates value other than one or two
+stops the tool with a message on stderr and exit status 1, and nothing is
+printed on stdout. The commands `ota`, `bod`, `strays` and `predict` are not
+written yet and are refused as unknown. The equations, and every figure of
+the reference essay beside the tool's value, are in `doc/reproduction.rst`.
+
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | design/ | hand-written SPICE schematics of the cells |
 | layout/ | Magic Tcl layout scripts |
-| lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader and the device-voltage measurement |
+| lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader, the device-voltage measurement, and the sizing tool's number reader, closed form and charge model |
 | benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
-| doc/ | datasheets and the design review, in reStructuredText |
+| doc/ | datasheets, the design review and the reproduction of the reference essay, in reStructuredText |
 
 The locked files under `signoff/` are copies of the specification and are
 refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .`.

@@ -89,9 +89,10 @@ two-plate error, and the one-plate error contains the same term. The wiring
 rule is the one-plate error with an ideal OTA, which the runs below take as
 A = 10¹² (``-gain 1t``).
 
-The two routes agree to 1e-9 relative over 400 cycles on every case of
-``tests/cases/sweep_cases.txt`` and on sine, alternating and stepped inputs,
-and in practice to about 5e-14.
+The two routes must agree to 1e-9 relative over 400 cycles on every case of
+``tests/cases/sweep_cases.txt`` and on sine, alternating and stepped inputs.
+The largest relative difference is 4.6e-14 over the cases, which hold their
+input, and 3.3e-12 over the sequences, where the output passes close to zero.
 
 Runs
 ----

@@ -44,7 +44,7 @@ test units-overflow {1e309 is past double range} -body {
     units::parse 1e309
 } -returnCodes error -result {'1e309' is out of range}
 
-test units-overflow-suffix {1e296t is past double range only after its suffix} -body {
+test units-overflow-suffix {1e295t is kept, 1e297t is past double range only after its suffix} -body {
     list [same [units::parse 1e295t] 1e307] [catch {units::parse 1e297t} message] $message
 } -result {1 1 {'1e297t' is out of range}}
 

@@ -155,8 +155,8 @@ finding comes with a later part, as the last column states.
        boosted and Cf is not shorted, and a gate boosted once loses 0.5 V in
        100 µs (200 fF at 1 nA, 125 °C) and opens during a long reset.
      - vout must stay at vcm for as long as rst is high, from power-up on.
-       Two reset switches clocked on alternate phases while rst is high, one
-       recharging while the other conducts, are one way to meet this.
+       Two reset switches clocked on alternate phases were suggested here,
+       and R3-1 replaces them with one plain nfet_01v8 on rst_buf.
      - Not built yet. A long-reset bench with rst high from power-up will
        show it, since the present benches reset for one cycle only. The case
        stands on the open list ``signoff/pending`` as
@@ -203,6 +203,78 @@ finding comes with a later part, as the last column states.
      - Not built yet. settle run at both input signs will show it. The case
        stands on the open list ``signoff/pending`` as
        ``review:sc_integrator:settle_negative_step``.
+
+The architecture as changed for R2-1 to R2-4 was read once more, together
+with the specification, hunting faults between the parts. That pass used
+reading, hand calculation, a few ngspice operating points and one small
+charge-sharing transient, and gave R3-1 to R3-5. R3-1 replaces the reset
+scheme that R2-1 proposed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+   * - R3-1
+     - high
+     - An overload (vin held at vcm + 0.4 V) saturates vout at 1.6 V within
+       7 cycles, and sum then drifts to about 0.55 V, falling by a factor of
+       0.82 a cycle. A bootstrapped reset switch closing across the 1.05 V
+       between them puts about 2.6 V from its gate to its far side.
+     - The reset switch is one plain nfet_01v8 of about 20 µm whose gate is
+       driven to vdd by rst_buf, a buffered copy of rst with no clock in its
+       path. No pair of its terminals can then exceed 1.8 V, and nothing needs
+       recharging during a long reset.
+     - The clock part: ``clkgen`` takes rst_buf from rst through one buf_2,
+       and the clock bench loads it with the 20 µm gate. The reset itself
+       comes with the reset bench (12-cycle overload, then a reset), rows
+       stress_overload, junction_fwd_overload and reset_hold, all still
+       open.
+   * - R3-2
+     - medium
+     - A MiM boost capacitor tuned for a 1.497 V boost at tt gave 1.541 V at
+       ss −40 °C with high capacitance, and 29 mV more at a tracked level of
+       0.4 V, since the MiM grows by about 16% there and the gate load does
+       not. Closing across 0.45 V that is 1.99 V.
+     - The boost is held at or under 1.5 V at ss with high capacitance and
+       the lowest tracked level. With the plain reset switch, no bootstrapped
+       switch closes across more than 0.4 V.
+     - The stress bench of ``bootsw`` prints the boost: at most 1.395 V
+       (ss_hot, a = 0.4 V) on the extracted cell in ``make signoff``, and
+       stress_max_v at most 1.917 V. In-circuit stress (stress_circuit) is
+       still open.
+   * - R3-3
+     - medium
+     - At 70 dB the whole gain term of the coefficient is 1.365/3162, or
+       0.043%, which fits inside the 0.05% band of coeff_predict. Any
+       predicted gain from 63.3 dB up then passes, and a gain predicted twice
+       too high moves the row by only 0.022%.
+     - A post script on ota_dc prints gain_delta_db, the largest difference
+       between the simulated and the predicted gain at vcm and at both swing
+       ends, and the project row gain_predict holds it to 3 dB.
+     - Not built yet, with ota_dc and the sizer. The row stands on the open
+       list as ``unbuilt:sc_integrator:row:gain_predict``.
+   * - R3-4
+     - low
+     - In reset the loop closes at a feedback factor of 1 with about 1.35 pF
+       to 1.6 pF on vout, and in phase 1 at about 0.9 with a lighter load, so
+       the crossover is up to 1.75 times that of phase 2. With both
+       non-dominant poles at 2.5 times β·fu the phase margin falls from 51° to
+       between 23° and 29°.
+     - The sizer checks the phase margin in phase 2, in phase 1 and in reset
+       at every corner, at least 45° in each, and prints all three.
+     - Not built yet, with the sizer (``ricstray.tcl ota``) and ota_dc.
+   * - R3-5
+     - low
+     - With two phase-gated reset switches and rst high for one cycle, only
+       the switch that closed first saw the swing end, so half of the switch
+       and swing-end cases went untested.
+     - Removed together with the phase-gated reset switches (R3-1).
+     - None needed.
 
 A coupling from cs_bot to sum or from cs_top to vout enters the coefficient
 through 1/Cf rather than 1/A. For that reason ``ricstray.tcl strays`` reports

@@ -52,12 +52,12 @@ let g5 = p1_rise - p2_fall
 let g6 = p1_rise - p2d_fall
 let g7 = p1d_rise - p2_fall
 let g8 = p1d_rise - p2d_fall
-compose gaps values $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7 $&g8
+compose gaps values ($&g1) ($&g2) ($&g3) ($&g4) ($&g5) ($&g6) ($&g7) ($&g8)
 let gap_ns = 1e9*vecmin(gaps)
 
 let lag1 = p1d_fall - p1_fall
 let lag2 = p2d_fall - p2_fall
-compose lags values $&lag1 $&lag2
+compose lags values ($&lag1) ($&lag2)
 let delay_ns = 1e9*vecmin(lags)
 let phase2_ns = 1e9*(p2_fall - p2_rise)
 
@@ -69,7 +69,7 @@ let s5 = p2_fall - p2b_rise
 let s6 = p2_rise - p2b_fall
 let s7 = p2d_fall - p2db_rise
 let s8 = p2d_rise - p2db_fall
-compose skews values $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 $&s7 $&s8
+compose skews values ($&s1) ($&s2) ($&s3) ($&s4) ($&s5) ($&s6) ($&s7) ($&s8)
 let skew_ns = 1e9*vecmax(abs(skews))
 print gap_ns delay_ns phase2_ns skew_ns
 shell sh $ROOT/benches/cpu_seconds.sh

@@ -29,7 +29,7 @@ meas tran ron_1p1 find ron at=795n
 meas tran ron_1p2 find ron at=895n
 meas tran ron_1p3 find ron at=995n
 meas tran ron_1p4 find ron at=1095n
-compose rons values $&ron_0p4 $&ron_0p5 $&ron_0p6 $&ron_0p7 $&ron_0p8 $&ron_0p9 $&ron_1p0 $&ron_1p1 $&ron_1p2 $&ron_1p3 $&ron_1p4
+compose rons values ($&ron_0p4) ($&ron_0p5) ($&ron_0p6) ($&ron_0p7) ($&ron_0p8) ($&ron_0p9) ($&ron_1p0) ($&ron_1p1) ($&ron_1p2) ($&ron_1p3) ($&ron_1p4)
 let ron_max_ohm = vecmax(rons)
 print ron_max_ohm
 

@@ -91,7 +91,8 @@ Results on the schematic
 ------------------------
 
 From ``signoff sim signoff/sc_integrator.toml clock --schematic``. The layout
-is not drawn yet, so the three rows stand on the open list.
+is not drawn yet, so the three rows stand on the open list. The skew is about
+one inv_2 delay, since each complement is its phase through one more inv_2.
 
 .. list-table::
    :header-rows: 1
@@ -106,44 +107,44 @@ is not drawn yet, so the three rows stand on the open list.
      - 1.968
      - 0.799
      - 47.24
-     - 0.273
-     - 30.6
+     - 0.036
+     - 28.1
    * - tt_cold
      - 1.962
      - 0.800
      - 47.24
-     - 0.275
-     - 29.0
+     - 0.038
+     - 34.7
    * - tt_hot
      - 1.994
      - 0.807
      - 47.21
-     - 0.274
-     - 28.5
+     - 0.035
+     - 36.5
    * - ss_cold
      - 2.308
      - 0.941
      - 46.76
-     - 0.329
-     - 27.8
+     - 0.046
+     - 32.5
    * - ss_hot
      - 2.337
      - 0.945
      - 46.74
-     - 0.330
-     - 25.7
+     - 0.042
+     - 35.7
    * - ff_cold
      - 1.688
      - 0.690
      - 47.63
-     - 0.235
-     - 29.3
+     - 0.033
+     - 30.2
    * - ff_hot
      - 1.753
      - 0.714
      - 47.54
-     - 0.249
-     - 26.0
+     - 0.033
+     - 30.8
 
 The gap is smallest at ff_cold. By hand it is the delay of the five cells
 after the delayed tap, plus the nand gate and the inv_2 of p2, less the inv_2

@@ -5,7 +5,8 @@ xdut clk rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst_buf vdd vss clkgen
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} 25n 0.1n 0.1n 49.9n 100n)
-vrst rst 0 0
+* rst rises with the clock running, after the measured cycle
+vrst rst 0 pwl(0 0 230n 0 230.1n {vdd})
 
 * loads as in the integrator: one switch on each phase pair, the reset gate on rst_buf
 vcm cm 0 0.9
@@ -71,7 +72,11 @@ let s7 = p2d_fall - p2db_rise
 let s8 = p2d_rise - p2db_fall
 compose skews values ($&s1) ($&s2) ($&s3) ($&s4) ($&s5) ($&s6) ($&s7) ($&s8)
 let skew_ns = 1e9*vecmax(abs(skews))
-print gap_ns delay_ns phase2_ns skew_ns
+meas tran rst_up when v(rst)=$&half rise=1
+meas tran rst_buf_up when v(rst_buf)=$&half rise=1
+let rst_delay_ns = 1e9*(rst_buf_up - rst_up)
+
+print gap_ns delay_ns phase2_ns skew_ns rst_delay_ns
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 

@@ -86,6 +86,10 @@ integrator. All times are taken at half of vdd on the second cycle.
    * - skew_ns
      - largest time between a signal and its complement
      - none
+   * - rst_delay_ns
+     - rst_buf rising behind rst, which rises at 230 ns with the clock
+       running
+     - none
 
 Results on the schematic
 ------------------------
@@ -93,6 +97,7 @@ Results on the schematic
 From ``signoff sim signoff/sc_integrator.toml clock --schematic``. The layout
 is not drawn yet, so the three rows stand on the open list. The skew is about
 one inv_2 delay, since each complement is its phase through one more inv_2.
+rst_delay_ns lies between 0.121 ns (ff_cold) and 0.163 ns (ss_cold).
 
 .. list-table::
    :header-rows: 1

@@ -230,7 +230,9 @@ scheme that R2-1 proposed.
        path. No pair of its terminals can then exceed 1.8 V, and nothing needs
        recharging during a long reset.
      - The clock part: ``clkgen`` takes rst_buf from rst through one buf_2,
-       and the clock bench loads it with the 20 µm gate. The reset itself
+       and the clock bench, with the 20 µm gate on rst_buf, prints
+       rst_delay_ns of 0.121 ns to 0.163 ns over the corners on the
+       schematic. The reset itself
        comes with the reset bench (12-cycle overload, then a reset), rows
        stress_overload, junction_fwd_overload and reset_hold, all still
        open.

@@ -132,3 +132,8 @@ test clock-cpu-seconds {the bench prints the cpu time of its ngspice} -body {
     list [regexp -line {^cpu_s = \d+\.\d\d$} [string map {\r \n} $output]] \
         [string is double -strict [dict get $figures cpu_s]]
 } -result {1 1}
+
+test clock-rst-delay {rst_buf of the stand-in follows rst with no delay} -body {
+    lassign [clock_run rst-delay [clock_case nominal]] figures
+    clock_within [dict get $figures rst_delay_ns] 0.0 0.02
+} -result 1

@@ -94,7 +94,7 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 
 | folder | content |
 |---|---|
-| design/ | hand-written SPICE schematics of the cells |
+| design/ | SPICE schematics of the cells |
 | layout/ | Magic Tcl layout scripts |
 | lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader, the device-voltage measurement, and the sizing tool's number reader, closed form and charge model |
 | benches/ | ngspice decks that signoff runs, with their post scripts |

@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/sc_integrator.toml
 LAYOUTS := cap_array bootsw
 
-.PHONY: all layout test drc lvs pex signoff clean
+.PHONY: all layout test drc lvs pex signoff crossings clean
 
 all: layout
 
@@ -28,6 +28,15 @@ drc lvs pex: layout
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# the shortest bench of each block at the crossing corners, outside CI
+CROSSINGS := ss_cold_caplow ff_cold_caphigh ss_hot_lowvdd ff_hot_lowvdd ss_cold_lowvdd
+crossings: layout
+	for bench in ron stress clock; do \
+		for corner in $(CROSSINGS); do \
+			signoff sim signoff/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,110 @@
+Crossing study
+==============
+
+The specification's corners pair each process with its own resistor and
+capacitor corner at 1.8 V. Before the corners count as closed, the shortest
+bench of each block is run once outside CI at the crossings that the
+specification's ranges allow: slow and cold, fast and hot at a low supply,
+and the passives against the transistors. ``make crossings`` runs ron, stress
+and clock at the five corners of ``signoff/crossings.toml``, which adds them
+to the specification's seven. The supply is taken 10% low, at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - supply
+     - res and cap
+   * - ss_cold_caplow
+     - ss
+     - −40 °C
+     - 1.8 V
+     - low
+   * - ff_cold_caphigh
+     - ff
+     - −40 °C
+     - 1.8 V
+     - high
+   * - ss_hot_lowvdd
+     - ss
+     - 125 °C
+     - 1.62 V
+     - high
+   * - ff_hot_lowvdd
+     - ff
+     - 125 °C
+     - 1.62 V
+     - low
+   * - ss_cold_lowvdd
+     - ss
+     - −40 °C
+     - 1.62 V
+     - high
+
+Results
+-------
+
+``bootsw`` on its extracted netlist and ``clkgen`` on its schematic, from
+``signoff sim signoff/crossings.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ron_max_ohm
+     - stress_max_v
+     - boost_lo_v
+     - junction_fwd_v
+     - gap_ns
+     - delay_ns
+     - phase2_ns
+   * - ss_cold_caplow
+     - 337.9
+     - 1.905
+     - 1.307
+     - 0.494
+     - 2.308
+     - 0.941
+     - 46.76
+   * - ff_cold_caphigh
+     - 131.1
+     - 1.893
+     - 1.390
+     - 0.398
+     - 1.688
+     - 0.690
+     - 47.62
+   * - ss_hot_lowvdd
+     - 441.4
+     - 1.736
+     - 1.252
+     - 0.283
+     - 2.934
+     - 1.186
+     - 45.90
+   * - ff_hot_lowvdd
+     - 438.9
+     - 1.724
+     - 1.183
+     - 0.324
+     - 2.143
+     - 0.871
+     - 47.00
+   * - ss_cold_lowvdd
+     - 399.3
+     - 1.722
+     - 1.251
+     - 0.397
+     - 3.319
+     - 1.353
+     - 45.34
+
+The clock generator holds its three rows at every crossing. The switch keeps
+its stress under 1.98 V everywhere, but at 1.62 V its on-resistance passes
+the 400 Ω of the ron row at both hot corners (441 Ω at ss 125 °C and 439 Ω at
+ff 125 °C), because the boost falls with the supply. This miss stands on the
+open list. The lowest boost at 1.8 V is at ss −40 °C with low capacitance,
+where the MiM is smallest against the gate load, and the on-resistance there
+is 338 Ω.

@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/sc_integrator.toml
-LAYOUTS := cap_array bootsw
+LAYOUTS := cap_array bootsw clkgen
 
 .PHONY: all layout test drc lvs pex signoff clean
 

@@ -56,3 +56,18 @@ proc tap {type x0 y0 x1 y1} {
         rect m1 [expr {$mid - 0.115}] [expr {$c0 - 0.06}] [expr {$mid + 0.115}] [expr {$c1 + 0.06}]
     }
 }
+
+# li1 to metal1 contact centred on x y, metal1 running on past it vertically
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+# a wire of the given width through the points x0 y0 x1 y1 ..., square ends
+proc wire {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}

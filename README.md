@@ -8,9 +8,9 @@ brown-out detector on the same clock follows the integrator.
 
 The capacitor array (`cap_array`) and the bootstrapped switch (`bootsw`) are
 drawn, extracted and signed off, with the switch's ron and stress benches.
-The clock generator (`clkgen`) exists as a schematic with its clock bench,
-and its layout is still to be drawn. The sizing tool's `coeff` and `sweep`
-commands are written and tested. Every
+The clock generator (`clkgen`) has its schematic, its clock bench and a
+layout of kit cells in two tapped rows that passes drc, lvs and pex. The
+sizing tool's `coeff` and `sweep` commands are written and tested. Every
 other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.
 

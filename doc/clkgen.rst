@@ -91,13 +91,38 @@ integrator. All times are taken at half of vdd on the second cycle.
        running
      - none
 
-Results on the schematic
-------------------------
+Layout
+------
 
-From ``signoff sim signoff/sc_integrator.toml clock --schematic``. The layout
-is not drawn yet, so the three rows stand on the open list. The skew is about
-one inv_2 delay, since each complement is its phase through one more inv_2.
-rst_delay_ns lies between 0.121 ns (ff_cold) and 0.163 ns (ss_cold).
+``layout/clkgen.tcl`` places the kit's own cells by name in two rows of
+sky130_fd_sc_hd height that share the vdd rail, the upper row turned over,
+with a tapvpwrvgnd_1 at both ends of each row and at most 12.42 µm between
+taps. ``lib/kit_cells.tcl`` places the cells and reads their sizes and pin
+shapes from the kit's LEF when the script runs. The nand and delay ring runs
+left to right along the lower row and back along the upper one. Neighbouring
+cells are joined on metal1, and clk, clkn, a1, a2, a1d and a2d run on metal2.
+The cell is 36.72 µm by 5.92 µm with its rails (217.38 µm², clkgen.area_um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - ports (metal2)
+   * - bottom
+     - clk, p1, p1_b, p1d, p1d_b
+   * - top
+     - rst_buf, rst, p2d_b, p2d, p2_b, p2
+   * - left, metal1
+     - vss, vdd
+
+``make signoff`` passes drc (the kit's KLayout deck and Magic's full rules),
+lvs (160 devices and 13 ports) and pex (77.3 fF of wiring) for the cell.
+
+Results
+-------
+
+From ``make signoff`` on the extracted cell. The schematic columns come from
+``signoff sim signoff/sc_integrator.toml clock --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -107,52 +132,74 @@ rst_delay_ns lies between 0.121 ns (ff_cold) and 0.163 ns (ss_cold).
      - delay_ns
      - phase2_ns
      - skew_ns
-     - cpu_s
+     - rst_delay_ns
+     - gap_ns, schematic
+     - phase2_ns, schematic
    * - tt
+     - 2.709
+     - 1.102
+     - 46.22
+     - 0.068
+     - 0.152
      - 1.968
-     - 0.799
      - 47.24
-     - 0.036
-     - 28.1
    * - tt_cold
+     - 2.715
+     - 1.110
+     - 46.20
+     - 0.072
+     - 0.156
      - 1.962
-     - 0.800
      - 47.24
-     - 0.038
-     - 34.7
    * - tt_hot
+     - 2.728
+     - 1.105
+     - 46.21
+     - 0.064
+     - 0.148
      - 1.994
-     - 0.807
      - 47.21
-     - 0.035
-     - 36.5
    * - ss_cold
+     - 3.241
+     - 1.325
+     - 45.47
+     - 0.088
+     - 0.188
      - 2.308
-     - 0.941
      - 46.76
-     - 0.046
-     - 32.5
    * - ss_hot
+     - 3.244
+     - 1.313
+     - 45.49
+     - 0.078
+     - 0.182
      - 2.337
-     - 0.945
      - 46.74
-     - 0.042
-     - 35.7
    * - ff_cold
+     - 2.305
+     - 0.945
+     - 46.77
+     - 0.063
+     - 0.136
      - 1.688
-     - 0.690
      - 47.63
-     - 0.033
-     - 30.2
    * - ff_hot
+     - 2.368
+     - 0.966
+     - 46.70
+     - 0.061
+     - 0.138
      - 1.753
-     - 0.714
      - 47.54
-     - 0.033
-     - 30.8
+
+The extracted cell is about 35% slower than the schematic. The kit's cell
+netlists carry no junction areas or perimeters, while the extraction gives
+every diffusion its own, and this outweighs the 77 fF of wiring. The skew is
+about one inv_2 delay, since each complement is its phase through one more
+inv_2. A clock run took 32 s to 40 s of CPU on the extracted cell (cpu_s).
 
 The gap is smallest at ff_cold. By hand it is the delay of the five cells
 after the delayed tap, plus the nand gate and the inv_2 of p2, less the inv_2
 of p1d. An ngspice run of a lone clkdlybuf4s50_1 from the kit's netlist,
 driving 5 fF with the ff library at −40 °C, gives 0.358 ns, so the five cells
-alone come to 1.79 ns, against 1.69 ns in the bench.
+alone come to 1.79 ns, against 1.69 ns in the bench on the schematic.

@@ -231,8 +231,8 @@ scheme that R2-1 proposed.
        recharging during a long reset.
      - The clock part: ``clkgen`` takes rst_buf from rst through one buf_2,
        and the clock bench, with the 20 µm gate on rst_buf, prints
-       rst_delay_ns of 0.121 ns to 0.163 ns over the corners on the
-       schematic. The reset itself
+       rst_delay_ns of 0.136 ns to 0.188 ns over the corners on the
+       extracted cell in ``make signoff``. The reset itself
        comes with the reset bench (12-cycle overload, then a reset), rows
        stress_overload, junction_fwd_overload and reset_hold, all still
        open.

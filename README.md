@@ -6,10 +6,9 @@ integrator on SKY130 at 1.8 V, built from `nfet_01v8`, `pfet_01v8` and
 sets the capacitors, the switches and the OTA, and a capacitive-divider
 brown-out detector on the same clock follows the integrator.
 
-The capacitor array (`cap_array`) and the bootstrapped switch (`bootsw`) are
-drawn, extracted and signed off, with the switch's ron and stress benches.
-The clock generator (`clkgen`) has its schematic, its clock bench and a
-layout of kit cells in two tapped rows that passes drc, lvs and pex. The
+The capacitor array (`cap_array`), the bootstrapped switch (`bootsw`) and the
+clock generator (`clkgen`) are drawn, extracted and signed off, with the
+switch's ron and stress benches and the clock bench. The
 sizing tool's `coeff` and `sweep` commands are written and tested. Every
 other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.

@@ -130,21 +130,18 @@ via1 $x0 $y v v
 set x1 [drop xnand2 A high_up]
 wire m2 0.2 [list $x0 $y $x0 [y_of high_up] $x1 [y_of high_up]]
 
-# a1: the nand output from below its A input, on to xp1
-lassign [contact xnand1 Y 0.57] x0 y
-lassign [contact xdly1_1 A] x1
-wire m1 0.17 [list $x0 $y $x1 $y $x1 [y_of mid]]
-via1 $x1 [y_of mid] v h
-set x2 [drop xp1 A mid]
-track mid $x1 $x2
-
-# a2 likewise in the upper row
-lassign [contact xnand2 Y 0.57] x0 y
-lassign [contact xdly2_1 A] x1
-wire m1 0.17 [list $x0 $y $x1 $y $x1 [y_of mid_up]]
-via1 $x1 [y_of mid_up] v h
-set x2 [drop xp2 A mid_up]
-track mid_up $x1 $x2
+# a1 and a2: each nand output from below its A input, to its delay chain and
+# its early driver
+proc nand_out {nand delay driver track} {
+    lassign [contact $nand Y 0.57] x0 y
+    lassign [contact $delay A] x1
+    wire m1 0.17 [list $x0 $y $x1 $y $x1 [y_of $track]]
+    via1 $x1 [y_of $track] v h
+    set x2 [drop $driver A $track]
+    track $track $x1 $x2
+}
+nand_out xnand1 xdly1_1 xp1 mid
+nand_out xnand2 xdly2_1 xp2 mid_up
 
 # a1d, a2d
 set x0 [drop xdly1_2 X high]

@@ -4,8 +4,11 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/sc_integrator.toml
 LAYOUTS := cap_array bootsw
+CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
+TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner)/nfet.csv build/gmid/$(corner)/pfet.csv)
+TABLE_INPUTS := gmid/tables.tcl lib/rawfile.tcl signoff/sc_integrator.limits.toml
 
-.PHONY: all layout test drc lvs pex signoff clean
+.PHONY: all layout tables test drc lvs pex signoff clean
 
 all: layout
 
@@ -18,6 +21,14 @@ build/gds/%.gds: layout/%.tcl $(wildcard lib/*.tcl)
 	cd build/layout/$* && ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
 	test -s $@ || { cat build/layout/$*/magic.log; exit 1; }
+
+tables: $(TABLES)
+
+build/gmid/%/nfet.csv: $(TABLE_INPUTS)
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl $* nfet $@
+
+build/gmid/%/pfet.csv: $(TABLE_INPUTS)
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl $* pfet $@
 
 test:
 	tclsh tests/all.tcl

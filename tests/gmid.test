@@ -1,0 +1,302 @@
+source [file join $::root lib gmid.tcl]
+
+proc gmid_case {name} {
+    file join $::root tests cases gmid_$name.csv
+}
+
+# the small table samples these multilinear functions, which trilinear interpolation reproduces exactly
+proc gmid_small {l vgs vds vsb} {
+    dict create \
+        id [expr {1e-6 * ($vgs - 0.3) * (1 + 0.5 * $vds) * (1 - 0.5 * $vsb) / $l}] \
+        gm [expr {1e-5 * (1 - $vgs) * (1 + $vds) * (1 - 0.25 * $vsb) / $l}] \
+        gds [expr {1e-7 * (1 + $vgs) * (2 - $vds) * (1 + $vsb) / $l}] \
+        cgg [expr {1e-15 * (1 + $vgs) * (1 + 0.1 * $vds) * (1 - 0.2 * $vsb) * $l}] \
+        vdsat [expr {0.05 + 0.5 * ($vgs - 0.3) + 0.01 * $vds - 0.02 * $vsb}]
+}
+
+# on a grid column gm/ID = 10 k (1 - vgs) / (vgs - 0.3), so vgs = (10 k + 0.3 gm/ID) / (10 k + gm/ID)
+proc gmid_small_vgs {gm_id vds vsb} {
+    set k [expr {(1 + $vds) * (1 - 0.25 * $vsb) / ((1 + 0.5 * $vds) * (1 - 0.5 * $vsb))}]
+    expr {(10 * $k + 0.3 * $gm_id) / (10 * $k + $gm_id)}
+}
+
+# every key of the expected dict, to 1e-12 relative
+proc gmid_same {result expected} {
+    set wrong {}
+    dict for {name value} $expected {
+        set got [dict get $result $name]
+        if {abs($got - $value) > 1e-12 * abs($value)} {
+            lappend wrong "$name $got, not $value"
+        }
+    }
+    return $wrong
+}
+
+proc gmid_message {script} {
+    catch {uplevel 1 $script} message
+    return $message
+}
+
+set small [gmid::load [gmid_case small]]
+
+test gmid-small-grid {the axes come sorted, whatever the order of the rows} -body {
+    gmid::grid $small
+} -result {l {0.5 1.0} vsb {0.0 0.4} vgs {0.4 0.5 0.6} vds {0.2 1.0}}
+
+test gmid-small-point {a grid point reads back the row of the file} -body {
+    gmid_same [gmid::at $small 1 0.5 1.0 0.4] {id 2.4e-07 gm 9e-06 gds 2.1e-07 cgg 1.518e-15 vdsat 0.152}
+} -result {}
+
+# id rises and gm falls along vgs, each in the lower and the upper segment
+foreach vgs {0.45 0.575} {
+    test gmid-small-vgs-$vgs "VGS $vgs V between grid points" -body {
+        gmid_same [gmid::at $small 0.5 $vgs 1.0 0] [gmid_small 0.5 $vgs 1.0 0]
+    } -result {}
+}
+
+# id rises and gds falls along vds
+test gmid-small-vds {VDS 0.6 V between grid points} -body {
+    gmid_same [gmid::at $small 0.5 0.5 0.6 0.4] [gmid_small 0.5 0.5 0.6 0.4]
+} -result {}
+
+# id falls and gds rises along vsb
+test gmid-small-vsb {VSB 0.1 V between grid points} -body {
+    gmid_same [gmid::at $small 1 0.6 0.2 0.1] [gmid_small 1 0.6 0.2 0.1]
+} -result {}
+
+test gmid-small-all-axes {VGS, VDS and VSB all between grid points} -body {
+    gmid_same [gmid::at $small 0.5 0.53 0.7 0.15] [gmid_small 0.5 0.53 0.7 0.15]
+} -result {}
+
+# gm/ID 40 at VDS 1 V and VSB 0: vgs = 76/160, and every quantity follows from the functions
+test gmid-small-gm-id-lower {gm/ID 40 falls in the lower VGS segment} -body {
+    set result [gmid::at_gm_id $small 0.5 40 1.0 0]
+    gmid_same $result {vgs 0.475 id 5.25e-07 gm 2.1e-05 gds 2.95e-07 cgg 8.1125e-16 vdsat 0.1475
+        gain 71.18644067796609}
+} -result {}
+
+test gmid-small-gm-id-upper {gm/ID 20 falls in the upper VGS segment, at 0.58 V} -body {
+    set result [gmid::at_gm_id $small 0.5 20 1.0 0]
+    gmid_same $result [dict merge [gmid_small 0.5 0.58 1.0 0] {vgs 0.58}]
+} -result {}
+
+test gmid-small-round-trip {VGS to gm/ID and back on a grid column} -body {
+    set point [gmid::at $small 1 0.5432 0.2 0.4]
+    set gm_id [expr {[dict get $point gm] / [dict get $point id]}]
+    gmid_same [gmid::at_gm_id $small 1 $gm_id 0.2 0.4] [dict merge $point {vgs 0.5432}]
+} -result {}
+
+# between grid columns the four answers at the same gm/ID are blended
+test gmid-small-gm-id-blend {gm/ID 30 at VDS 0.6 V and VSB 0.2 V, a quarter from each column} -body {
+    set expected [dict create vgs 0.0 id 0.0 gm 0.0 gds 0.0 cgg 0.0 vdsat 0.0]
+    foreach vds {0.2 1.0} {
+        foreach vsb {0 0.4} {
+            set vgs [gmid_small_vgs 30 $vds $vsb]
+            dict for {name value} [dict merge [gmid_small 0.5 $vgs $vds $vsb] [list vgs $vgs]] {
+                dict set expected $name [expr {[dict get $expected $name] + 0.25 * $value}]
+            }
+        }
+    }
+    dict set expected gain [expr {[dict get $expected gm] / [dict get $expected gds]}]
+    set result [gmid::at_gm_id $small 0.5 30 0.6 0.2]
+    list [gmid_same $result $expected] [expr {abs([dict get $result gm] / [dict get $result id] - 30) < 1e-12}]
+} -result {{} 1}
+
+# just inside and just outside each end of each axis
+foreach {axis low high} {vgs 0.4 0.6 vds 0.2 1.0 vsb 0 0.4} {
+    foreach {side value} [list \
+        low-inside [expr {$low + 1e-6}] high-inside [expr {$high - 1e-6}]] {
+        test gmid-range-$axis-$side "$axis $value is inside the table" -body {
+            set point [dict create vgs 0.5 vds 0.6 vsb 0.2]
+            dict set point $axis $value
+            dict with point {}
+            gmid_same [gmid::at $small 0.5 $vgs $vds $vsb] [gmid_small 0.5 $vgs $vds $vsb]
+        } -result {}
+    }
+    foreach {side value} [list \
+        low-outside [expr {$low - 1e-6}] high-outside [expr {$high + 1e-6}]] {
+        test gmid-range-$axis-$side "$axis $value is outside the table" -body {
+            set point [dict create vgs 0.5 vds 0.6 vsb 0.2]
+            dict set point $axis $value
+            dict with point {}
+            gmid::at $small 0.5 $vgs $vds $vsb
+        } -returnCodes error -match glob -result "[string toupper $axis] $value is outside gm/ID table *, which spans $low* to $high*"
+    }
+}
+
+# at VDS 1 V and VSB 0 gm/ID runs from 160/9 at VGS 0.6 V to 80 at VGS 0.4 V
+foreach {side gm_id vgs} [list \
+    low-inside [expr {160.0 / 9 * (1 + 1e-6)}] 0.6 high-inside [expr {80 * (1 - 1e-6)}] 0.4] {
+    test gmid-range-gm-id-$side "gm/ID $gm_id is inside the table" -body {
+        expr {abs([dict get [gmid::at_gm_id $small 0.5 $gm_id 1.0 0] vgs] - $vgs) < 1e-6}
+    } -result 1
+}
+foreach {side gm_id} [list low-outside [expr {160.0 / 9 * (1 - 1e-6)}] high-outside [expr {80 * (1 + 1e-6)}]] {
+    test gmid-range-gm-id-$side "gm/ID $gm_id is outside the table" -body {
+        gmid::at_gm_id $small 0.5 $gm_id 1.0 0
+    } -returnCodes error -match glob -result "gm/ID $gm_id is outside the 17.7778 to 80 that gm/ID table * gives at the grid point L 0.5 um, VDS 1.0 V, VSB 0.0 V"
+}
+
+test gmid-range-length {an L that the table does not hold fails} -body {
+    gmid::at $small 0.75 0.5 0.6 0.2
+} -returnCodes error -match glob -result {L 0.75 um is not in gm/ID table *, which has L = 0.5, 1.0 um}
+
+test gmid-range-garbled-request {a request that is not a number fails} -body {
+    gmid::at $small 0.5 0.5v 0.6 0.2
+} -returnCodes error -result {VGS '0.5v' is not a number}
+
+test gmid-missing-file {a missing table names make tables} -body {
+    gmid::load [gmid_case none]
+} -returnCodes error -match glob -result {no gm/ID table */tests/cases/gmid_none.csv; make tables builds it}
+
+test gmid-missing-corner {a corner that was not built names make tables} -body {
+    set folder [file join $::root build tests gmid empty]
+    file delete -force $folder
+    file mkdir $folder
+    gmid::table ss_hot nfet $folder
+} -returnCodes error -match glob -result {no gm/ID table */build/tests/gmid/empty/ss_hot/nfet.csv; make tables builds it}
+
+foreach {name expected} {
+    header {gm/ID table */gmid_header.csv: header is 'l_um,vsb_v,vgs_v,vds_v,id_a,gm_s_per_um,*', expected 'l_um,vsb_v,vgs_v,vds_v,id_a_per_um,gm_s_per_um,*'}
+    empty {gm/ID table */gmid_empty.csv: header is '', expected *}
+    cell {gm/ID table */gmid_cell.csv line 8: 'n/a' is not a number}
+    nan {gm/ID table */gmid_nan.csv line 20: 'nan' is not a number}
+    short {gm/ID table */gmid_short.csv line 12: 8 cells, 9 expected}
+    gap {gm/ID table */gmid_gap.csv has 23 rows, and its grid of 2 by 2 by 3 by 2 needs 24}
+    repeat {gm/ID table */gmid_repeat.csv line 15 repeats the point L, VSB, VGS, VDS = 0.5, 0.0, 0.4, 0.2}
+} {
+    test gmid-garbled-$name "a garbled table ($name) fails" -body {
+        gmid::load [gmid_case $name]
+    } -returnCodes error -match glob -result $expected
+}
+
+# the real tables against ngspice
+
+# a table that is missing or older than its generator is built here, so the comparison always runs
+proc gmid_build {tables} {
+    set targets [lmap table $tables {file join build gmid $table.csv}]
+    if {[catch {exec timeout 300 make -C $::root -j3 {*}$targets 2>@1} output]} {
+        error "make [join $targets] failed: $output"
+    }
+}
+
+# one device alone with its source off ground, on the includes that signoff writes for ss with
+# high res and cap; gm is the slope of the drain current over 1 mV either side
+proc gmid_operating_point {name temp device l vgs vds vsb} {
+    global env
+    set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
+        [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}] libs.tech combined]
+    set lines [list "* direct operating point of ${device}_01v8 for the gm/ID tables"]
+    foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $parameter"
+    }
+    foreach file {
+        continuous/parameters_fet_ss.spice continuous/parameters_res_high.spice
+        continuous/parameters_cap_high.spice continuous/models_global.spice continuous/models_fet.spice
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
+        continuous/models_capacitors.spice corners/ss.spice corners/ss/specialized_cells.spice
+        rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice
+    } {
+        lappend lines ".include [file join $kit $file]"
+    }
+
+    if {$device eq "nfet"} {
+        set source 0.2
+        set sign 1
+    } else {
+        set source 1.8
+        set sign -1
+    }
+    set gate [expr {$source + $sign * $vgs}]
+    lappend lines ".temp $temp" \
+        "vs s 0 $source" \
+        "vb b 0 [expr {$source - $sign * $vsb}]" \
+        "vg g 0 $gate" \
+        "vd d 0 [expr {$source + $sign * $vds}]" \
+        "x1 d g s b sky130_fd_pr__${device}_01v8 w=5 l=$l nf=1" \
+        .control]
+    foreach {label step} {mid 0 up 0.001 down -0.001} {
+        lappend lines "alter vg dc = [expr {$gate + $sign * $step}]" op \
+            "let current = [expr {-$sign}] * i(vd)" "echo \"id_$label = \$&current\""
+    }
+    lappend lines .endc .end
+
+    set folder [file join $::root build tests gmid $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder run.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ng_nomodcheck\nset ngbehavior=hsa"
+    close $handle
+
+    set previous [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec timeout 120 ngspice -b run.sp 2>@1} output]
+    } finally {
+        cd $previous
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^id_(\w+) = (\S+)$} $line -> label value]} {
+            dict set figures $label $value
+        }
+    }
+    if {$failed || [dict size $figures] != 3} {
+        error "ngspice in $folder gave no operating point: $output"
+    }
+    dict with figures {}
+    return [dict create id $mid gm [expr {($up - $down) / 0.002}]]
+}
+
+# the table's id and gm for 5 um beside the operating point's, with their difference
+proc gmid_against {label table op} {
+    set wrong {}
+    foreach quantity {id gm} {
+        set from_table [expr {5 * [dict get $table $quantity]}]
+        set direct [dict get $op $quantity]
+        set difference [expr {100 * ($from_table / $direct - 1)}]
+        puts [format "%s %s: table %.5e, operating point %.5e, %+.3f%%" \
+            $label $quantity $from_table $direct $difference]
+        if {abs($difference) > 2} {
+            lappend wrong $quantity
+        }
+    }
+    return $wrong
+}
+
+gmid_build {ss_cold/nfet ss_hot/nfet ss_hot/pfet}
+
+test gmid-real-grid {the built table holds the grid of the architecture} -body {
+    set grid [gmid::grid [gmid::table ss_cold nfet]]
+    list [dict get $grid l] [dict get $grid vsb] \
+        [llength [dict get $grid vgs]] [lindex [dict get $grid vgs] 0] [lindex [dict get $grid vgs] end] \
+        [llength [dict get $grid vds]] [lindex [dict get $grid vds] 0] [lindex [dict get $grid vds] end]
+} -result {{0.15 0.25 0.5 1.0 2.0} {0.0 0.2 0.4 0.9 1.3} 181 0.0 1.8 37 0.0 1.8}
+
+foreach {corner temp} {ss_cold -40 ss_hot 125} {
+    test gmid-real-$corner-nfet "nfet_01v8 at $corner, L 0.5 um, VGS 0.8 V, VDS 0.6 V, VSB 0.2 V" -body {
+        set table [gmid::at [gmid::table $corner nfet] 0.5 0.8 0.6 0.2]
+        set op [gmid_operating_point $corner-nfet $temp nfet 0.5 0.8 0.6 0.2]
+        gmid_against "$corner nfet" $table $op
+    } -result {}
+}
+
+test gmid-real-ss_hot-pfet {pfet_01v8 at ss_hot, L 1 um, |VGS| 1.0 V, |VDS| 0.6 V, |VSB| 0.4 V} -body {
+    set table [gmid::at [gmid::table ss_hot pfet] 1 1.0 0.6 0.4]
+    set op [gmid_operating_point ss_hot-pfet 125 pfet 1 1.0 0.6 0.4]
+    gmid_against "ss_hot pfet" $table $op
+} -result {}
+
+# the input pair's own points, off every grid: VDS 0.625 V and VSB 0.15 V over the tail node
+foreach {corner temp gm_id} {ss_hot 125 15 ss_cold -40 21} {
+    test gmid-real-$corner-gm-id "gm/ID $gm_id at $corner, L 0.5 um, VDS 0.625 V, VSB 0.15 V" -body {
+        set table [gmid::at_gm_id [gmid::table $corner nfet] 0.5 $gm_id 0.625 0.15]
+        set vgs [dict get $table vgs]
+        puts [format "%s nfet gm/ID %s: VGS %.4f V" $corner $gm_id $vgs]
+        set op [gmid_operating_point $corner-gm-id $temp nfet 0.5 $vgs 0.625 0.15]
+        gmid_against "$corner nfet gm/ID $gm_id" $table $op
+    } -result {}
+}

@@ -32,11 +32,6 @@ proc gmid_same {result expected} {
     return $wrong
 }
 
-proc gmid_message {script} {
-    catch {uplevel 1 $script} message
-    return $message
-}
-
 set small [gmid::load [gmid_case small]]
 
 test gmid-small-grid {the axes come sorted, whatever the order of the rows} -body {
@@ -161,6 +156,7 @@ foreach {name expected} {
     empty {gm/ID table */gmid_empty.csv: header is '', expected *}
     cell {gm/ID table */gmid_cell.csv line 8: 'n/a' is not a number}
     nan {gm/ID table */gmid_nan.csv line 20: 'nan' is not a number}
+    overflow {gm/ID table */gmid_overflow.csv line 5: '1e999' is not a number}
     short {gm/ID table */gmid_short.csv line 12: 8 cells, 9 expected}
     gap {gm/ID table */gmid_gap.csv has 23 rows, and its grid of 2 by 2 by 3 by 2 needs 24}
     repeat {gm/ID table */gmid_repeat.csv line 15 repeats the point L, VSB, VGS, VDS = 0.5, 0.0, 0.4, 0.2}
@@ -176,8 +172,9 @@ foreach {name expected} {
 proc gmid_build {tables} {
     set targets [lmap table $tables {file join build gmid $table.csv}]
     if {[catch {exec timeout 300 make -C $::root -j3 {*}$targets 2>@1} output]} {
-        error "make [join $targets] failed: $output"
+        return "make [join $targets] failed: $output"
     }
+    return ""
 }
 
 # one device alone with its source off ground, on the includes that signoff writes for ss with
@@ -267,10 +264,18 @@ proc gmid_against {label table op} {
     return $wrong
 }
 
-gmid_build {ss_cold/nfet ss_hot/nfet ss_hot/pfet}
+# a failed build fails each test below on its message, and leaves the other test files running
+set gmid_build_failure [gmid_build {ss_cold/nfet ss_hot/nfet ss_hot/pfet}]
+
+proc gmid_built {corner device} {
+    if {$::gmid_build_failure ne ""} {
+        error $::gmid_build_failure
+    }
+    gmid::table $corner $device
+}
 
 test gmid-real-grid {the built table holds the grid of the architecture} -body {
-    set grid [gmid::grid [gmid::table ss_cold nfet]]
+    set grid [gmid::grid [gmid_built ss_cold nfet]]
     list [dict get $grid l] [dict get $grid vsb] \
         [llength [dict get $grid vgs]] [lindex [dict get $grid vgs] 0] [lindex [dict get $grid vgs] end] \
         [llength [dict get $grid vds]] [lindex [dict get $grid vds] 0] [lindex [dict get $grid vds] end]
@@ -278,14 +283,14 @@ test gmid-real-grid {the built table holds the grid of the architecture} -body {
 
 foreach {corner temp} {ss_cold -40 ss_hot 125} {
     test gmid-real-$corner-nfet "nfet_01v8 at $corner, L 0.5 um, VGS 0.8 V, VDS 0.6 V, VSB 0.2 V" -body {
-        set table [gmid::at [gmid::table $corner nfet] 0.5 0.8 0.6 0.2]
+        set table [gmid::at [gmid_built $corner nfet] 0.5 0.8 0.6 0.2]
         set op [gmid_operating_point $corner-nfet $temp nfet 0.5 0.8 0.6 0.2]
         gmid_against "$corner nfet" $table $op
     } -result {}
 }
 
 test gmid-real-ss_hot-pfet {pfet_01v8 at ss_hot, L 1 um, |VGS| 1.0 V, |VDS| 0.6 V, |VSB| 0.4 V} -body {
-    set table [gmid::at [gmid::table ss_hot pfet] 1 1.0 0.6 0.4]
+    set table [gmid::at [gmid_built ss_hot pfet] 1 1.0 0.6 0.4]
     set op [gmid_operating_point ss_hot-pfet 125 pfet 1 1.0 0.6 0.4]
     gmid_against "ss_hot pfet" $table $op
 } -result {}
@@ -293,7 +298,7 @@ test gmid-real-ss_hot-pfet {pfet_01v8 at ss_hot, L 1 um, |VGS| 1.0 V, |VDS| 0.6 
 # the input pair's own points, off every grid: VDS 0.625 V and VSB 0.15 V over the tail node
 foreach {corner temp gm_id} {ss_hot 125 15 ss_cold -40 21} {
     test gmid-real-$corner-gm-id "gm/ID $gm_id at $corner, L 0.5 um, VDS 0.625 V, VSB 0.15 V" -body {
-        set table [gmid::at_gm_id [gmid::table $corner nfet] 0.5 $gm_id 0.625 0.15]
+        set table [gmid::at_gm_id [gmid_built $corner nfet] 0.5 $gm_id 0.625 0.15]
         set vgs [dict get $table vgs]
         puts [format "%s nfet gm/ID %s: VGS %.4f V" $corner $gm_id $vgs]
         set op [gmid_operating_point $corner-gm-id $temp nfet 0.5 $vgs 0.625 0.15]

@@ -82,6 +82,12 @@ recursion, then their largest relative and absolute differences.
     largest_rel_diff = 1.738e-16 at cycle 2
     largest_abs_diff_v = 8.674e-19 at cycle 2
 
+The OTA sizing to come reads gm/ID tables of `nfet_01v8` and `pfet_01v8`.
+`make tables` sweeps both devices at the seven corners in ngspice and writes
+`build/gmid/CORNER/DEVICE.csv`, and `lib/gmid.tcl` looks up current density,
+gm, gds, cgg, vdsat and gain at a given VGS or gm/ID. The reference "gm/ID
+tables" describes the columns, the grid and the lookup.
+
 An unknown option or command, a missing value, a garbled number, a
 capacitance or gain that is not above zero, a negative stray (`-cp` and `-cx`
 may be zero), fewer than one cycle or a plates value other than one or two
@@ -96,11 +102,12 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 |---|---|
 | design/ | SPICE schematics of the cells |
 | layout/ | Magic Tcl layout scripts |
-| lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader, the device-voltage measurement, and the sizing tool's number reader, closed form and charge model |
+| lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form and charge model |
+| gmid/ | the generator of the gm/ID tables |
 | benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
-| doc/ | datasheets, the design review and the reproduction of the reference essay, in reStructuredText |
+| doc/ | datasheets, the design review, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
 
 The locked files under `signoff/` are copies of the specification and are
 refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .`.

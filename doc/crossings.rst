@@ -46,7 +46,7 @@ to the specification's seven. The supply is taken 10% low, at 1.62 V.
 Results
 -------
 
-``bootsw`` on its extracted netlist and ``clkgen`` on its schematic, from
+Both cells on their extracted netlists, from
 ``signoff sim signoff/crossings.toml BENCH --corner CORNER``.
 
 .. list-table::
@@ -65,43 +65,44 @@ Results
      - 1.905
      - 1.307
      - 0.494
-     - 2.308
-     - 0.941
-     - 46.76
+     - 3.241
+     - 1.325
+     - 45.47
    * - ff_cold_caphigh
      - 131.1
      - 1.893
      - 1.390
      - 0.398
-     - 1.688
-     - 0.690
-     - 47.62
+     - 2.305
+     - 0.945
+     - 46.77
    * - ss_hot_lowvdd
      - 441.4
      - 1.736
      - 1.252
      - 0.283
-     - 2.934
-     - 1.186
-     - 45.90
+     - 4.102
+     - 1.660
+     - 44.29
    * - ff_hot_lowvdd
      - 438.9
      - 1.724
      - 1.183
      - 0.324
-     - 2.143
-     - 0.871
-     - 47.00
+     - 2.908
+     - 1.185
+     - 45.95
    * - ss_cold_lowvdd
      - 399.3
      - 1.722
      - 1.251
      - 0.397
-     - 3.319
-     - 1.353
-     - 45.34
+     - 4.713
+     - 1.930
+     - 43.40
 
-The clock generator holds its three rows at every crossing. The switch keeps
+The clock generator holds its three rows at every crossing, with the least
+margin on phase 2 at ss −40 °C and 1.62 V (43.40 ns against 43 ns). The switch keeps
 its stress under 1.98 V everywhere, but at 1.62 V its on-resistance passes
 the 400 Ω of the ron row at both hot corners (441 Ω at ss 125 °C and 439 Ω at
 ff 125 °C), because the boost falls with the supply. This miss stands on the

@@ -8,7 +8,7 @@ CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner)/nfet.csv build/gmid/$(corner)/pfet.csv)
 TABLE_INPUTS := gmid/tables.tcl lib/rawfile.tcl signoff/sc_integrator.limits.toml
 
-.PHONY: all layout tables test drc lvs pex signoff crossings clean
+.PHONY: all layout tables ota test drc lvs pex signoff crossings clean
 
 all: layout
 
@@ -30,6 +30,16 @@ build/gmid/%/nfet.csv: $(TABLE_INPUTS)
 build/gmid/%/pfet.csv: $(TABLE_INPUTS)
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl $* pfet $@
 
+# the sizer writes into build/ota, and the committed copies must match it
+OTA_ARGUMENTS := -fclk 10meg -settle 1e-3 -cload from_coeff
+build/ota/ota_fc.spice build/ota/ota_fc.predict: $(TABLES) ricstray.tcl lib/ota_sizer.tcl lib/gmid.tcl lib/units.tcl
+	mkdir -p build/ota
+	tclsh ricstray.tcl ota $(OTA_ARGUMENTS) -out build/ota > build/ota/ota.log
+
+ota: build/ota/ota_fc.spice
+	cmp build/ota/ota_fc.spice design/ota_fc.spice
+	cmp build/ota/ota_fc.predict design/ota_fc.predict
+
 test:
 	tclsh tests/all.tcl
 
@@ -37,7 +47,7 @@ test:
 drc lvs pex: layout
 	signoff run $(CONFIG) --only $@
 
-signoff: layout
+signoff: layout build/ota/ota_fc.spice
 	signoff run $(CONFIG)
 
 # the shortest bench of each block at the crossing corners, outside CI

@@ -2,15 +2,18 @@ set ricstray_root [file dirname [file normalize [info script]]]
 source [file join $ricstray_root lib units.tcl]
 source [file join $ricstray_root lib closed_form.tcl]
 source [file join $ricstray_root lib charge_model.tcl]
+source [file join $ricstray_root lib ota_sizer.tcl]
 
 namespace eval ricstray {
     # required options, then optional ones with their defaults
     variable commands {
         coeff {{cs cf cp} {cx 0.5p gain 1000 plates two}}
         sweep {{cs cf cp vin cycles} {cx 0.5p gain 1000 plates two}}
+        ota {{fclk settle cload} {out design}}
     }
     variable usage "usage: tclsh ricstray.tcl coeff -cs C -cf C -cp C \[-cx C -gain A -plates one|two\]
-       tclsh ricstray.tcl sweep -cs C -cf C -cp C -vin V -cycles N \[-cx C -gain A -plates one|two\]"
+       tclsh ricstray.tcl sweep -cs C -cf C -cp C -vin V -cycles N \[-cx C -gain A -plates one|two\]
+       tclsh ricstray.tcl ota -fclk F -settle E -cload from_coeff|C \[-out FOLDER\]"
 }
 
 proc ricstray::Value {name text} {
@@ -20,6 +23,14 @@ proc ricstray::Value {name text} {
                 error "-plates must be one or two, not '$text'"
             }
             return $text
+        }
+        out {
+            return $text
+        }
+        cload {
+            if {$text eq "from_coeff"} {
+                return $text
+            }
         }
         cycles {
             if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 1} {
@@ -33,9 +44,14 @@ proc ricstray::Value {name text} {
         error "-$name: $value"
     }
     switch -- $name {
-        cs - cf - gain {
+        cs - cf - gain - fclk - cload {
             if {$value <= 0} {
                 error "-$name must be above zero, not '$text'"
+            }
+        }
+        settle {
+            if {$value <= 0 || $value >= 1} {
+                error "-settle must lie between 0 and 1, not '$text'"
             }
         }
         cp - cx {
@@ -171,6 +187,38 @@ proc ricstray::sweep {options} {
     lappend lines \
         [format "largest_rel_diff = %.3e at cycle %d" $relative $relative_cycle] \
         [format "largest_abs_diff_v = %.3e at cycle %d" $absolute $absolute_cycle]
+    return [join $lines \n]
+}
+
+# sizes the OTA, writes its netlist and prediction into the out folder, and
+# prints the prediction of every corner
+proc ricstray::ota {options} {
+    dict with options {}
+    set command [format "tclsh ricstray.tcl ota -fclk %s -settle %s -cload %s" \
+        [units::format $fclk] [units::format $settle] \
+        [expr {$cload eq "from_coeff" ? $cload : [units::format $cload]}]]
+    set design [ota_sizer::size $fclk $settle $cload]
+    set figures [ota_sizer::predict $design]
+    file mkdir $out
+    set files [list [file join $out ota_fc.spice] [ota_sizer::netlist $design $command] \
+        [file join $out ota_fc.predict] [ota_sizer::prediction $figures $command]]
+    foreach {path text} $files {
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+
+    set lines [list [format "load = %s" [units::format [dict get $design load]]] \
+        [format "beta = %.4g" [dict get $design beta]] \
+        [format "gm_ss_hot = %s" [units::format [dict get $design gm]]] \
+        [format "fold_ratio = %d" [dict get $design fold_ratio]] \
+        [format "tail_margin_rest_v = %.4f" [lindex [dict get $design tail_margins] 0]] \
+        [format "tail_margin_imbalance_v = %.4f" [lindex [dict get $design tail_margins] 1]]]
+    dict for {role size} [dict get $design sizes] {
+        lassign $size width length fingers
+        lappend lines "$role w=$width l=$length nf=$fingers"
+    }
+    lappend lines [string trimright [ota_sizer::prediction $figures $command]]
     return [join $lines \n]
 }
 

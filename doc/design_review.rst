@@ -60,8 +60,11 @@ finding comes with a later part, as the last column states.
        fold sources and L 1 µm cascodes and mirror. The sizer checks the gain
        at both swing ends at every corner and rechecks both non-dominant
        poles.
-     - Comes with the OTA (``ota_fc``) and its layout, as ota_dc at
-       vout = 0.45 V and 1.35 V at ss_hot and ff_hot and as swing at ss_hot.
+     - ota_dc on the schematic of ``ota_fc`` as ``ricstray.tcl ota`` sized
+       it: 57.4 dB at 0.45 V and 55.0 dB at 1.35 V at ss_hot, 58.6 dB and
+       55.2 dB at ff_hot, and at least 70.4 dB at 0.9 V at every corner. The
+       extracted figures come with the OTA layout, and swing at ss_hot with
+       the integrator.
    * - DR-4
      - medium
      - At gm/ID 16 and ss −40 °C the input pair left the tail node at 0.10 V,
@@ -73,9 +76,12 @@ finding comes with a later part, as the last column states.
        near 0.15 V. The tail is at least 80 µm wide at L 1 µm. The fallback to
        vcm = 1.0 V is removed, because it put the switches at their worst
        point.
-     - Comes with the OTA and its layout, as the ss_cold operating point of
-       ``ota_fc`` with the tail's Vds − Vdsat ≥ 50 mV at rest and with 75 mV
-       of imbalance, and as a sizer test of gm at ss_hot.
+     - The sizer's check of the tail at ss_cold from the gm/ID tables, 90 mV
+       at rest and 64 mV with 75 mV of imbalance, with tests just inside and
+       just past 50 mV. The sizer aims at 0.744 mS at ss_hot, and ota_dc on
+       the schematic gives 0.731 mS there (52.9 MHz into 2.2 pF), under the
+       0.75 mS of the budget, which the settle row will judge. The ss_cold
+       operating point of the extracted cell comes with the OTA layout.
    * - DR-5
      - high
      - The OTA sizes lived only in the generated netlist, so tail_quarter
@@ -84,8 +90,10 @@ finding comes with a later part, as the last column states.
      - ``layout/ota_fc.tcl`` reads every W, L and finger count from
        ``design/ota_fc.spice``. The tail_quarter fault patches that file and
        is built with ``make layout``.
-     - Comes with the OTA layout, as tail_quarter caught by spec:settle with
-       LVS clean in the faulted copy.
+     - ``design/ota_fc.spice`` holds one device a line with w, l and nf, in
+       the form that the layout script will read. The catch comes with the
+       OTA layout, as tail_quarter caught by spec:settle with LVS clean in
+       the faulted copy.
    * - DR-6
      - medium
      - The benches read p2, p2d and sum, which were not labelled, and under a

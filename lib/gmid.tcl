@@ -34,8 +34,12 @@ proc gmid::load {path} {
     }
 
     set handle [open $path]
-    set lines [split [read $handle] \n]
+    set text [read $handle]
     close $handle
+    set lines [split $text \n]
+
+    # one look over the whole text spares the cell check on every line of a clean table
+    set suspect [regexp {[^-+.0-9eE,\n]|[eE]\+?[0-9]{3}} [string range $text [string first \n $text] end]]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
@@ -53,7 +57,7 @@ proc gmid::load {path} {
     foreach line [lrange $lines 1 end] {
         incr number
         if {[scan $line $format l vsb vgs vds id gm gds cgg vdsat rest] != $width
-            || [regexp {[^-+.0-9eE,]|[eE]\+?[0-9]{3}} $line]} {
+            || ($suspect && [regexp {[^-+.0-9eE,]|[eE]\+?[0-9]{3}} $line])} {
             lassign [Cells $path $number $line $width] l vsb vgs vds id gm gds cgg vdsat
         }
         set key [list $l $vsb $vgs $vds]

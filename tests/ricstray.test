@@ -120,7 +120,9 @@ test ricstray-sweep-zero-cycles {sweep refuses no cycles} -body {
 foreach {label arguments} {
     no-command {}
     unknown-command {frobnicate -cs 1p}
-    ota-not-written {ota -fclk 10meg -settle 1e-3 -cload from_coeff}
+    ota-no-settle {ota -fclk 10meg -cload from_coeff -out build/tests/ota/refused}
+    ota-settle-one {ota -fclk 10meg -settle 1 -cload from_coeff -out build/tests/ota/refused}
+    ota-garbled-load {ota -fclk 10meg -settle 1e-3 -cload 2pp -out build/tests/ota/refused}
     bod-not-written {bod -vref 0.9 -trip 1.62}
     strays-not-written {strays design/cap_array.spice}
     predict-not-written {predict -netlist x.spice -gain 1000 -corner tt}
@@ -175,12 +177,12 @@ test ricstray-messages {the messages name what is wrong} -body {
         [dict get [tool coeff -cs 1pp -cf 4p -cp 0.1p] message] \
         [dict get [tool coeff -cs 1p -cf 4p -cp -1a] message] \
         [dict get [tool sweep {*}$sweep_case -cycles 0] message] \
-        [dict get [tool ota] message]
+        [dict get [tool bod] message]
 } -match glob -result [list "ricstray: coeff: -cp has no value\n" \
     "ricstray: -cs: '1pp' is not a number\n" \
     "ricstray: -cp must not be below zero, not '-1a'\n" \
     "ricstray: -cycles must be a whole number of at least 1, not '0'\n" \
-    "ricstray: unknown command 'ota'*"]
+    "ricstray: unknown command 'bod'*"]
 
 # the largest difference, with the largest first and last, and two zeros
 test ricstray-largest-first {the largest relative and absolute differences in the first cycle} -body {

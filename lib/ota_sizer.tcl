@@ -1,0 +1,520 @@
+source [file join [file dirname [file normalize [info script]]] gmid.tcl]
+
+namespace eval ota_sizer {
+    namespace export size predict netlist prediction worst
+
+    variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
+    variable hot {tt_hot ss_hot ff_hot}
+    variable vdd 1.8
+    variable vcm 0.9
+    variable ibias 10e-6
+    variable tail_ratio 10
+    variable swing {0.45 0.9 1.35}
+
+    # integrator around the OTA, from the capacitor array and the switches
+    variable cs 979.6e-15
+    variable cf 3.918e-12
+    variable sum_strays 0.35e-12
+    variable next_stage 1e-12
+    variable output_wiring 0.15e-12
+
+    # phase 1 holds the output at a feedback factor near 0.9 with a lighter
+    # load, reset closes the loop at 1 with about 1.35 pF
+    variable phase1 {0.9 1.55e-12}
+    variable reset {1.0 1.35e-12}
+
+    # linear settling has the part of the phase that the non-overlap, the
+    # switch turn-on and slewing leave
+    variable linear_share 0.55
+
+    # triode devices of the cascode bias, set in ngspice so that both cascode
+    # gates keep about 0.1 V over vdsat from -40 to 125 C
+    variable pfet_triode {5 2}
+    variable nfet_triode {1.5 2}
+
+    # drain junction and overlap per um of width on a folded node
+    variable junction_per_um 0.8e-15
+
+    variable finger_max 25.0
+
+    # folder of the gm/ID tables, build/gmid when empty
+    variable tables ""
+}
+
+proc ota_sizer::Table {corner device} {
+    variable tables
+    return [gmid::table $corner $device $tables]
+}
+
+# vgs at which a device carries the given current density
+proc ota_sizer::Vgs_for {table l density vds vsb} {
+    set low 0.0
+    set high 1.8
+    if {[dict get [gmid::at $table $l $high $vds $vsb] id] < $density} {
+        error "no gate voltage up to 1.8 V gives [format %.3g $density] A/um at L $l um, VDS $vds V, VSB $vsb V"
+    }
+    for {set step 0} {$step < 26} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[dict get [gmid::at $table $l $middle $vds $vsb] id] < $density} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# small-signal values of a device of width w carrying current at vds and vsb
+proc ota_sizer::Device {corner device l w current vds vsb} {
+    set table [Table $corner $device]
+    set vgs [Vgs_for $table $l [expr {$current / $w}] $vds $vsb]
+    set point [gmid::at $table $l $vgs $vds $vsb]
+    set result [dict create vgs $vgs]
+    foreach name {gm gds cgg} {
+        dict set result $name [expr {[dict get $point $name] * $w}]
+    }
+    dict set result vdsat [dict get $point vdsat]
+
+    # the tables hold no gmb, so it is the slope of the current against vsb
+    set low [expr {max($vsb - 0.05, 0.0)}]
+    set high [expr {min($vsb + 0.05, 1.3)}]
+    set slope [expr {([dict get [gmid::at $table $l $vgs $vds $low] id]
+        - [dict get [gmid::at $table $l $vgs $vds $high] id]) / ($high - $low)}]
+    dict set result gmb [expr {$slope * $w}]
+    return $result
+}
+
+# current of a device of width w at a set vgs
+proc ota_sizer::Current {corner device l w vgs vds vsb} {
+    return [expr {$w * [dict get [gmid::at [Table $corner $device] $l $vgs $vds $vsb] id]}]
+}
+
+# bisection on a function that rises with its argument
+proc ota_sizer::Root {function low high target} {
+    if {[{*}$function $low] > $target || [{*}$function $high] < $target} {
+        error "no solution of $function = $target between $low and $high"
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$function $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# the corner whose figure is largest, or least, first listed wins a tie
+proc ota_sizer::worst {figures {sense largest}} {
+    set best ""
+    dict for {corner value} $figures {
+        if {$best eq "" || ($sense eq "largest" ? $value > $best_value : $value < $best_value)} {
+            set best $corner
+            set best_value $value
+        }
+    }
+    if {$best eq ""} {
+        error "no corner to choose from"
+    }
+    return $best
+}
+
+# width in whole fingers of at most finger_max, on a 0.5 um step, off the
+# 3 um and 3.5 um fingers whose ff bins fail the model check
+proc ota_sizer::Fingers {width} {
+    variable finger_max
+    set count [expr {int(ceil($width / $finger_max))}]
+    set finger [expr {ceil(2.0 * $width / $count) / 2.0}]
+    if {$finger in {3.0 3.5}} {
+        set finger 4.0
+    }
+    return [list [expr {$count * $finger}] $count]
+}
+
+# width at which a device runs at the given vdsat, at its own worst corner
+proc ota_sizer::Width_for_vdsat {device l current vdsat vds vsb corners} {
+    set widths {}
+    foreach corner $corners {
+        set table [Table $corner $device]
+        set low 0.3
+        set high 3000.0
+        set check [Device $corner $device $l $high $current $vds $vsb]
+        if {[dict get $check vdsat] > $vdsat} {
+            error "a $device of L $l um cannot reach a vdsat of $vdsat V at [format %.3g $current] A at $corner"
+        }
+        for {set step 0} {$step < 24} {incr step} {
+            set middle [expr {sqrt($low * $high)}]
+            if {[dict get [Device $corner $device $l $middle $current $vds $vsb] vdsat] > $vdsat} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        dict set widths $corner $high
+    }
+    set corner [worst $widths]
+    return [list [dict get $widths $corner] $corner]
+}
+
+proc ota_sizer::Load {cx} {
+    variable cs
+    variable cf
+    variable sum_strays
+    variable next_stage
+    variable output_wiring
+    set around [expr {$cs + $cx + $sum_strays}]
+    set beta [expr {$cf / ($cf + $around)}]
+    set load [expr {$next_stage + $output_wiring + $cf * $around / ($cf + $around)}]
+    return [list $beta $load]
+}
+
+proc ota_sizer::size {fclk settle cload} {
+    variable vdd
+    variable vcm
+    variable ibias
+    variable tail_ratio
+    variable linear_share
+    variable hot
+    variable corners
+
+    if {$settle <= 0 || $settle >= 1} {
+        error "-settle must lie between 0 and 1, not $settle"
+    }
+    set tail [expr {$tail_ratio * $ibias}]
+    set half [expr {$tail / 2}]
+    set linear [expr {$linear_share / (2.0 * $fclk)}]
+    set periods [expr {log(1.0 / $settle)}]
+
+    # input pair for gm at ss_hot, the load following its own gate capacitance;
+    # the tail runs at a far lower vds than its diode, so the pair is sized on
+    # the current that the tail gives at ss_hot and not on the mirror ratio
+    set cx 0.1e-12
+    set vtail 0.2
+    set vfold [expr {$vdd - 0.25}]
+    set pair_current $tail
+    for {set round 0} {$round < 2} {incr round} {
+        set share [expr {$pair_current / 2}]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            lassign [Load $cx] beta load
+            if {$cload ne "from_coeff"} {
+                set load $cload
+            }
+            set gm [expr {$load * $periods / ($beta * $linear)}]
+            set ratio [expr {$gm / $share}]
+            set vds [expr {$vfold - $vtail}]
+            set table [Table ss_hot nfet]
+            if {[catch {gmid::at_gm_id $table 0.5 $ratio $vds $vtail} point]} {
+                error "the input pair cannot give gm = [format %.3g $gm] S at gm/ID [format %.1f $ratio]\
+                       at ss_hot, which -fclk [format %.3g $fclk] asks: $point"
+            }
+            lassign [Fingers [expr {$share / [dict get $point id]}]] input_width input_fingers
+            set cold [Device ss_cold nfet 0.5 $input_width $half $vds $vtail]
+            set vtail [expr {$vcm - [dict get $cold vgs]}]
+            set cx [expr {[dict get [Device tt nfet 0.5 $input_width $half $vds $vtail] cgg] * 0.5}]
+        }
+
+        # tail at ss_cold, with 75 mV of imbalance on the pair
+        set imbalance [Imbalance ss_cold $input_width $tail [expr {$vfold - $vtail}] $vtail 0.075]
+        set headroom [expr {min($vtail, $imbalance)}]
+        set target [expr {$headroom - 0.05}]
+        if {$target <= 0.02} {
+            error "the tail has [format %.0f [expr {1000 * $headroom}]] mV at ss_cold, which leaves no room for its vdsat"
+        }
+        lassign [Width_for_vdsat nfet 1 $tail $target $target 0 ss_cold] tail_width
+        lassign [Fingers [expr {max($tail_width, 80.0)}]] tail_width tail_fingers
+        set diode [Vgs_for [Table ss_hot nfet] 1 [expr {$tail / $tail_width}] 0.65 0]
+        set pair_current [Current ss_hot nfet 1 $tail_width $diode $vtail 0]
+    }
+    set vdsat [dict get [Device ss_cold nfet 1 $tail_width $tail $vtail 0] vdsat]
+    set margins [list [expr {$vtail - $vdsat}] [expr {$imbalance - $vdsat}]]
+    tail_check {*}$margins
+
+    # fold sources carry 1.3 times the tail's largest slewing current
+    set largest 0.0
+    foreach corner $corners {
+        set diode [Vgs_for [Table $corner nfet] 1 [expr {$ibias * $tail_ratio / $tail_width}] 0.65 0]
+        set current [Current $corner nfet 1 $tail_width $diode [expr {$vtail + 0.17}] 0]
+        set largest [expr {max($largest, $current)}]
+    }
+    set fold_ratio [expr {int(ceil(1.3 * $largest / $ibias))}]
+    set fold [expr {$fold_ratio * $ibias}]
+    set branch [expr {$fold - $half}]
+
+    # the pfet stack shares vdd - 1.35 V at the top of the range
+    set top [expr {$vdd - [lindex $::ota_sizer::swing end]}]
+    lassign [Width_for_vdsat pfet 2 $fold 0.2 0.3 0 $hot] fold_width fold_corner
+    lassign [Fingers $fold_width] fold_width fold_fingers
+    lassign [Width_for_vdsat pfet 1 $branch 0.15 0.2 0.25 $hot] cascode_width cascode_corner
+    lassign [Fingers $cascode_width] cascode_width cascode_fingers
+    lassign [Width_for_vdsat nfet 1 $branch 0.15 0.2 0.25 $hot] ncascode_width
+    lassign [Fingers $ncascode_width] ncascode_width ncascode_fingers
+    lassign [Width_for_vdsat nfet 1 $branch 0.15 0.25 0 $hot] mirror_width
+    lassign [Fingers $mirror_width] mirror_width mirror_fingers
+    if {0.2 + 0.15 + 0.05 > $top} {
+        error "the pfet stack needs 0.4 V above the top of the range, and only $top V is left"
+    }
+
+    # bias replicas at 10 uA
+    set diode_width [expr {$tail_width / $tail_ratio}]
+    set sizes [dict create \
+        input [list $input_width 0.5 $input_fingers] \
+        tail [list $tail_width 1 $tail_fingers] \
+        fold [list $fold_width 2 $fold_fingers] \
+        pcascode [list $cascode_width 1 $cascode_fingers] \
+        ncascode [list $ncascode_width 1 $ncascode_fingers] \
+        mirror [list $mirror_width 1 $mirror_fingers] \
+        reference [list $diode_width 1 1] \
+        sink [list $diode_width 1 1] \
+        fold_gate [list [Round [expr {$fold_width / $fold_ratio}]] 2 1] \
+        pcascode_gate [list [Round [expr {$cascode_width * $ibias / $branch}]] 1 1] \
+        ncascode_gate [list [Round [expr {$ncascode_width * $ibias / $branch}]] 1 1] \
+        ptriode [list {*}$::ota_sizer::pfet_triode 1] \
+        ntriode [list {*}$::ota_sizer::nfet_triode 1]]
+    return [dict create sizes $sizes fold_ratio $fold_ratio tail $tail fold $fold \
+        branch $branch beta $beta load $load gm $gm vtail $vtail cx $cx tail_margins $margins \
+        fold_corner $fold_corner cascode_corner $cascode_corner]
+}
+
+# the tail's vds over its vdsat at ss_cold, at rest and with the pair unbalanced
+proc ota_sizer::tail_check {rest unbalanced} {
+    foreach margin [list $rest $unbalanced] name {rest imbalance} {
+        if {$margin < 0.05} {
+            error "the tail keeps [format %.1f [expr {1000 * $margin}]] mV over vdsat at ss_cold\
+                   with the pair at $name, under the 50 mV it needs"
+        }
+    }
+}
+
+proc ota_sizer::Round {width} {
+    return [expr {max(0.42, round($width * 10) / 10.0)}]
+}
+
+# tail node with inn the given amount below inp, the pair sharing the tail
+proc ota_sizer::Imbalance {corner width tail vds vsb offset} {
+    variable vcm
+    set function [list ota_sizer::Sharing $corner $width $tail $vds $vsb $offset]
+    set first [Root $function [expr {$tail * 0.5}] [expr {$tail * 0.999}] 0.0]
+    set vgs [dict get [Device $corner nfet 0.5 $width $first $vds $vsb] vgs]
+    return [expr {$vcm - $vgs}]
+}
+
+# gate voltage difference of the pair less the offset, for the inp side current
+proc ota_sizer::Sharing {corner width tail vds vsb offset first} {
+    set one [dict get [Device $corner nfet 0.5 $width $first $vds $vsb] vgs]
+    set two [dict get [Device $corner nfet 0.5 $width [expr {$tail - $first}] $vds $vsb] vgs]
+    return [expr {$one - $two - $offset}]
+}
+
+# fold node and mirror drain from the cascode bias replicas at a corner
+proc ota_sizer::Bias {corner design} {
+    variable vdd
+    variable ibias
+    set sizes [dict get $design sizes]
+
+    # pfet side: xb5 in triode from vdd to yp, xb6 a diode from yp to vcp
+    lassign [dict get $sizes ptriode] triode_width triode_length
+    lassign [dict get $sizes pcascode_gate] replica_width
+    set yp [Root [list ota_sizer::Ptriode $corner $triode_width $triode_length $replica_width] \
+        [expr {$vdd - 0.6}] [expr {$vdd - 0.005}] [expr {-$ibias}]]
+
+    # nfet side: xb10 in triode from vss to yn, xb9 a diode from vcn to yn
+    lassign [dict get $sizes ntriode] triode_width triode_length
+    lassign [dict get $sizes ncascode_gate] replica_width
+    set yn [Root [list ota_sizer::Ntriode $corner $triode_width $triode_length $replica_width] \
+        0.005 0.6 $ibias]
+
+    # the replicas run at the cascodes' density, so each cascode's source
+    # sits where its replica's does
+    return [list $yp $yn]
+}
+
+# current of the pfet triode device when the replica diode sits on yp, negated
+# so that it rises with yp
+proc ota_sizer::Ptriode {corner width length replica yp} {
+    variable vdd
+    variable ibias
+    set vsb [expr {$vdd - $yp}]
+    set vsg [Vgs_for [Table $corner pfet] 1 [expr {$ibias / $replica}] 0.9 [expr {min($vsb, 1.3)}]]
+    set gate [expr {min($vdd - ($yp - $vsg), 1.8)}]
+    return [expr {-[Current $corner pfet $length $width $gate [expr {$vdd - $yp}] 0]}]
+}
+
+proc ota_sizer::Ntriode {corner width length replica yn} {
+    variable ibias
+    set vgs [Vgs_for [Table $corner nfet] 1 [expr {$ibias / $replica}] 0.9 [expr {min($yn, 1.3)}]]
+    return [Current $corner nfet $length $width [expr {min($yn + $vgs, 1.8)}] $yn 0]
+}
+
+# gain at one output level, and the small-signal values that the poles need
+proc ota_sizer::Point {corner design vout} {
+    variable vdd
+    variable vcm
+    variable ibias
+    variable tail_ratio
+    set sizes [dict get $design sizes]
+    lassign [Bias $corner $design] vfold vmirror
+
+    lassign [dict get $sizes tail] tail_width
+    set diode [Vgs_for [Table $corner nfet] 1 [expr {$ibias * $tail_ratio / $tail_width}] 0.65 0]
+    set vtail [dict get $design vtail]
+    set tail [Current $corner nfet 1 $tail_width $diode $vtail 0]
+
+    lassign [dict get $sizes fold] fold_width
+    lassign [dict get $sizes fold_gate] gate_width
+    set vsg [Vgs_for [Table $corner pfet] 2 [expr {$ibias / $gate_width}] 0.9 0]
+    set fold [Current $corner pfet 2 $fold_width $vsg [expr {$vdd - $vfold}] 0]
+    set branch [expr {$fold - $tail / 2}]
+    if {$branch <= 0} {
+        error "at $corner the fold sources give [format %.3g $fold] A, less than half the tail"
+    }
+
+    lassign [dict get $sizes input] width
+    set input [Device $corner nfet 0.5 $width [expr {$tail / 2}] [expr {$vfold - $vtail}] $vtail]
+    lassign [dict get $sizes pcascode] width
+    set pcascode [Device $corner pfet 1 $width $branch [expr {$vfold - $vout}] [expr {$vdd - $vfold}]]
+    set fold_device [Device $corner pfet 2 $fold_width $fold [expr {$vdd - $vfold}] 0]
+    lassign [dict get $sizes ncascode] width
+    set ncascode [Device $corner nfet 1 $width $branch [expr {$vout - $vmirror}] $vmirror]
+    lassign [dict get $sizes mirror] width
+    set mirror [Device $corner nfet 1 $width $branch $vmirror 0]
+
+    set up [expr {([dict get $pcascode gm] + [dict get $pcascode gmb]) / ([dict get $pcascode gds] \
+        * ([dict get $fold_device gds] + [dict get $input gds]))}]
+    set down [expr {([dict get $ncascode gm] + [dict get $ncascode gmb])
+        / ([dict get $ncascode gds] * [dict get $mirror gds])}]
+    set rout [expr {$up * $down / ($up + $down)}]
+    set gain [expr {[dict get $input gm] * $rout}]
+    return [dict create gain $gain tail $tail fold $fold branch $branch vfold $vfold vmirror $vmirror \
+        input $input pcascode $pcascode ncascode $ncascode mirror $mirror fold_device $fold_device]
+}
+
+proc ota_sizer::Margin {crossover fold_pole mirror_pole} {
+    set degrees [expr {180.0 / acos(-1)}]
+    return [expr {90.0 - $degrees * atan($crossover / $fold_pole) - 0.5 * $degrees * atan($crossover / $mirror_pole)}]
+}
+
+# predicted figures of every corner
+proc ota_sizer::predict {design} {
+    variable corners
+    variable swing
+    variable junction_per_um
+    variable phase1
+    variable reset
+    variable vdd
+    set sizes [dict get $design sizes]
+    set two_pi [expr {2 * acos(-1)}]
+    set result {}
+    foreach corner $corners {
+        set gains {}
+        foreach vout $swing {
+            set point [Point $corner $design $vout]
+            lappend gains [expr {20 * log10([dict get $point gain])}]
+            if {$vout == 0.9} {
+                set middle $point
+            }
+        }
+        set gm [dict get $middle input gm]
+        set load [dict get $design load]
+        set ugf [expr {$gm / ($two_pi * $load)}]
+
+        # fold node: the cascode's source side and the drains on it
+        lassign [dict get $sizes fold] fold_width
+        lassign [dict get $sizes input] input_width
+        lassign [dict get $sizes pcascode] cascode_width
+        set fold_cap [expr {0.67 * [dict get $middle pcascode cgg] \
+            + $junction_per_um * ($fold_width + $input_width + $cascode_width)}]
+        set fold_pole [expr {[dict get $middle pcascode gm] / ($two_pi * $fold_cap)}]
+        lassign [dict get $sizes mirror] mirror_width
+        lassign [dict get $sizes ncascode] ncascode_width
+        set mirror_cap [expr {2 * 0.67 * [dict get $middle mirror cgg] \
+            + $junction_per_um * ($ncascode_width + $cascode_width)}]
+        set mirror_pole [expr {[dict get $middle mirror gm] / ($two_pi * $mirror_cap)}]
+
+        set margins {}
+        foreach {beta cl} [list 1.0 $load [dict get $design beta] $load {*}$phase1 {*}$reset] {
+            lappend margins [Margin [expr {$beta * $gm / ($two_pi * $cl)}] $fold_pole $mirror_pole]
+        }
+        set slew [expr {[dict get $middle tail] / $load / 1e6}]
+        set current [expr {2 * [dict get $middle fold] + 3 * $::ota_sizer::ibias}]
+        dict set result $corner [dict create \
+            gain_db [lindex $gains 1] gain_lo_db [lindex $gains 0] gain_hi_db [lindex $gains 2] \
+            ugf_mhz [expr {$ugf / 1e6}] pm_open_deg [lindex $margins 0] pm2_deg [lindex $margins 1] \
+            pm1_deg [lindex $margins 2] pmrst_deg [lindex $margins 3] fold_pole_mhz [expr {$fold_pole / 1e6}] \
+            mirror_pole_mhz [expr {$mirror_pole / 1e6}] slew_v_per_us $slew \
+            idd_ua [expr {$current * 1e6}]]
+    }
+    return $result
+}
+
+# drain and source strips of 0.29 um per finger, drains inside
+proc ota_sizer::Junctions {width fingers} {
+    set finger [expr {double($width) / $fingers}]
+    set drains [expr {($fingers + 1) / 2}]
+    set sources [expr {$fingers / 2 + 1}]
+    return [format "ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
+        [expr {$drains * 0.29 * $finger}] [expr {$sources * 0.29 * $finger}] \
+        [expr {$drains * 2 * (0.29 + $finger)}] [expr {$sources * 2 * (0.29 + $finger)}]]
+}
+
+proc ota_sizer::netlist {design command} {
+    set sizes [dict get $design sizes]
+    set lines [list "* written by $command" ".subckt ota_fc inp inn out vdd vss ibias"]
+    foreach {group devices} {
+        "input pair and tail" {
+            xm1 {fl inp tail vss} nfet input
+            xm2 {fr inn tail vss} nfet input
+            xm5 {tail ibias vss vss} nfet tail
+        }
+        "fold sources and pfet cascodes" {
+            xm6 {fl vbpf vdd vdd} pfet fold
+            xm7 {fr vbpf vdd vdd} pfet fold
+            xm8 {mir vcp fl vdd} pfet pcascode
+            xm9 {out vcp fr vdd} pfet pcascode
+        }
+        "nfet cascodes and mirror" {
+            xm10 {mir vcn nl vss} nfet ncascode
+            xm11 {out vcn nr vss} nfet ncascode
+            xm12 {nl mir vss vss} nfet mirror
+            xm13 {nr mir vss vss} nfet mirror
+        }
+        "reference and fold source gate" {
+            xb1 {ibias ibias vss vss} nfet reference
+            xb4 {vbpf ibias vss vss} nfet sink
+            xb3 {vbpf vbpf vdd vdd} pfet fold_gate
+        }
+        "pfet cascode gate" {
+            xb7 {vcp ibias vss vss} nfet sink
+            xb5 {yp vcp vdd vdd} pfet ptriode
+            xb6 {vcp vcp yp vdd} pfet pcascode_gate
+        }
+        "nfet cascode gate" {
+            xb8 {vcn vbpf vdd vdd} pfet fold_gate
+            xb9 {vcn vcn yn vss} nfet ncascode_gate
+            xb10 {yn vcn vss vss} nfet ntriode
+        }
+    } {
+        lappend lines "" "* $group"
+        foreach {name nodes device role} $devices {
+            lassign [dict get $sizes $role] width length fingers
+            set model sky130_fd_pr__${device}_01v8
+            lappend lines "$name $nodes $model w=$width l=$length nf=$fingers [Junctions $width $fingers]"
+        }
+    }
+    lappend lines "" ".ends ota_fc"
+    return "[join $lines \n]\n"
+}
+
+proc ota_sizer::prediction {figures command} {
+    set names {gain_db gain_lo_db gain_hi_db ugf_mhz pm_open_deg pm2_deg pm1_deg pmrst_deg fold_pole_mhz
+        mirror_pole_mhz slew_v_per_us idd_ua}
+    set lines [list "# written by $command" "corner [join $names]"]
+    dict for {corner values} $figures {
+        set row [list $corner]
+        foreach name $names {
+            lappend row [format %.4g [dict get $values $name]]
+        }
+        lappend lines [join $row]
+    }
+    return "[join $lines \n]\n"
+}

@@ -8,8 +8,10 @@ brown-out detector on the same clock follows the integrator.
 
 The capacitor array (`cap_array`), the bootstrapped switch (`bootsw`) and the
 clock generator (`clkgen`) are drawn, extracted and signed off, with the
-switch's ron and stress benches and the clock bench. The
-sizing tool's `coeff` and `sweep` commands are written and tested. Every
+switch's ron and stress benches and the clock bench. The folded-cascode OTA
+(`ota_fc`) is sized by the tool and simulated at the schematic with its
+ota_dc bench, and its layout is still to be drawn. The sizing tool's `coeff`,
+`sweep` and `ota` commands are written and tested. Every
 other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.
 
@@ -19,10 +21,14 @@ other cell, bench, command and fault is still open and stands in
     make test       # the Tcl tests, closing with "N passed, N failed"
 
 `make signoff` first runs `make layout`, which writes every GDS into
-`build/gds/` from the Magic scripts under `layout/`, and then judges what was
-built with `signoff run signoff/sc_integrator.toml`. `make drc`, `make lvs` and
+`build/gds/` from the Magic scripts under `layout/`, and sizes the OTA again
+into `build/ota/` from the gm/ID tables, which it builds first into
+`build/gmid/`. It then judges what was built with
+`signoff run signoff/sc_integrator.toml`, whose rebuilt check holds the
+committed OTA files equal to the new ones. `make drc`, `make lvs` and
 `make pex` build the layouts in the same way and run one check of that
-configuration with `--only`. `make clean` removes `build/`.
+configuration with `--only`. `make crossings` runs the shortest bench of each
+block at the crossing corners, outside CI. `make clean` removes `build/`.
 
 ## Tools
 
@@ -81,7 +87,19 @@ recursion, then their largest relative and absolute differences.
     largest_rel_diff = 1.738e-16 at cycle 2
     largest_abs_diff_v = 8.674e-19 at cycle 2
 
-The OTA sizing to come reads gm/ID tables of `nfet_01v8` and `pfet_01v8`.
+    tclsh ricstray.tcl ota -fclk F -settle E -cload from_coeff|C [-out FOLDER]
+
+`ota` sizes the folded-cascode OTA from the gm/ID tables, each device at
+the corner that is worst for it, and writes `ota_fc.spice` and
+`ota_fc.predict` into the folder (`design/` by default), with the predicted
+gain at 0.45 V, 0.9 V and 1.35 V, the unity-gain frequency, the phase
+margins, the poles, the slew rate and the current of every corner. A target
+that no sizing reaches stops it with a message that names the limiting
+device. `make ota` writes both files into `build/ota/` and compares them with
+the committed ones. The reference "Folded-cascode OTA" gives the sizing and
+the prediction against simulation.
+
+The sizer reads gm/ID tables of `nfet_01v8` and `pfet_01v8`.
 `make tables` sweeps both devices at the seven corners in ngspice and writes
 `build/gmid/CORNER/DEVICE.csv`, and `lib/gmid.tcl` looks up current density,
 gm, gds, cgg, vdsat and gain at a given VGS or gm/ID. The reference "gm/ID
@@ -91,7 +109,7 @@ An unknown option or command, a missing value, a garbled number, a
 capacitance or gain that is not above zero, a negative stray (`-cp` and `-cx`
 may be zero), fewer than one cycle or a plates value other than one or two
 stops the tool with a message on stderr and exit status 1, and nothing is
-printed on stdout. The commands `ota`, `bod`, `strays` and `predict` are not
+printed on stdout. The commands `bod`, `strays` and `predict` are not
 written yet and are refused as unknown. The equations, and every figure of
 the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 

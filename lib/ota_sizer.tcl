@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] gmid.tcl]
+source [file join [file dirname [file normalize [info script]]] units.tcl]
 
 namespace eval ota_sizer {
     namespace export size predict netlist prediction worst
@@ -36,6 +37,10 @@ namespace eval ota_sizer {
     variable junction_per_um 0.8e-15
 
     variable finger_max 25.0
+
+    # past this the pair runs so deep in weak inversion that its own gate
+    # capacitance eats the gm it adds
+    variable input_limit 250.0
 
     # folder of the gm/ID tables, build/gmid when empty
     variable tables ""
@@ -107,6 +112,9 @@ proc ota_sizer::Root {function low high target} {
 
 # the corner whose figure is largest, or least, first listed wins a tie
 proc ota_sizer::worst {figures {sense largest}} {
+    if {$sense ni {largest least}} {
+        error "worst picks the largest or the least, not '$sense'"
+    }
     set best ""
     dict for {corner value} $figures {
         if {$best eq "" || ($sense eq "largest" ? $value > $best_value : $value < $best_value)} {
@@ -204,11 +212,18 @@ proc ota_sizer::size {fclk settle cload} {
             set ratio [expr {$gm / $share}]
             set vds [expr {$vfold - $vtail}]
             set table [Table ss_hot nfet]
+            set asked "which -fclk [units::format $fclk] and a load of [units::format $load] ask"
             if {[catch {gmid::at_gm_id $table 0.5 $ratio $vds $vtail} point]} {
                 error "the input pair cannot give gm = [format %.3g $gm] S at gm/ID [format %.1f $ratio]\
-                       at ss_hot, which -fclk [format %.3g $fclk] asks: $point"
+                       at ss_hot, $asked: $point"
             }
-            lassign [Fingers [expr {$share / [dict get $point id]}]] input_width input_fingers
+            set width [expr {$share / [dict get $point id]}]
+            if {$width > $::ota_sizer::input_limit} {
+                error "the input pair would need [format %.0f $width] um for gm = [format %.3g $gm] S\
+                       at gm/ID [format %.1f $ratio] at ss_hot, $asked, past its\
+                       [format %.0f $::ota_sizer::input_limit] um limit"
+            }
+            lassign [Fingers $width] input_width input_fingers
             set cold [Device ss_cold nfet 0.5 $input_width $half $vds $vtail]
             set vtail [expr {$vcm - [dict get $cold vgs]}]
             set cx [expr {[dict get [Device tt nfet 0.5 $input_width $half $vds $vtail] cgg] * 0.5}]

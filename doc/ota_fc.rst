@@ -28,7 +28,9 @@ The sizer takes each device at the corner that is worst for it.
    slewing leave. At 10 MHz that is 0.744 mS at ss_hot. The tail runs at a
    Vds near 0.2 V against about 0.65 V on its diode, so at ss_hot it gives
    about 92 µA rather than 100 µA, and the pair is sized on that current, at
-   a gm/ID near 16: 64.5 µm at L = 0.5 µm.
+   a gm/ID near 16: 64.5 µm at L = 0.5 µm. The pair is then close to weak
+   inversion, and its width grows fast with the clock. The sizer stops past
+   250 µm, which the tests find at about 10.5 MHz with the same arguments.
 #. The tail mirrors 10 times ibias at L = 1 µm and is sized at ss_cold, so
    that its Vds stays 50 mV over its vdsat at rest and with 75 mV of
    imbalance on the pair. The 80 µm minimum meets this.

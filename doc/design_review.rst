@@ -14,9 +14,11 @@ A second reading of the architecture and of the specification found four more
 cases, R2-1 to R2-4. They were read and not simulated, and the figures in their
 rows come from hand calculation only.
 
-At this stage the capacitor array (cell ``cap_array``) and the bootstrapped
-switch (cell ``bootsw``) are built and signed off. The test of every other
-finding comes with a later part, as the last column states.
+At this stage the capacitor array (``cap_array``), the bootstrapped switch
+(``bootsw``) and the clock generator (``clkgen``) are built and signed off,
+and the OTA (``ota_fc``) and the integrator (``sc_integrator``) are simulated
+at the schematic. The test of every other finding comes with a later part,
+as the last column states.
 
 .. list-table::
    :header-rows: 1
@@ -110,17 +112,21 @@ finding comes with a later part, as the last column states.
        error that the fault is meant to expose.
      - coeff also prints coeff_mag_err_pct, a project row at 0.5% that
        one_plate_bottom targets. spec:coeff_err stays as a second entry.
-     - Comes with the coeff bench and the one_plate_bottom fault, which must
-       fail coeff_mag_err with a value that matches Cp/Cs from ``strays`` on
-       the faulted extraction.
+     - The coeff bench prints coeff_mag_err_pct, and one_plate_bottom is a
+       fault on it and on coeff_err. On the schematic the fault reads 0.245%
+       at tt, a stray of 0.33% of Cs against 0.43% by hand, under the 0.5%
+       row, so it is caught on coeff_err only. The catch on coeff_mag_err,
+       against Cp/Cs from ``strays`` on the faulted extraction, comes with the
+       integrator layout and stands on the open list.
    * - DR-8
      - medium
      - ngspice reports i(vdd) = −1 mA for a 1.8 kΩ load on 1.8 V, so an
        idd_ma taken as the mean of i(vdd) would be negative and would meet its
        lone maximum by its sign alone.
      - idd_ma is −1000 times the mean of i(vdd).
-     - Comes with the coeff bench, as a case with a 1.8 kΩ load that must
-       print idd_ma = 1.00.
+     - A test of the coeff bench on a stand-in with 1.8 kΩ from vdd to vss,
+       which prints idd_ma = 1.01 with the bench's 10 µA of ibias, as the
+       hand figure gives.
    * - DR-9
      - high
      - At about 46 s of CPU per simulated µs for 110 transistors at
@@ -153,9 +159,9 @@ finding comes with a later part, as the last column states.
        model over the bench's input sequence with the extracted strays,
        instead of the closed form alone. The in-circuit gain that this fix
        first used is replaced under R2-2.
-     - Comes with the coeff bench and the charge model, as a tool test against
-       an ngspice deck of an ideal-gain OTA at A = 398 and 1000 within 0.005%
-       and as coeff_predict at every corner.
+     - The coeff bench runs one unmeasured cycle after reset. The charge model
+       over the bench's sequence, its test against an ideal-gain OTA deck at
+       A = 398 and 1000, and coeff_predict are not built yet.
    * - R2-1
      - high
      - The boost capacitor of a ``bootsw`` is charged only while the switch
@@ -208,9 +214,10 @@ finding comes with a later part, as the last column states.
        in the bench and in the tool's prediction. Timing both signs and
        sizing the fold sources above the largest tail current during slewing
        is the suggested way.
-     - Not built yet. settle run at both input signs will show it. The case
-       stands on the open list ``signoff/pending`` as
-       ``review:sc_integrator:settle_negative_step``.
+     - The settle bench times both signs in one run and reports the slower.
+       On the schematic the negative step takes 13.8 ns to 18.7 ns and the
+       positive 15.9 ns to 26.1 ns over the corners. The prediction of both
+       signs comes with the settling model.
 
 The architecture as changed for R2-1 to R2-4 was read once more, together
 with the specification, hunting faults between the parts. That pass used

@@ -1,0 +1,225 @@
+Switched-capacitor integrator
+=============================
+
+``sc_integrator`` is a single-ended, non-inverting, stray-insensitive
+integrator. The sampling capacitor Cs (two 489.8 fF MiM units) is switched at
+both plates and integrates into the summing node (sum) of ``ota_fc``, with
+the feedback capacitor Cf (eight units) from sum to vout, so the output moves
+by Cs/Cf = 0.25 times vin − vcm each clock cycle. In phase 1 the bottom plate
+of Cs (cs_bot) takes vin and its top plate (cs_top) sits on vcm. In phase 2
+the bottom plate goes to vcm and the top plate meets sum. The top plate of
+each MiM faces the summing side, because it carries the smaller stray.
+
+The switch on the top plate opens on the early phase and the switch on the
+bottom plate on the delayed phase, so the charge that the late switch leaves
+behind does not depend on the signal. Every Cs switch is a ``bootsw``. The
+reset switch across Cf is a plain nfet_01v8 (20 µm, L = 0.15 µm, two fingers)
+whose gate is driven to vdd by rst_buf, so it holds from power-up for as long
+as rst is high. ``clkgen`` makes the phases and rst_buf from clk and rst.
+
+The schematic is ``design/sc_integrator.spice``. The layout is not drawn yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - input
+     - signal, full scale vcm ± 0.4 V
+   * - vcm
+     - input
+     - analog ground, 0.9 V, on the OTA's non-inverting input and the
+       reference side of the switches
+   * - vout
+     - output
+     - integrator output
+   * - clk
+     - input
+     - 10 MHz, 50% duty, phase 1 while high
+   * - rst
+     - input
+     - reset, active high, shorts Cf
+   * - ibias
+     - input
+     - 10 µA into the OTA's diode
+   * - vdd
+     - supply
+     - 1.8 V
+   * - vss
+     - supply
+     - ground and substrate
+
+Switches and phases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - tracked side (a)
+     - far side (b)
+     - clock pair
+     - closes
+     - opens
+   * - xs1
+     - vcm
+     - cs_top
+     - p1, p1_b
+     - phase 1
+     - first
+   * - xs1d
+     - vin
+     - cs_bot
+     - p1d, p1d_b
+     - phase 1
+     - after p1
+   * - xs2
+     - cs_top
+     - sum
+     - p2, p2_b
+     - phase 2
+     - first
+   * - xs2d
+     - vcm
+     - cs_bot
+     - p2d, p2d_b
+     - phase 2
+     - after p2
+   * - xreset
+     - sum
+     - vout
+     - rst_buf
+     - while rst is high
+     - when rst falls
+
+Benches
+-------
+
+Both benches take vdd from the corner, drive ibias with 10 µA from vdd, load
+vout with 1 pF and run at reltol = 1e-5 with the full-scale input.
+
+``benches/coeff.sp`` resets the integrator in cycle 0, integrates vcm in
+cycle 1 without measuring it, then vcm + 0.4 V in cycles 2 and 3 and
+vcm − 0.4 V in cycles 4 and 5. vout is read at the end of each phase 2. The
+coefficient is the mean rise less the mean fall over 0.8 V, so a constant
+injection step cancels. It prints coeff_dev_pct (signed, against 0.25),
+coeff_err_pct (its magnitude), coeff_mag_err_pct (the magnitude of the
+coefficient against 0.25, which keeps a one-plate stray visible), idd_ma
+(−1000 times the mean of i(vdd) over the measured cycles, the 10 µA of ibias
+included) and the in-circuit gain of the OTA, −Δvout/Δsum between the ends
+of cycles 3 and 5, for information.
+
+``benches/settle.sp`` resets, samples vcm + 0.4 V in one phase 1 and holds clk
+low so that phase 2 lasts 0.5 µs, then resets again and does the same with
+vcm − 0.4 V. Each step starts where p2 rises through half of vdd and ends at
+the last time that vout lies more than 0.1 mV (0.1% of the 0.1 V step) from
+its final value. settle_ns is the slower of the two signs. The final value is
+the straight line through vout over the last 200 ns of the long phase. At
+125 °C the on switches leak about 2 nA into the summing node, and vout drifts
+on by 0.1 µV/ns to 0.35 µV/ns after it has settled, which a single final
+value would count as 150 ns to 230 ns of settling. The drift is printed. A
+window in which vout never leaves the band stops the bench with an error.
+
+Results on the schematic
+------------------------
+
+From ``make signoff``, on the schematic of every cell and 40 mismatch
+samples at tt for coeff_mismatch. The whole run took 7 min 53 s of wall time
+on 8 cores (54 min of CPU), the faults 132 s of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - coeff_dev_pct
+     - idd_ma
+     - settle_pos_ns
+     - settle_neg_ns
+     - gain_in_circuit
+   * - tt
+     - −0.080
+     - 0.296
+     - 19.6
+     - 16.1
+     - 3871
+   * - tt_cold
+     - −0.078
+     - 0.290
+     - 18.8
+     - 15.0
+     - 4081
+   * - tt_hot
+     - −0.092
+     - 0.302
+     - 16.3
+     - 15.0
+     - 3127
+   * - ss_cold
+     - −0.068
+     - 0.289
+     - 15.9
+     - 16.0
+     - 4327
+   * - ss_hot
+     - −0.078
+     - 0.302
+     - 20.4
+     - 18.7
+     - 3273
+   * - ff_cold
+     - −0.090
+     - 0.290
+     - 18.4
+     - 13.8
+     - 3820
+   * - ff_hot
+     - −0.114
+     - 0.302
+     - 26.1
+     - 17.8
+     - 2959
+
+coeff_err (at most 0.5%), settle (at most 40 ns), idd (at most 1 mA) and
+coeff_mag_err are met at every corner. Over the 40 samples the signed
+deviation runs from −0.181% to +0.011%, a three sigma of 0.096% against
+0.5%. The rows stay on the open list until the layout is extracted.
+
+A coeff run took 41 s of CPU at tt and a settle run 41 s (cpu_s). The
+architecture's budget, which is for the extracted netlist, is 30 s for coeff
+and 45 s for settle, so coeff is already over its line on the schematic and
+will need fewer time steps or a split once the layout exists.
+
+Checks against a second calculation
+-----------------------------------
+
+Coefficient at tt. The closed form of the two-plate gain error is
+(1 + (Cx + Cs + Cp)/Cf)/A. With the in-circuit gain A = 3871, Cs = 979.6 fF,
+Cf = 3918 fF, about 80 fF on sum (half of the input device's 145 fF of cgg,
+as the sizer counts it, and the overlaps of xs2 and xreset) and about 4.2 fF
+of overlap on cs_top, it gives 0.033%. The bench reads −0.080%. The remaining
+0.047% is not in the closed form: the switches' charge left on Cs that
+depends on the signal, and what is left of settling.
+
+Settling at tt. With no wiring on the schematic, β is
+3918 / (3918 + 979.6 + 80 + 4.2) = 0.786 and the load 1 pF plus Cf in series
+with Cs + Cx + Cp, 1.84 pF. ota_dc gives 63.6 MHz into 2.2 pF, so about
+76 MHz into 1.84 pF, βfu = 60 MHz and τ = 2.66 ns. 0.1% takes 6.9τ =
+18.4 ns, and the 1.1 ns from p2 to p2d before charge moves brings it to
+19.5 ns, against 19.6 ns for the positive step.
+
+one_plate_bottom. The fault puts the top plate of Cs on vcm and switches the
+bottom plate, so the stray on cs_bot joins Cs. On the schematic that stray is
+only the gate overlap of xsw in xs1d and of xsw and xin in xs2 (the models
+give no junction without drawn areas), about 4.2 fF by hand, or 0.43% of Cs.
+The coeff bench reads coeff_mag_err_pct = 0.245% at tt, which with the
+two-plate error of −0.080% taken out is a stray of 0.33% of Cs (3.2 fF). The
+fault is caught on coeff_err (200.2%, the sign) but not yet on coeff_mag_err,
+which needs the bottom plate's own stray of the layout (14.8 fF to vss in the
+extracted capacitor array) and stands on the open list until then.
+cf_halved draws Cf as four units and doubles the coefficient, which
+coeff_err catches at 99.8% at tt.

@@ -10,7 +10,9 @@ The capacitor array (`cap_array`), the bootstrapped switch (`bootsw`) and the
 clock generator (`clkgen`) are drawn, extracted and signed off, with the
 switch's ron and stress benches and the clock bench. The folded-cascode OTA
 (`ota_fc`) is sized by the tool and simulated at the schematic with its
-ota_dc bench, and its layout is still to be drawn. The sizing tool's `coeff`,
+ota_dc bench, and the integrator (`sc_integrator`) is assembled at the
+schematic with its coeff and settle benches and the faults one_plate_bottom
+and cf_halved. Their layouts are still to be drawn. The sizing tool's `coeff`,
 `sweep` and `ota` commands are written and tested. Every
 other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.

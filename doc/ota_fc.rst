@@ -196,10 +196,17 @@ corners and misses at two, tt_cold by 23% and ss_cold by 27%, both too low.
 At the swing ends the prediction is too low by more than 20% at 1.35 V at
 every corner, by up to 7.6 dB (ss_hot), and at 0.45 V at tt_cold, ss_cold
 and ff_cold. At 1.35 V the pfet cascode sits near the edge of saturation,
-where its gds changes fast with Vds, so a few millivolts of error in the
-sizer's fold node (its replica bias is read from the tables, not solved with
-the whole cell) move the predicted gain by decibels. These misses stand
-with the gain_predict row on the open list.
+where its gds changes fast with Vds. The tables hold one width (5 µm), and
+the 21.9 µm replica diode of the pfet cascode gate falls in another model
+bin: at tt its Vsg reads 1.150 V from the tables against 1.161 V in ngspice,
+so the sizer's fold node lies 12 mV below the simulated 1.575 V, and that
+moves the predicted gain at 1.35 V by decibels.
+
+A post script on ota_dc (``benches/gain_predict.tcl``) prints gain_delta_db,
+the largest magnitude of the simulated less the predicted gain over the
+three levels, and the project row gain_predict holds it to 3 dB. On the
+schematic it reads 2.5 dB (ff_cold) to 7.6 dB (ss_hot), met at ff_cold and
+tt_cold only, and the row stands on the open list.
 
 The phase margin above is that of the open loop into 2.2 pF. The sizer also
 predicts the margin in phase 2 (β = 0.741, 2.17 pF), phase 1 (β = 0.9,

@@ -196,9 +196,10 @@ corners and misses at two, tt_cold by 23% and ss_cold by 27%, both too low.
 At the swing ends the prediction is too low by more than 20% at 1.35 V at
 every corner, by up to 7.6 dB (ss_hot), and at 0.45 V at tt_cold, ss_cold
 and ff_cold. At 1.35 V the pfet cascode sits near the edge of saturation,
-where its gds changes fast with Vds. The tables hold one width (5 µm), and
-the 21.9 µm replica diode of the pfet cascode gate falls in another model
-bin: at tt its Vsg reads 1.150 V from the tables against 1.161 V in ngspice,
+where its gds changes fast with Vds. The tables hold one width (5 µm), scaled
+per micron, and the 21.9 µm replica diode of the pfet cascode gate does not
+scale exactly: at tt its Vsg reads 1.150 V from the tables against 1.161 V in
+an ngspice operating point of the cell,
 so the sizer's fold node lies 12 mV below the simulated 1.575 V, and that
 moves the predicted gain at 1.35 V by decibels.
 

@@ -186,6 +186,14 @@ proc stress::devices {netlist deck paths} {
             set model [lindex $match 2]
             set prefix $prefix.$part
         }
+        # a path may end on a kit fet itself, such as a plain reset switch
+        if {[regexp {^sky130_fd_pr__([np])fet_} $model -> kind]} {
+            if {[llength $nodes] != 4} {
+                error "$path: a $model needs 4 nodes, not [llength $nodes]"
+            }
+            lappend found [list [string tolower $path] $kind {*}$nodes]
+            continue
+        }
         set under [Flatten $cells $model [PortMap $cells $model $nodes $path] $prefix]
         if {![llength $under]} {
             error "$path: $model holds no mos device"

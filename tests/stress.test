@@ -322,3 +322,15 @@ test raw-padded-header {a raw file from ngspice -r, whose point count is padded 
     set data [rawfile::read_real $raw]
     list $padded [expr {[dict get $data points] > 100}] [lindex [dict get $data names] 0]
 } -result {1 1 time}
+
+test stress-device-path {a path that ends on a kit fet names that device alone} -body {
+    lassign [stress_sim device-path $stress_cells {
+xdut n1 n2 n3 outer
+v1 n1 0 1.0
+v2 n2 0 1.9
+v3 n3 0 0.2
+}] folder deck raw
+    set figures [dict get [stress_post $folder $raw $stress_cells $deck xdut.xother] figures]
+    list [stress::devices $stress_cells $deck xdut.xother] [dict get $figures stress_max_v] \
+        [lrange [dict get $figures stress] 0 1]
+} -result {{{xdut.xother n n2 n3 n3 0}} 1.7000 {xdut.xother gd}}

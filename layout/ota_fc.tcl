@@ -43,6 +43,7 @@ proc check_body {device} {
 # blocks: x0 x1 of the slot, straps {net y ...} on metal2 across the slot,
 # and the nets that drop on metal3 to the tracks, in their order along x
 set blocks {}
+set reach {}
 
 proc strap_via {x y} {
     via1 $x $y v h
@@ -331,12 +332,18 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-proc drop {x ys track} {
+# a via onto a track, which then reaches at least that far along x
+proc track_via {key x} {
+    via3 $x [dict get $::tracks $key]
+    dict lappend ::reach $key $x
+}
+
+proc drop {x ys key} {
     foreach y $ys {
         via2 $x $y
     }
-    via3 $x $track
-    set ends [list {*}$ys $track]
+    track_via $key $x
+    set ends [list {*}$ys [dict get $::tracks $key]]
     rect m3 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ends]
 }
 
@@ -355,19 +362,15 @@ foreach block $blocks {
                     lappend ys $y
                 }
             }
-            drop [expr {$x0 + ($i + 0.5) * $step}] $ys [dict get $tracks $side,$net]
+            drop [expr {$x0 + ($i + 0.5) * $step}] $ys $side,$net
             incr i
         }
     }
 }
 
-# metal4 tracks the whole width, and the risers
-dict for {key y} $tracks {
-    rect m4 0 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
-}
 dict for {net x} $risers {
-    via3 $x [dict get $tracks low,$net]
-    via3 $x [dict get $tracks high,$net]
+    track_via low,$net $x
+    track_via high,$net $x
     rect m3 [expr {$x - 0.2}] [dict get $tracks low,$net] [expr {$x + 0.2}] [dict get $tracks high,$net]
 }
 
@@ -380,7 +383,7 @@ foreach y [list $tap_n_low $tap_n_high] {
     via2 $west [expr {$y + 0.205}]
 }
 rect m3 [expr {$west - 0.2}] [expr {$tap_n_low + 0.205}] [expr {$west + 0.2}] [dict get $tracks low,vss]
-via3 $west [dict get $tracks low,vss]
+track_via low,vss $west
 
 foreach y [list $tap_p_low $tap_p_high] {
     tap nsd 0.3 $y [expr {$right_p + 0.3}] [expr {$y + 0.41}]
@@ -388,11 +391,20 @@ foreach y [list $tap_p_low $tap_p_high] {
     via2 $west [expr {$y + 0.205}]
 }
 rect m3 [expr {$west - 0.2}] [dict get $tracks high,vdd] [expr {$west + 0.2}] [expr {$tap_p_high + 0.205}]
-via3 $west [dict get $tracks high,vdd]
+track_via high,vdd $west
 rect nwell 0 [expr {$tap_p_low - 0.4}] [expr {$right_p + 0.6}] [expr {$tap_p_high + 0.81}]
 
-# ports on the west ends of their tracks
-foreach {name side} {inp low inn low ibias low out low vss low vdd high} {
+# metal4 tracks, each as far as its vias; ports on the west ends
+set ports {inp low inn low ibias low out low vss low vdd high}
+foreach {name side} $ports {
+    dict lappend reach $side,$name 0.25
+}
+dict for {key y} $tracks {
+    set xs [dict get $reach $key]
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
+}
+foreach {name side} $ports {
     set y [dict get $tracks $side,$name]
     pin $name m4 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
 }

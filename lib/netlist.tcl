@@ -32,13 +32,9 @@ proc netlist::fail {path number message} {
 proc netlist::parse {path number line} {
     variable models
     variable sizes
-    if {[catch {llength $line}]} {
-        fail $path $number "cannot read '$line'"
-    }
-
     set positional {}
     set parameters {}
-    foreach word $line {
+    foreach word [regexp -all -inline {\S+} $line] {
         if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
             set key [string tolower $key]
             if {$value eq ""} {

@@ -192,9 +192,10 @@ proc draw_pair {a b cx cy} {
         rect m1 [expr {$x0 + 0.02}] [expr {$bar - 0.115}] [expr {$x1 - 0.02}] [expr {$bar + 0.115}]
     }
 
-    # strips; drains of A above the centre line, of B as far below it
-    set offset [expr {$w / 4.0}]
-    set levels [dict create A [expr {$cy + $offset}] B [expr {$cy - $offset}] tail $cy]
+    # strips; the two drain straps sit 0.8 um apart, one track pitch, so
+    # that fl and fr on neighbouring tracks get drops of one length
+    set drains [expr {$cy + $w / 4.0}]
+    set levels [dict create A [expr {$drains - 0.4}] B [expr {$drains + 0.4}] tail [expr {$cy - $w / 4.0}]]
     for {set k 0} {$k <= $n} {incr k} {
         set x [expr {$strip0 + $k * $p}]
         rect ndiffc [expr {$x - 0.085}] [expr {$cy - $half + 0.06}] [expr {$x + 0.085}] [expr {$cy + $half - 0.06}]
@@ -211,7 +212,7 @@ proc draw_pair {a b cx cy} {
 
     # the cell's nodes of the pair, mirrored about its centre
     set straps [list $gate_a [dict get $bars A] $gate_b [dict get $bars B] \
-        $drain_a [dict get $levels A] $drain_b [dict get $levels B] $tail $cy]
+        $drain_a [dict get $levels A] $drain_b [dict get $levels B] $tail [dict get $levels tail]]
     return [list $straps [list $gate_a $drain_a $tail $drain_b $gate_b] $pattern]
 }
 

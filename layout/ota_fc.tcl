@@ -8,6 +8,13 @@ set devices [netlist::devices $root/design/ota_fc.spice ota_fc]
 set row_n {xb1 xb4 xb7 xb10 xb9 xm5 xm12 xm10 pair xm11 xm13}
 set row_p {xb3 xb8 xb5 xb6 xm6 xm8 xm9 xm7}
 
+set placed [string map {pair "xm1 xm2"} [concat $row_n $row_p]]
+foreach device $devices {
+    if {[dict get $device name] ni $placed} {
+        error "[dict get $device name] of design/ota_fc.spice has no place in the rows"
+    }
+}
+
 # metal3 drops and metal4 tracks, by centre
 set drop_pitch 1.0
 set track_pitch 0.8
@@ -255,7 +262,9 @@ proc place_row {names x direction align} {
     return [expr {$x - $::slot_gap}]
 }
 
-# heights, bottom up: substrate tap, nfet row, tap, tracks, nwell tap, pfet row, nwell tap
+# heights, bottom up: substrate tap, nfet row, tap, tracks, nwell tap, pfet row, nwell tap;
+# a kit device stands 0.44 um past its diffusion at each end, and the pair
+# carries its second gate bar above and the dummies' contacts below
 set margin 2.0
 set tallest_n 0
 foreach name $row_n {
@@ -286,8 +295,7 @@ foreach net [lsort $nets_low] {
 }
 set tracks_high [expr {$tracks_low + [dict size $tracks] * $track_pitch + 0.6}]
 
-# the pfet row's tracks are known only once it is placed, so place it at a
-# height that leaves room for every net
+# upper tracks for every net of a pfet, so the pfet row can go above them
 set nets_high {}
 foreach device $devices {
     if {[string match *pfet* [dict get $device model]]} {

@@ -171,10 +171,9 @@ as the last column states.
      - vout must stay at vcm for as long as rst is high, from power-up on.
        Two reset switches clocked on alternate phases were suggested here,
        and R3-1 replaces them with one plain nfet_01v8 on rst_buf.
-     - Not built yet. A long-reset bench with rst high from power-up will
-       show it, since the present benches reset for one cycle only. The case
-       stands on the open list ``signoff/pending`` as
-       ``review:sc_integrator:reset_from_power_up``.
+     - The reset bench ramps vdd with rst high and holds the reset for four
+       cycles: vout stays within 2.07 mV of vcm at every corner on the
+       schematic (reset_hold, at most 10 mV).
    * - R2-2
      - high
      - The coeff post script feeds coeff_predict with the in-circuit gain of
@@ -247,10 +246,11 @@ scheme that R2-1 proposed.
      - The clock part: ``clkgen`` takes rst_buf from rst through one buf_2,
        and the clock bench, with the 20 µm gate on rst_buf, prints
        rst_delay_ns of 0.136 ns to 0.188 ns over the corners on the
-       extracted cell in ``make signoff``. The reset itself
-       comes with the reset bench (12-cycle overload, then a reset), rows
-       stress_overload, junction_fwd_overload and reset_hold, all still
-       open.
+       extracted cell in ``make signoff``. The reset bench
+       (12-cycle overload, then a reset) on the schematic meets reset_hold
+       (2.07 mV at worst) and stress_overload (1.961 V at worst), and misses
+       junction_fwd_overload at every corner, through xcharge's well during
+       the power-up ramp, which stands on the open list.
    * - R3-2
      - medium
      - A MiM boost capacitor tuned for a 1.497 V boost at tt gave 1.541 V at

@@ -125,6 +125,14 @@ on by 0.1 µV/ns to 0.35 µV/ns after it has settled, which a single final
 value would count as 150 ns to 230 ns of settling. The drift is printed. A
 window in which vout never leaves the band stops the bench with an error.
 
+``benches/reset.sp`` ramps vdd from 0 V in 100 ns with rst high and vin at
+vcm + 0.4 V, holds the reset for four cycles, releases it for a 12-cycle
+overload, in which vout saturates and sum drifts away from vcm, and resets
+again for two cycles. reset_err_mv is the larger |vout − vcm| at the end of
+the two resets. The deck saves only the nodes of the four ``bootsw`` and the
+reset switch, and ``lib/stress.tcl`` reads them for stress_max_v and
+junction_fwd_v over the whole run, as the stress bench of ``bootsw`` does.
+
 Results on the schematic
 ------------------------
 
@@ -193,6 +201,72 @@ A coeff run took 41 s of CPU at tt and a settle run 41 s (cpu_s). The
 architecture's budget, which is for the extracted netlist, is 30 s for coeff
 and 45 s for settle, so coeff is already over its line on the schematic and
 will need fewer time steps or a split once the layout exists.
+
+Reset and overload on the schematic
+-----------------------------------
+
+From ``signoff sim signoff/sc_integrator.toml reset --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reset_err_mv
+     - vout, sum at the end of the overload (V)
+     - stress_max_v
+     - junction_fwd_v
+     - cpu_s
+   * - tt
+     - 0.16
+     - 1.769, 0.672
+     - 1.921
+     - 0.753
+     - 102.5
+   * - tt_cold
+     - 0.75
+     - 1.774, 0.671
+     - 1.943
+     - 0.639
+     - 108.3
+   * - tt_hot
+     - 0.21
+     - 1.760, 0.672
+     - 1.916
+     - 0.526
+     - 100.8
+   * - ss_cold
+     - 2.07
+     - 1.774, 0.673
+     - 1.961
+     - 0.615
+     - 110.3
+   * - ss_hot
+     - 0.23
+     - 1.760, 0.672
+     - 1.920
+     - 0.604
+     - 99.4
+   * - ff_cold
+     - 0.39
+     - 1.773, 0.669
+     - 1.910
+     - 0.625
+     - 119.2
+   * - ff_hot
+     - 0.14
+     - 1.760, 0.672
+     - 1.898
+     - 0.532
+     - 96.7
+
+reset_hold (at most 10 mV) and stress_overload (at most 1.98 V) are met at
+every corner. junction_fwd_overload (at most 0.3 V) is missed at every
+corner: while vdd ramps up, the vdd side of xcharge in each ``bootsw``
+forward-biases into the n-well that it shares with the boost node, which
+lags behind vdd. The well of xcharge and xconn would have to follow the
+higher of vdd and top, which ``bootsw`` does not do yet, and the row stands
+on the open list. A reset run takes 97 s to 119 s of CPU, over the 80 s that
+the architecture's budget gives it.
 
 Checks against a second calculation
 -----------------------------------

@@ -8,7 +8,7 @@ CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner)/nfet.csv build/gmid/$(corner)/pfet.csv)
 TABLE_INPUTS := gmid/tables.tcl lib/rawfile.tcl signoff/sc_integrator.limits.toml
 
-.PHONY: all layout tables ota test drc lvs pex signoff crossings clean
+.PHONY: all layout tables ota pictures test drc lvs pex signoff crossings clean
 
 all: layout
 
@@ -49,6 +49,14 @@ drc lvs pex: layout
 
 signoff: layout build/ota/ota_fc.spice
 	signoff run $(CONFIG)
+
+# datasheet pictures, committed with this generator
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+PICTURES := cap_array bootsw clkgen ota_fc
+pictures: layout
+	for cell in $(PICTURES); do \
+		$(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # the shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ss_cold_caplow ff_cold_caphigh ss_hot_lowvdd ff_hot_lowvdd ss_cold_lowvdd

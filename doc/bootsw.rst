@@ -151,7 +151,11 @@ Layout
 
 ``layout/bootsw.tcl`` draws the cell with the kit's device generators and
 routes it on li1, metal1 and metal2. It is 15.0 µm by 13.35 µm
-(200.25 µm², bootsw.area_um2). The nfets stand in one row above the vss rail,
+(200.25 µm², bootsw.area_um2).
+.. image:: bootsw.png
+   :width: 100%
+   :alt: layout of bootsw from make pictures
+ The nfets stand in one row above the vss rail,
 with a p+ tap strip under the rail. Four metal2 tracks (clk_b, clk, mid and
 pg) run between that row and the two n-wells. The well on vdd holds xpgcas,
 xpgup and xmidup, the well on top holds xconn and xcharge with an n+ tap of

@@ -92,6 +92,36 @@ The sizer takes each device at the corner that is worst for it.
      - 6/1, 1.5/2
      - 10 µA
 
+Layout
+------
+
+``layout/ota_fc.tcl`` reads every device of ``design/ota_fc.spice`` with
+``netlist::devices`` (``lib/netlist.tcl``) and draws each with the width,
+length and finger count that the netlist gives, so a resize or a fault
+planted in the netlist reaches the extraction. No size is typed into the
+script. The nfets stand in one row (xb1, xb4, xb7, xb10, xb9, xm5, xm12,
+xm10, the input pair, xm11, xm13) with substrate taps along both sides, and
+the pfets in one n-well above them (xb3, xb8, xb5, xb6, xm6, xm8, xm9, xm7)
+with n-tap strips along both sides. Each device's terminals run on metal2
+across it and drop on metal3 to one metal4 track per net between the rows.
+
+The input pair is drawn by project Tcl as three fingers of each device on one
+diffusion in the order A B B A A B, with the drains on the even strips and the
+tail on the odd ones, and one dummy finger at each end on a diffusion of its
+own, with drain, source and gate on vss, which LVS drops as a shorted dummy.
+With three fingers each the two centroids lie 0.26 µm apart. The drops of
+inp, fl, tail, fr and inn are mirrored about the pair's centre, and the
+extraction gives fl 93.5 fF against fr 92.8 fF of wiring. The cell is
+93.1 µm by 77.5 µm (7083.9 µm², ota_fc.area_um2), and every port is a
+metal4 pin on its west edge.
+
+.. image:: ota_fc.png
+   :width: 100%
+   :alt: layout of ota_fc from make pictures
+
+``make signoff`` passes drc (the kit's KLayout deck and Magic's full rules),
+lvs (20 devices and 6 ports) and pex (819.4 fF of wiring) for the cell.
+
 Ports
 -----
 

@@ -109,3 +109,55 @@ ff 125 °C), because the boost falls with the supply. This miss stands on the
 open list. The lowest boost at 1.8 V is at ss −40 °C with low capacitance,
 where the MiM is smallest against the gate load, and the on-resistance there
 is 338 Ω.
+
+The OTA was run on its extracted netlist with
+``signoff sim signoff/crossings.toml ota_dc --corner CORNER``, whose post
+script stops at these corners because the sizer predicts none of them, so
+the figures below are read from each run's log. ``make crossings`` leaves
+ota_dc out for that reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at 0.45 V, dB
+     - at 0.9 V
+     - at 1.35 V
+     - ugf, MHz
+     - phase margin, °
+   * - ss_cold_caplow
+     - 70.1
+     - 73.3
+     - 68.1
+     - 69.5
+     - 58.1
+   * - ff_cold_caphigh
+     - 69.1
+     - 72.1
+     - 67.5
+     - 69.6
+     - 58.6
+   * - ss_hot_lowvdd
+     - 58.0
+     - 69.8
+     - 23.3
+     - 50.9
+     - 61.3
+   * - ff_hot_lowvdd
+     - 59.2
+     - 69.0
+     - 23.4
+     - 51.1
+     - 61.9
+   * - ss_cold_lowvdd
+     - 70.2
+     - 72.4
+     - 38.4
+     - 69.1
+     - 57.3
+
+The ota_gain row at 0.9 V holds at every crossing. At 1.62 V the pfet stack
+has only 0.27 V above 1.35 V, so the gain there falls to 23 dB at 125 °C,
+and the output range at a low supply ends well below 1.35 V. The
+specification's swing row is set at 1.8 V, and the swing bench is not built
+yet.

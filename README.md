@@ -9,10 +9,12 @@ brown-out detector on the same clock follows the integrator.
 The capacitor array (`cap_array`), the bootstrapped switch (`bootsw`) and the
 clock generator (`clkgen`) are drawn, extracted and signed off, with the
 switch's ron and stress benches and the clock bench. The folded-cascode OTA
-(`ota_fc`) is sized by the tool and simulated at the schematic with its
-ota_dc bench, and the integrator (`sc_integrator`) is assembled at the
-schematic with its coeff and settle benches and the faults one_plate_bottom
-and cf_halved. Their layouts are still to be drawn. The sizing tool's `coeff`,
+(`ota_fc`) is sized by the tool and drawn from its netlist, and its extracted
+gain meets the specification, while the sizer's prediction of that gain
+stays open. The integrator (`sc_integrator`) is assembled at the
+schematic with its coeff, settle and reset benches and the faults
+one_plate_bottom, cf_halved and tail_quarter, and its layout is still to be
+drawn. The sizing tool's `coeff`,
 `sweep` and `ota` commands are written and tested. Every
 other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.
@@ -30,7 +32,8 @@ into `build/ota/` from the gm/ID tables, which it builds first into
 committed OTA files equal to the new ones. `make drc`, `make lvs` and
 `make pex` build the layouts in the same way and run one check of that
 configuration with `--only`. `make crossings` runs the shortest bench of each
-block at the crossing corners, outside CI. `make clean` removes `build/`.
+block at the crossing corners, outside CI, and `make pictures` writes the
+datasheets' pictures of the layouts into `doc/`. `make clean` removes `build/`.
 
 ## Tools
 

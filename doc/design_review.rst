@@ -64,9 +64,9 @@ as the last column states.
        poles.
      - ota_dc on the schematic of ``ota_fc`` as ``ricstray.tcl ota`` sized
        it: 57.4 dB at 0.45 V and 55.0 dB at 1.35 V at ss_hot, 58.6 dB and
-       55.2 dB at ff_hot, and at least 70.4 dB at 0.9 V at every corner. The
-       extracted figures come with the OTA layout, and swing at ss_hot with
-       the integrator.
+       55.2 dB at ff_hot, and at least 70.4 dB at 0.9 V at every corner. On the extracted
+       cell the figures stay within 0.1 dB of these. Swing at ss_hot comes
+       with the integrator.
    * - DR-4
      - medium
      - At gm/ID 16 and ss −40 °C the input pair left the tail node at 0.10 V,
@@ -92,10 +92,12 @@ as the last column states.
      - ``layout/ota_fc.tcl`` reads every W, L and finger count from
        ``design/ota_fc.spice``. The tail_quarter fault patches that file and
        is built with ``make layout``.
-     - ``design/ota_fc.spice`` holds one device a line with w, l and nf, in
-       the form that the layout script will read. The catch comes with the
-       OTA layout, as tail_quarter caught by spec:settle with LVS clean in
-       the faulted copy.
+     - ``layout/ota_fc.tcl`` reads every size from ``design/ota_fc.spice``
+       through ``lib/netlist.tcl``, whose test draws a copy with a changed
+       tail width and reads it back from the extraction. tail_quarter is
+       caught by settle on the schematic of the integrator (104 ns at ss_hot
+       in a trial run), and its faulted copy passed lvs in
+       ``signoff run --only lvs``.
    * - DR-6
      - medium
      - The benches read p2, p2d and sum, which were not labelled, and under a

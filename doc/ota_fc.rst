@@ -214,6 +214,50 @@ layout yet.
      - 54.8, 52.8
      - 66.2, 63.9
 
+On the extracted cell, from ``make signoff``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at 0.45 V, 0.9 V, 1.35 V (dB)
+     - ugf, MHz
+     - phase margin, °
+   * - tt
+     - 66.9, 72.4, 64.6
+     - 61.6
+     - 59.6
+   * - tt_cold
+     - 69.6, 72.7, 67.8
+     - 69.6
+     - 58.4
+   * - tt_hot
+     - 58.1, 70.9, 55.1
+     - 51.2
+     - 62.0
+   * - ss_cold
+     - 70.1, 73.3, 68.1
+     - 69.5
+     - 58.1
+   * - ss_hot
+     - 57.4, 71.4, 55.0
+     - 51.2
+     - 61.8
+   * - ff_cold
+     - 69.1, 72.1, 67.5
+     - 69.6
+     - 58.6
+   * - ff_hot
+     - 58.7, 70.4, 55.2
+     - 51.3
+     - 62.3
+
+The extraction leaves the gain within 0.1 dB of the schematic's and lowers
+the unity-gain frequency by about 3% and the phase margin by about 1.5°, from
+the 819 fF of wiring, of which about 10 fF couples the two fold nodes. The
+ota_gain row is met after extraction at every corner, at 70.4 dB at worst
+(ff_hot).
+
 The ota_gain row (at least 60 dB at 0.9 V) is met on the schematic at every
 corner, at 70.4 dB at worst (ff_hot), and so is the 70 dB that the budget
 asks. The swing ends stay above 55 dB, over the 52 dB that 0.5% per cycle

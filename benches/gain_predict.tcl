@@ -1,6 +1,3 @@
-# prints gain_delta_db, the largest gap between the gains that ota_dc printed
-# and those that the sizer predicted for the corner in design/ota_fc.predict
-
 proc figures {path} {
     if {![file readable $path]} {
         error "no readable log $path"

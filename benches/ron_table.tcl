@@ -1,6 +1,3 @@
-# writes the ron bench's figures into build/ron/CORNER.csv for the settling
-# model; a run on the schematic goes to CORNER.schematic.csv instead
-
 proc ron_table {folder netlist corner out} {
     set handle [open [file join $folder run.log]]
     set log [read $handle]
@@ -20,6 +17,7 @@ proc ron_table {folder netlist corner out} {
     set handle [open $netlist]
     set cells [read $handle]
     close $handle
+    # a run on the schematic goes beside the drawn cell's, not over it
     set name $corner
     if {![string match "*extracted by Magic*" $cells]} {
         append name .schematic

@@ -1,4 +1,3 @@
-# png of a gds for the datasheets: python picture.py CELL.gds OUT.png
 import sys
 import klayout.db as db
 import klayout.lay as lay

@@ -1,5 +1,3 @@
-# drawing helpers shared by the layout scripts, in um on the 5 nm grid
-
 proc grid {value} {
     return [expr {round($value / 0.005)}]
 }

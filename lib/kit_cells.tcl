@@ -1,6 +1,3 @@
-# sky130_fd_sc_hd cells placed as instances of the kit's own .mag views, with
-# sizes and pin shapes read from the kit's LEF at run time
-
 namespace eval kit_cells {
     variable library sky130_fd_sc_hd
     variable sizes {}

@@ -1,5 +1,3 @@
-# devices of one subcircuit in a SPICE file, with the sizes that the layout draws
-
 namespace eval netlist {
     variable models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
     variable sizes {w l nf}

@@ -14,14 +14,14 @@ gain meets the specification, while the sizer's prediction of that gain
 stays open. The integrator (`sc_integrator`) is assembled at the
 schematic with its coeff, settle and reset benches and the faults
 one_plate_bottom, cf_halved and tail_quarter, and its layout is still to be
-drawn. The sizing tool's `coeff`,
-`sweep` and `ota` commands are written and tested. Every
+drawn. The sizing tool's `coeff`, `sweep` and `ota` commands are written and
+tested. Every
 other cell, bench, command and fault is still open and stands in
 `signoff/pending`, which CI prints.
 
 ## On a fresh machine
 
-    make signoff    # the main job: every layout, then signoff run of every configuration
+    make signoff    # the main job: every layout and the OTA netlist, then signoff run
     make test       # the Tcl tests, closing with "N passed, N failed"
 
 `make signoff` first runs `make layout`, which writes every GDS into
@@ -123,13 +123,13 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 | folder | content |
 |---|---|
 | design/ | SPICE schematics of the cells |
-| layout/ | Magic Tcl layout scripts |
-| lib/ | Tcl modules: the array placement, the drawing helpers of the layout scripts, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form and charge model |
+| layout/ | Magic Tcl layout scripts, and the KLayout Python picture generator |
+| lib/ | Tcl modules: the array placement, the drawing helpers and kit-cell placement of the layout scripts, the netlist reader that the OTA layout draws from, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form, charge model and OTA sizer |
 | gmid/ | the generator of the gm/ID tables |
 | benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
-| doc/ | datasheets, the design review, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
+| doc/ | datasheets with their layout pictures, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
 
 The locked files under `signoff/` are copies of the specification and are
 refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .`.

@@ -281,7 +281,10 @@ proc stress::main {argv} {
     }
     lassign $argv rawpath netlist deck
     set devices [devices $netlist $deck [lrange $argv 3 end]]
-    set best [measure [rawfile::read_real $rawpath] $devices $substrate]
+    report [measure [rawfile::read_real $rawpath] $devices $substrate] [llength $devices]
+}
+
+proc stress::report {best count} {
     lassign [dict get $best stress] value at
     puts [format "stress_max_v = %.4f" $value]
     puts "stress worst: $at"
@@ -291,7 +294,7 @@ proc stress::main {argv} {
     lassign [dict get $best reverse] value at
     puts [format "junction_rev_v = %.4f" $value]
     puts "junction reverse worst: $at"
-    puts "devices: [llength $devices]"
+    puts "devices: $count"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,172 @@
+# the swing deck and its post on a stand-in, as signoff runs them
+proc swing_run {name netlist} {
+    set folder [file join $::root build tests swing $name]
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [swing_flatten $netlist [file join $folder netlist.spice]]
+    set deck [file join $folder run.sp]
+    set source [open [file join $::root benches swing.sp]]
+    set lines [split [string map [list {$ROOT} $::root] [read $source]] \n]
+    close $source
+    set handle [open $deck w]
+    puts $handle [lindex $lines 0]
+    puts $handle ".param vdd=1.8"
+    puts $handle ".include $netlist"
+    puts $handle [join [lrange $lines 1 end] \n]
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $deck 2>@1} output
+    cd $::root
+    set post [string map [list {$SIGNOFF_DIR} $folder {$SIGNOFF_NETLIST} $netlist] [swing_post_command]]
+    catch {exec sh -c $post 2>@1} posted
+    cd $here
+    append output \n $posted
+
+    # progress lines end in a carriage return, and the next line follows it
+    set figures {}
+    foreach line [split $output \r\n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $figures $output]
+}
+
+# signoff hands the post one netlist, so a case's .include is written in place
+proc swing_flatten {netlist flat} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> name]} {
+            set inner [open [file join [file dirname $netlist] $name]]
+            lappend lines [read $inner]
+            close $inner
+        } else {
+            lappend lines $line
+        }
+    }
+    set handle [open $flat w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $flat
+}
+
+# the post line of the swing bench in the signoff configuration
+proc swing_post_command {} {
+    set handle [open [file join $::root signoff sc_integrator.toml]]
+    set text [read $handle]
+    close $handle
+    foreach block [split [regsub -all -line {^\s*\[\[} $text \x00] \x00] {
+        if {[regexp -line {^\s*name\s*=\s*"swing"\s*$} $block]
+                && [regexp -line {^\s*post\s*=\s*"(.*)"\s*$} $block -> command]} {
+            return $command
+        }
+    }
+    error "no post for the swing bench"
+}
+
+proc swing_case {name} {
+    file join $::root tests cases swing_$name.spice
+}
+
+proc swing_params {name} {
+    set handle [open [swing_case $name]]
+    set text [read $handle]
+    close $handle
+    set params {}
+    foreach {-> param value} [regexp -all -inline {(\w+)=(-?[\d.]+)} $text] {
+        dict set params $param $value
+    }
+    return $params
+}
+
+proc swing_within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# level figures in order, as {centre error}
+proc swing_levels {figures} {
+    set levels {}
+    for {set number 1} {[dict exists $figures [format level_%02d_v $number]]} {incr number} {
+        lappend levels [list [dict get $figures [format level_%02d_v $number]] \
+            [dict get $figures [format level_%02d_err_pct $number]]]
+    }
+    return $levels
+}
+
+# the edges by hand, against the ends and the width that the bench reads
+proc swing_edges {name} {
+    set hand [swing_params edges_$name]
+    lassign [swing_run edges-$name [swing_case edges_$name]] figures
+    set low [dict get $hand low_edge]
+    set high [dict get $hand high_edge]
+    list [swing_within [dict get $figures swing_low_v] $low 0.025] \
+        [swing_within [dict get $figures swing_high_v] $high 0.025] \
+        [swing_within [dict get $figures swing_vpp] [expr {$high - $low}] 0.025]
+}
+
+test swing-levels-walk {with 6 mV injected each cycle, 14 levels at the planned centres, 25 mV apart near the ends and 100 mV apart between} -body {
+    lassign [swing_run flat [swing_case flat]] figures
+    set near {}
+    foreach level [swing_levels $figures] planned {0.404 0.4295 0.455 0.4805 0.506 0.6075 0.709 1.1055 1.2055 1.306 1.3305 1.355 1.379 1.404} {
+        lappend near [swing_within [lindex $level 0] $planned 0.002]
+    }
+    set near
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test swing-edges-even {edges at 0.445 V and 1.355 V are read within 25 mV} -body {
+    swing_edges 445_1355
+} -result {1 1 1}
+
+test swing-edges-low-near {edges at 0.475 V and 1.385 V, the low one nearer vcm, are read within 25 mV} -body {
+    swing_edges 475_1385
+} -result {1 1 1}
+
+test swing-edges-high-near {edges at 0.418 V and 1.316 V, the high one nearer vcm, are read within 25 mV} -body {
+    swing_edges 418_1316
+} -result {1 1 1}
+
+test swing-flat {a coefficient 0.3% low everywhere reads 0.3 at every level and the whole walk as the swing} -body {
+    lassign [swing_run flat [swing_case flat]] figures
+    set good 1
+    foreach level [swing_levels $figures] {
+        set good [expr {$good && [swing_within [lindex $level 1] 0.3 0.005]}]
+    }
+    set levels [swing_levels $figures]
+    set walk [expr {[lindex $levels end 0] - [lindex $levels 0 0]}]
+    list $good [swing_within [dict get $figures swing_vpp] $walk 1e-4]
+} -result {1 1}
+
+test swing-injection {10 mV more injected each cycle moves the levels and none of their errors} -body {
+    lassign [swing_run flat [swing_case flat]] plain
+    lassign [swing_run flat-injection [swing_case flat_injection]] injected
+    set moved 1
+    set same 1
+    foreach one [swing_levels $plain] other [swing_levels $injected] {
+        set moved [expr {$moved && abs([lindex $one 0] - [lindex $other 0]) > 0.005}]
+        set same [expr {$same && [swing_within [lindex $one 1] [lindex $other 1] 0.001]}]
+    }
+    list [llength [swing_levels $injected]] $moved $same
+} -result {14 1 1}
+
+# the stand-in's reset gate sits at 0 V, so its gate to vout is the largest pair
+test swing-stress-reset {the stress post covers the reset switch, gate to vout at the top of the walk} -body {
+    lassign [swing_run flat [swing_case flat]] figures output
+    list [regexp {stress worst: xdut\.xreset gs} $output] \
+        [expr {[dict get $figures stress_max_v] > 1.4}] [dict exists $figures junction_fwd_v]
+} -result {1 1 1}
+
+test swing-no-switches {a stand-in without the switches prints no swing_vpp and an error} -body {
+    lassign [swing_run no-switches [swing_case no_switches]] figures output
+    list [dict exists $figures swing_vpp] [dict exists $figures stress_max_v] \
+        [regexp {swing: xdut\.xs1: no instance xs1} $output]
+} -result {0 0 1}
+
+test swing-seven-ports {a stand-in without ibias prints no swing_vpp and an error} -body {
+    lassign [swing_run seven-ports [swing_case seven_ports]] figures output
+    list [dict exists $figures swing_vpp] [regexp -nocase {error} $output]
+} -result {0 1}

@@ -14,10 +14,11 @@ vclk clk 0 pulse(0 {vdd} 25n 0.1n 0.1n 49.9n 100n)
 * reset in cycle 0, and in cycle 19 from phase 1 on, so that the read of cycle 18 at 1924 ns is clear of it
 vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1925n 0 1925.1n {vdd} 2000n {vdd} 2000.1n 0)
 
-* a level is a full-scale cycle followed by a smaller one of the opposite sign;
-* each input is set 5 ns into its cycle, while the bottom plate sits on vcm
+* a level is a full-scale cycle followed by a smaller one of the opposite sign,
+* and each input is set 5 ns into its cycle, while the bottom plate sits on vcm
 * the walk allows for the 6 mV that the schematic injects each cycle at every
-* corner (5.5 mV to 6.6 mV in coeff), or it falls 110 mV short of each end
+* corner (5.5 mV to 6.6 mV in coeff), or the down walk would stop 110 mV above
+* 0.35 V and the up walk pass 1.45 V by as much
 vvin vin 0 pwl(0 0.9
 * down, travel to 0.75 V
 + 105n 0.9 106n 0.5 205n 0.5 206n 0.65

@@ -1,10 +1,12 @@
 source [file join [file dirname [info script]] .. lib stress.tcl]
 
 namespace eval swing {
-    # clock of the deck: vout read 1 ns before phase 2 ends, vin sampled late in phase 1
+    # the deck's clock, with vout read 1 ns before phase 2 ends and vin late in phase 1
     variable period 100e-9
     variable read_at 124e-9
     variable sample_at 70e-9
+
+    # coefficient and the coeff_err row's max
     variable nominal 0.25
     variable limit_pct 0.5
 }

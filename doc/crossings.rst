@@ -159,5 +159,5 @@ ota_dc out for that reason.
 The ota_gain row at 0.9 V holds at every crossing. At 1.62 V the pfet stack
 has only 0.27 V above 1.35 V, so the gain there falls to 23 dB at 125 °C,
 and the output range at a low supply ends well below 1.35 V. The
-specification's swing row is set at 1.8 V, and the swing bench is not built
-yet.
+specification's swing row is set at 1.8 V, and the crossings were run before
+the swing bench was built.

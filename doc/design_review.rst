@@ -149,8 +149,10 @@ as the last column states.
      - Each level is one pair of unequal opposite steps that straddles it and
        is named by its centre. The levels are taken in one walk of at most 40
        cycles, with 25 mV spacing only near the ends.
-     - Comes with the swing bench, run on a case whose gain edges are known
-       from a DC sweep of the OTA and must be found within 25 mV.
+     - The swing bench's tests run it on stand-ins whose coefficient edges
+       are known, equally and unequally far from vcm, and read each end and
+       swing_vpp within 25 mV. At tt the bench is held against a DC sweep of
+       the OTA in the integrator's datasheet.
    * - DR-11
      - medium
      - The difference method cancels only injection that repeats every cycle,
@@ -201,10 +203,12 @@ as the last column states.
        reset. The junctions are checked apart, because the bulk of
        any such switch sees about 3.2 V. Measuring in circuit, as the next
        column gives, is the suggested way.
-     - Not built yet. Stress measured on all five switches inside
-       ``sc_integrator``, at both input extremes and with reset from both
-       swing ends, will show it. The case stands on the open list
-       ``signoff/pending`` as ``review:sc_integrator:stress_in_circuit``.
+     - The swing bench measures all five switches inside ``sc_integrator``
+       with vin at both ends of its range and a reset from the low end of
+       the walk, and the reset bench covers the reset from an overload above
+       the high end. On the schematic stress_circuit reads at most 1.963 V
+       (ss_cold), and junction_fwd is missed at every corner (0.59 V to
+       0.73 V), as the integrator's datasheet explains.
    * - R2-4
      - medium
      - The settle bench applies only vcm + 0.4 V, while vcm − 0.4 V raises sum

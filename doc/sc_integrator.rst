@@ -100,7 +100,7 @@ Switches and phases
 Benches
 -------
 
-Both benches take vdd from the corner, drive ibias with 10 µA from vdd, load
+The benches take vdd from the corner, drive ibias with 10 µA from vdd, load
 vout with 1 pF and run at reltol = 1e-5 with the full-scale input.
 
 ``benches/coeff.sp`` resets the integrator in cycle 0, integrates vcm in
@@ -132,6 +132,24 @@ again for two cycles. reset_err_mv is the larger |vout − vcm| at the end of
 the two resets. The deck saves only the nodes of the four ``bootsw`` and the
 reset switch, and ``lib/stress.tcl`` reads them for stress_max_v and
 junction_fwd_v over the whole run, as the stress bench of ``bootsw`` does.
+
+``benches/swing.sp`` walks vout from vcm down to 0.35 V, resets it in
+cycle 19, and walks it up to 1.45 V, in 38 cycles with inputs that reach
+vcm ± 0.4 V. A level is a full-scale cycle followed by a smaller one of the
+opposite sign, such as −0.4 V and then +0.25 V. Its coefficient is the step
+difference over the input difference, so a constant injection step cancels,
+and it is named by the centre of the span of the three readings. The levels
+lie 25 mV apart from 0.40 V to 0.50 V and from 1.30 V to 1.40 V, and
+100 mV apart between. The schematic injects about 6 mV each cycle at every
+corner, and the input schedule allows for it, or the down walk would stop
+110 mV short of 0.35 V. The post script ``benches/swing.tcl`` reads the
+inputs and the readings from the raw file and prints each level's centre and
+error against 0.25 (level_NN_v, level_NN_err_pct, lowest level first). It
+then prints swing_vpp, the width of the widest interval around vcm in which
+every level is within the 0.5% of coeff_err. The interval runs between the
+centres of the last good levels below and above vcm. In the same pass it measures stress_max_v
+and junction_fwd_v over the four ``bootsw`` and the reset switch, as the
+reset bench does. It prints nothing when any part fails.
 
 Results on the schematic
 ------------------------
@@ -267,6 +285,125 @@ lags behind vdd. The well of xcharge and xconn would have to follow the
 higher of vdd and top, which ``bootsw`` does not do yet, and the row stands
 on the open list. A reset run takes 97 s to 119 s of CPU, over the 80 s that
 the architecture's budget gives it.
+
+Swing and in-circuit stress on the schematic
+--------------------------------------------
+
+From ``signoff sim signoff/sc_integrator.toml swing --schematic``. The low
+and high ends are the centres of the last good levels. The worst level
+column gives the largest error at or inside the ends, with its centre. The last column is
+junction_fwd_v over the run after the reset cycle, read again from the same
+raw file, for information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low end (V)
+     - high end (V)
+     - swing_vpp
+     - worst level (%)
+     - stress_max_v
+     - junction_fwd_v
+     - after cycle 0
+     - cpu_s
+   * - tt
+     - 0.401
+     - 1.402
+     - 1.001
+     - 0.384 (1.402 V)
+     - 1.921
+     - 0.731
+     - 0.337
+     - 188
+   * - tt_cold
+     - 0.401
+     - 1.402
+     - 1.001
+     - 0.193 (1.402 V)
+     - 1.944
+     - 0.665
+     - 0.378
+     - 205
+   * - tt_hot
+     - 0.427
+     - 1.329
+     - 0.902
+     - 0.383 (0.427 V)
+     - 1.916
+     - 0.625
+     - 0.275
+     - 193
+   * - ss_cold
+     - 0.393
+     - 1.394
+     - 1.001
+     - 0.164 (1.394 V)
+     - 1.963
+     - 0.662
+     - 0.363
+     - 218
+   * - ss_hot
+     - 0.423
+     - 1.350
+     - 0.927
+     - 0.500 (1.350 V)
+     - 1.920
+     - 0.658
+     - 0.271
+     - 201
+   * - ff_cold
+     - 0.409
+     - 1.410
+     - 1.001
+     - 0.230 (1.410 V)
+     - 1.911
+     - 0.664
+     - 0.393
+     - 219
+   * - ff_hot
+     - 0.432
+     - 1.332
+     - 0.900
+     - 0.401 (1.332 V)
+     - 1.898
+     - 0.592
+     - 0.288
+     - 189
+
+swing (at least 0.8 V) is met at every corner, with 0.900 V at ff_hot. At the
+cold corners every level is good, and the width is that of the walk, about
+1.00 V. At the hot corners the high end comes nearer vcm than the low one.
+At ss_hot the level at 1.350 V reads 0.4998% and counts as good, and the next
+at 1.373 V reads 0.81%. The low end is 0.42 V to 0.43 V at the hot corners, where the lowest
+level, near 0.40 V, reads 0.53% to 0.65%.
+
+stress_circuit (at most 1.98 V) is met at every corner, with 1.963 V at
+ss_cold on xmidup in xs2. junction_fwd (at most 0.3 V) is missed at every
+corner. Its worst case is the first opening of xs2d at
+26 ns, when the vdd side of xcharge forward-biases into the n-well that it
+shares with the boost node, because the run starts from an operating point
+in which no boost capacitor is charged. After the reset cycle the same
+junction still reaches 0.27 V to 0.39 V each time xs2d opens, above the
+limit at the cold and tt corners. This is the fault that the reset bench
+shows at power-up, and the row stays on the open list until ``bootsw`` ties
+the well of xcharge and xconn to the higher of vdd and top.
+
+A swing run takes 188 s to 219 s of CPU.
+
+At tt the swing is also held against the gain of the OTA alone. The closed
+form gives a per-cycle
+error of (1 + (Cx + Cs + Cp)/Cf)/A, and with the schematic's
+1 + (80 + 979.6 + 4.2)/3918 = 1.27 an error of 0.5% needs A ≥ 254 (48.1 dB).
+A copy of ``benches/ota_dc.sp`` with the output held at 0.30 V to 1.50 V in
+10 mV steps, run at tt outside the configuration, reads 72.4 dB at vcm and
+crosses 48.1 dB at 0.324 V and 1.446 V. The 47.7 dB of the architecture's
+budget (A = 242) moves these to 0.322 V and 1.448 V. By its DC gain alone
+the OTA would hold the coefficient over 1.12 V, and the swing bench reads
+1.00 V at tt because its walk ends there, with 0.19% at the 0.40 V level and
+0.38% at the 1.40 V level. The closed form with the DC gain at the end of
+each of a level's two steps, weighted by their inputs, with the 0.08% that
+the levels near vcm read added, gives 0.26% and 0.45% for these two.
 
 Checks against a second calculation
 -----------------------------------

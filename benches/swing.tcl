@@ -42,7 +42,7 @@ proc swing::At {times values time} {
     expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
 }
 
-# per cycle: vout at its read, vin - vcm in its phase 1, and whether rst stayed
+# vout at each cycle's read, its vin - vcm in phase 1, and whether rst stayed
 # low since the read before
 proc swing::cycles {raw} {
     variable period
@@ -78,8 +78,7 @@ proc swing::cycles {raw} {
 }
 
 # a level is a clear cycle at the run's largest input followed by a clear, smaller
-# one of the opposite sign; its coefficient is the step difference over the input
-# difference
+# one of the opposite sign, so that travel between levels is never taken for one
 proc swing::levels {cycles} {
     variable nominal
     set full 0
@@ -106,8 +105,7 @@ proc swing::levels {cycles} {
     return [lsort -real -index 0 $levels]
 }
 
-# widest interval around vcm in which every level is within the limit, from the
-# centre of the last good level on each side
+# ends of the widest interval around vcm in which every level is within the limit
 proc swing::interval {levels vcm} {
     variable limit_pct
     set below {}

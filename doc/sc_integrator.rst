@@ -139,8 +139,8 @@ vcm ± 0.4 V. A level is a full-scale cycle followed by a smaller one of the
 opposite sign, such as −0.4 V and then +0.25 V. Its coefficient is the step
 difference over the input difference, so a constant injection step cancels,
 and it is named by the centre of the span of the three readings. The levels
-lie 25 mV apart from 0.40 V to 0.50 V and from 1.30 V to 1.40 V, and
-100 mV apart between. The schematic injects about 6 mV each cycle at every
+lie 25 mV apart from 0.40 V to 0.50 V and from 1.30 V to 1.40 V, and two
+more on each side lie 100 mV apart, near 0.6 V, 0.7 V, 1.1 V and 1.2 V. The schematic injects about 6 mV each cycle at every
 corner, and the input schedule allows for it, or the down walk would stop
 110 mV short of 0.35 V. The post script ``benches/swing.tcl`` reads the
 inputs and the readings from the raw file and prints each level's centre and

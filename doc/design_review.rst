@@ -279,8 +279,10 @@ scheme that R2-1 proposed.
      - A post script on ota_dc prints gain_delta_db, the largest difference
        between the simulated and the predicted gain at vcm and at both swing
        ends, and the project row gain_predict holds it to 3 dB.
-     - Not built yet, with ota_dc and the sizer. The row stands on the open
-       list as ``unbuilt:sc_integrator:row:gain_predict``.
+     - ota_dc's post script prints gain_delta_db against
+       ``design/ota_fc.predict``, with tests just inside and just past 3 dB
+       of either sign. On the extracted OTA it reads 2.5 dB to 7.6 dB, so
+       gain_predict stands on the open list.
    * - R3-4
      - low
      - In reset the loop closes at a feedback factor of 1 with about 1.35 pF
@@ -290,7 +292,10 @@ scheme that R2-1 proposed.
        between 23° and 29°.
      - The sizer checks the phase margin in phase 2, in phase 1 and in reset
        at every corner, at least 45° in each, and prints all three.
-     - Not built yet, with the sizer (``ricstray.tcl ota``) and ota_dc.
+     - ``ricstray.tcl ota`` prints the three margins at every corner: at
+       least 71.2° in phase 2, 58.8° in phase 1 and 51.4° in reset, from its
+       pole estimates. ota_dc measures the open-loop margin only (58.1° at
+       worst after extraction).
    * - R3-5
      - low
      - With two phase-gated reset switches and rst high for one cycle, only

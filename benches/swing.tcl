@@ -133,22 +133,16 @@ proc swing::interval {levels vcm} {
 }
 
 proc swing::main {argv} {
-    set substrate ""
-    if {[lindex $argv 0] eq "-substrate"} {
-        set substrate [string tolower [lindex $argv 1]]
-        set argv [lrange $argv 2 end]
-    }
-    if {[llength $argv] < 4} {
-        error "usage: swing.tcl ?-substrate NODE? RAW NETLIST DECK INSTANCE ..."
-    }
-    lassign $argv rawpath netlist deck
+    set parsed [stress::arguments $argv swing.tcl]
+    dict with parsed {}
+    set rawpath $raw
 
     # everything measured before anything is printed, so a failure prints no figure
     set raw [rawfile::read_real $rawpath]
     lassign [cycles $raw] cycles vcm
     set levels [levels $cycles]
     lassign [interval $levels $vcm] low high
-    set devices [stress::devices $netlist $deck [lrange $argv 3 end]]
+    set devices [stress::devices $netlist $deck $instances]
     set best [stress::measure $raw $devices $substrate]
 
     set number 0

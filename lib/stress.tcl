@@ -270,18 +270,26 @@ proc stress::measure {raw devices {substrate ""}} {
     return $best
 }
 
-proc stress::main {argv} {
+# ?-substrate NODE? RAW NETLIST DECK INSTANCE ..., as a dict
+proc stress::arguments {argv script} {
     set substrate ""
     if {[lindex $argv 0] eq "-substrate"} {
         set substrate [string tolower [lindex $argv 1]]
         set argv [lrange $argv 2 end]
     }
     if {[llength $argv] < 4} {
-        error "usage: stress.tcl ?-substrate NODE? RAW NETLIST DECK INSTANCE ..."
+        error "usage: $script ?-substrate NODE? RAW NETLIST DECK INSTANCE ..."
     }
-    lassign $argv rawpath netlist deck
-    set devices [devices $netlist $deck [lrange $argv 3 end]]
-    report [measure [rawfile::read_real $rawpath] $devices $substrate] [llength $devices]
+    lassign $argv raw netlist deck
+    return [dict create substrate $substrate raw $raw netlist $netlist deck $deck \
+        instances [lrange $argv 3 end]]
+}
+
+proc stress::main {argv} {
+    set parsed [arguments $argv stress.tcl]
+    dict with parsed {}
+    set devices [devices $netlist $deck $instances]
+    report [measure [rawfile::read_real $raw] $devices $substrate] [llength $devices]
 }
 
 proc stress::report {best count} {

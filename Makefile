@@ -32,7 +32,7 @@ build/gmid/%/pfet.csv: $(TABLE_INPUTS)
 
 # the sizer writes into build/ota, and the committed copies must match it
 OTA_ARGUMENTS := -fclk 10meg -settle 1e-3 -cload from_coeff
-build/ota/ota_fc.spice build/ota/ota_fc.predict: $(TABLES) ricstray.tcl lib/ota_sizer.tcl lib/gmid.tcl lib/units.tcl
+build/ota/ota_fc.spice build/ota/ota_fc.predict &: $(TABLES) ricstray.tcl lib/ota_sizer.tcl lib/gmid.tcl lib/units.tcl
 	mkdir -p build/ota
 	tclsh ricstray.tcl ota $(OTA_ARGUMENTS) -out build/ota > build/ota/ota.log
 

@@ -3,22 +3,31 @@ namespace eval netlist {
     variable sizes {w l nf}
 }
 
-# lines joined across "+" continuations, each with the number of its first line
+# lines joined across "+" continuations, each with the number of its first
+# line; blank lines and comments are dropped
 proc netlist::lines {path} {
+    if {![file readable $path]} {
+        error "no readable netlist $path"
+    }
     set handle [open $path]
     set text [read $handle]
     close $handle
 
     set joined {}
     set number 0
-    foreach line [split $text \n] {
+    foreach raw [split $text \n] {
         incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "+" && [llength $joined] > 0} {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {\s[;$].*$} $line "" line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $joined]} {
+                error "$path:$number: continuation with nothing to continue"
+            }
             lset joined end 1 "[lindex $joined end 1] [string range $line 1 end]"
-        } else {
-            lappend joined [list $number $line]
+            continue
         }
+        lappend joined [list $number $line]
     }
     return $joined
 }
@@ -85,9 +94,6 @@ proc netlist::devices {path subckt} {
     set opened 0
     foreach entry [lines $path] {
         lassign $entry number line
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {!$opened} {

@@ -1,35 +1,8 @@
 source [file join [file dirname [info script]] rawfile.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval stress {
     namespace export read_netlist devices measure
-}
-
-proc stress::Lines {path} {
-    if {![file readable $path]} {
-        error "no readable netlist $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    # continuation lines joined, comments dropped
-    set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        regsub {\s[;$].*$} $line "" line
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path:$number: continuation with nothing to continue"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
 }
 
 # subcircuit name -> dict ports, instances {name nodes model}
@@ -38,7 +11,7 @@ proc stress::read_netlist {path} {
     set least {r 4 c 4 l 4 d 4 v 3 i 3 b 4 e 5 g 5 f 5 h 5 q 5 j 5 k 4}
     set cells {}
     set current ""
-    foreach entry [Lines $path] {
+    foreach entry [netlist::lines $path] {
         lassign $entry number line
         set words [regexp -all -inline {\S+} [string tolower $line]]
         set first [lindex $words 0]
@@ -94,7 +67,7 @@ proc stress::read_netlist {path} {
 # the top-level line of an instance in a deck: name -> {nodes model}
 proc stress::deck_instance {path name} {
     set name [string tolower $name]
-    foreach entry [Lines $path] {
+    foreach entry [netlist::lines $path] {
         set words [regexp -all -inline {\S+} [string tolower [lindex $entry 1]]]
         if {[lindex $words 0] eq $name} {
             set plain {}

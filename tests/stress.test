@@ -190,6 +190,78 @@ vsub sub 0 1.25
     list [dict get $with junction_fwd_v] [lindex [dict get $with forward] 1] [dict get $without junction_fwd_v]
 } -result {0.2500 well 0.0000}
 
+test junction-pfet-limit {pfet drain or source 0.31 V above the n-well reads over 0.3 V, 0.29 V reads under} -body {
+    lassign [stress_sim pfet-limit $stress_cells {
+xdrain_over d_over 0 w w one_pfet
+xdrain_under d_under 0 w w one_pfet
+xsource_over w 0 s_over w one_pfet
+xsource_under w 0 s_under w one_pfet
+vw w 0 1.0
+vd_over d_over 0 1.31
+vd_under d_under 0 1.29
+vs_over s_over 0 1.31
+vs_under s_under 0 1.29
+}] folder deck raw
+    set found {}
+    foreach instance {xdrain_over xdrain_under xsource_over xsource_under} {
+        set figures [dict get [stress_post $folder $raw $stress_cells $deck $instance] figures]
+        set value [dict get $figures junction_fwd_v]
+        lappend found $value [lindex [dict get $figures forward] 1] [expr {$value > 0.3}]
+    }
+    set found
+} -result {0.3100 db 1 0.2900 db 0 0.3100 sb 1 0.2900 sb 0}
+
+test junction-nfet-drain {nfet drain 0.31 V below the substrate reads over 0.3 V, 0.29 V reads under} -body {
+    lassign [stress_sim nfet-drain $stress_cells {
+xover d_over 0 0 0 one_nfet
+xunder d_under 0 0 0 one_nfet
+vd_over d_over 0 -0.31
+vd_under d_under 0 -0.29
+}] folder deck raw
+    set over [dict get [stress_post $folder $raw $stress_cells $deck xover] figures]
+    set under [dict get [stress_post $folder $raw $stress_cells $deck xunder] figures]
+    list [dict get $over junction_fwd_v] [lindex [dict get $over forward] 1] \
+        [expr {[dict get $over junction_fwd_v] > 0.3}] \
+        [dict get $under junction_fwd_v] [lindex [dict get $under forward] 1] \
+        [expr {[dict get $under junction_fwd_v] < 0.3}]
+} -result {0.3100 db 1 0.2900 db 1}
+
+# both drains pulled under the substrate at 40 ns, xone by 0.2 V and xtwo by 0.35 V
+test junction-worst-order {the larger of two forward biases at one time is named, in either order of the devices} -body {
+    lassign [stress_sim junction-order $stress_cells {
+xab d1 g 0 d2 g 0 0 pair
+xba d1 g 0 d2 g 0 0 pair_swapped
+vd1 d1 0 pwl(0 0 39n 0 40n -0.2 41n -0.2 42n 0)
+vd2 d2 0 pwl(0 0 39n 0 40n -0.35 41n -0.35 42n 0)
+vg g 0 0
+}] folder deck raw
+    set found {}
+    foreach instance {xab xba} {
+        set figures [dict get [stress_post $folder $raw $stress_cells $deck $instance] figures]
+        lassign [dict get $figures forward] path junction time
+        lappend found [dict get $figures junction_fwd_v] $path $junction [nanoseconds $time]
+    }
+    set found
+} -result {0.3500 xab.xtwo db 40 0.3500 xba.xtwo db 40}
+
+# pfet sources over a 1.0 V n-well, 0.35 V and 0.2 V high at 20 ns and 60 ns, in both orders
+test junction-peak-order {the larger of two forward peaks of one device is kept, first or second} -body {
+    lassign [stress_sim junction-peaks $stress_cells {
+xfirst w 0 s_first w one_pfet
+xsecond w 0 s_second w one_pfet
+vw w 0 1.0
+vs_first s_first 0 pwl(0 1.0 19n 1.0 20n 1.35 21n 1.35 22n 1.0 59n 1.0 60n 1.2 61n 1.2 62n 1.0)
+vs_second s_second 0 pwl(0 1.0 19n 1.0 20n 1.2 21n 1.2 22n 1.0 59n 1.0 60n 1.35 61n 1.35 62n 1.0)
+}] folder deck raw
+    set found {}
+    foreach instance {xfirst xsecond} {
+        set figures [dict get [stress_post $folder $raw $stress_cells $deck $instance] figures]
+        lassign [dict get $figures forward] path junction time
+        lappend found [dict get $figures junction_fwd_v] $path $junction [nanoseconds $time]
+    }
+    set found
+} -result {0.3500 xfirst.xdev sb 20 0.3500 xsecond.xdev sb 60}
+
 test stress-nested {xdut.xsub reaches the nested device through the ports of outer} -body {
     lassign [stress_sim nested $stress_cells {
 xdut n1 n2 n3 outer

@@ -1,21 +1,34 @@
 * bootsw: bootstrapped nfet_01v8 switch, a is the tracked side, on while clk is high
 .subckt bootsw a b clk clk_b vdd vss
 
-* main switch and input tracking
-xsw a g b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+* main switch in three 4 um fingers, written apart so that ngspice bins
+* each finger as the extraction does
+xsw1 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xsw2 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xsw3 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xin a g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * boost capacitor, top plate on the boosted node; its size holds the boost
 * at or under 1.5 V at ss with high capacitance and the lowest tracked level
-xboost top bot sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xboost top bot sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
 
-* precharge while off; xbot is slow so that the gate falls before the
-* top plate, which keeps xconn's drain junction off
+* precharge while off, an nfet so that no n-well sits on top's charging
+* path; xbot is slow so that the gate falls before the top plate
 xbot bot clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-xcharge top g vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xcharge vdd pump top vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+
+* holds top a threshold below vdd through power-up, where xoff1 would
+* otherwise lift g above an uncharged top and forward-bias xconn's drain
+xstart vdd vdd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+
+* clock booster for the precharge gate, pump near 3.1 V while off
+xpump pump pump_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xpump_b pump_b pump vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xkick pump clk_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick_b pump_b clk sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gate drive while on, pg follows bot so that xconn sees only the boost
-xconn g pg top top sky130_fd_pr__pfet_01v8 w=3 l=0.35
+xconn g pg top top sky130_fd_pr__pfet_01v8 w=4.5 l=0.35
 xpgup up clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 xpgcas pg vss up vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 xpgclk pg clk bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5

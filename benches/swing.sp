@@ -43,10 +43,10 @@ vvin vin 0 pwl(0 0.9
 
 * the levels' nodes and the switches' nodes only
 .save v(vin) v(vcm) v(vout) v(rst) v(vdd) v(vss) v(xdut.cs_top) v(xdut.cs_bot) v(xdut.sum) v(xdut.p1) v(xdut.p1_b) v(xdut.p1d) v(xdut.p1d_b) v(xdut.p2) v(xdut.p2_b) v(xdut.p2d) v(xdut.p2d_b) v(xdut.rst_buf)
-.save v(xdut.xs1.g) v(xdut.xs1.top) v(xdut.xs1.bot) v(xdut.xs1.pg) v(xdut.xs1.up) v(xdut.xs1.mid) v(xdut.xs1.pump) v(xdut.xs1.pump_b)
-.save v(xdut.xs1d.g) v(xdut.xs1d.top) v(xdut.xs1d.bot) v(xdut.xs1d.pg) v(xdut.xs1d.up) v(xdut.xs1d.mid) v(xdut.xs1d.pump) v(xdut.xs1d.pump_b)
-.save v(xdut.xs2.g) v(xdut.xs2.top) v(xdut.xs2.bot) v(xdut.xs2.pg) v(xdut.xs2.up) v(xdut.xs2.mid) v(xdut.xs2.pump) v(xdut.xs2.pump_b)
-.save v(xdut.xs2d.g) v(xdut.xs2d.top) v(xdut.xs2d.bot) v(xdut.xs2d.pg) v(xdut.xs2d.up) v(xdut.xs2d.mid) v(xdut.xs2d.pump) v(xdut.xs2d.pump_b)
+.save v(xdut.xs1.g) v(xdut.xs1.top) v(xdut.xs1.bot) v(xdut.xs1.pg) v(xdut.xs1.up) v(xdut.xs1.mid) v(xdut.xs1.pump) v(xdut.xs1.pump_b) v(xdut.xs1.kick) v(xdut.xs1.kick_b)
+.save v(xdut.xs1d.g) v(xdut.xs1d.top) v(xdut.xs1d.bot) v(xdut.xs1d.pg) v(xdut.xs1d.up) v(xdut.xs1d.mid) v(xdut.xs1d.pump) v(xdut.xs1d.pump_b) v(xdut.xs1d.kick) v(xdut.xs1d.kick_b)
+.save v(xdut.xs2.g) v(xdut.xs2.top) v(xdut.xs2.bot) v(xdut.xs2.pg) v(xdut.xs2.up) v(xdut.xs2.mid) v(xdut.xs2.pump) v(xdut.xs2.pump_b) v(xdut.xs2.kick) v(xdut.xs2.kick_b)
+.save v(xdut.xs2d.g) v(xdut.xs2d.top) v(xdut.xs2d.bot) v(xdut.xs2d.pg) v(xdut.xs2d.up) v(xdut.xs2d.mid) v(xdut.xs2d.pump) v(xdut.xs2d.pump_b) v(xdut.xs2d.kick) v(xdut.xs2d.kick_b)
 
 .control
 * 38 cycles, the last read at 3824 ns

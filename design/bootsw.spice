@@ -12,9 +12,13 @@ xin a g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * at or under 1.5 V at ss with high capacitance and the lowest tracked level
 xboost top bot sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
 
+* bot decoupling, or the charge that top gives to g at closing pulls bot
+* below vss and xpgclk's gate-source past 1.98 V
+xbotcap bot vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * precharge while off, an nfet so that no n-well sits on top's charging
 * path; xbot is slow so that the gate falls before the top plate
-xbot bot clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+xbot bot clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xcharge vdd pump top vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * holds top a threshold below vdd through power-up, where xoff1 would
@@ -24,8 +28,14 @@ xstart vdd vdd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * clock booster for the precharge gate, pump near 3.1 V while off
 xpump pump pump_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xpump_b pump_b pump vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xkick pump clk_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xkick_b pump_b clk sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick pump kick sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick_b pump_b kick_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* local drivers of the booster, so that it does not couple clk into clk_b
+xkickup kick clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xkickdn kick clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xkickup_b kick_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xkickdn_b kick_b clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * gate drive while on, pg follows bot so that xconn sees only the boost
 xconn g pg top top sky130_fd_pr__pfet_01v8 w=4.5 l=0.35
@@ -36,7 +46,7 @@ xpgtrack pg g bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * gate discharge; mid is held at vdd while on and pulled down slowly, so
 * that xoff1 never sees the boosted gate against vss
-xoff1 g vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xoff1 g vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xoff2 mid clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xmidup mid clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 * mid decoupling, or the clk_b edge lifts mid past 1.98 V

@@ -25,7 +25,11 @@ xcharge vdd pump top vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * otherwise lift g above an uncharged top and forward-bias xconn's drain
 xstart vdd vdd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
-* clock booster for the precharge gate, pump near 3.1 V while off
+* clock booster for the precharge gate, pump near 3.1 V while off; the
+* start devices hold both pump nodes a threshold below vdd at the operating
+* point, or the first kick takes them below vss
+xstart_pump vdd vdd pump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xstart_pump_b vdd vdd pump_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpump pump pump_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xpump_b pump_b pump vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xkick pump kick sky130_fd_pr__cap_mim_m3_1 w=2 l=2

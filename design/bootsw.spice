@@ -25,21 +25,25 @@ xcharge vdd pump top vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * otherwise lift g above an uncharged top and forward-bias xconn's drain
 xstart vdd vdd top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
-* clock booster for the precharge gate, pump near 3.1 V while off; the
+* clock booster for the precharge gate, pump near 3.3 V while off; the
 * start devices hold both pump nodes a threshold below vdd at the operating
 * point, or the first kick takes them below vss
 xstart_pump vdd vdd pump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xstart_pump_b vdd vdd pump_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpump pump pump_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xpump_b pump_b pump vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xkick pump kick sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xkick_b pump_b kick_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick pump kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xkick_b pump_b kick_b sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * local drivers of the booster, so that it does not couple clk into clk_b
 xkickup kick clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 xkickdn kick clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xkickup_b kick_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 xkickdn_b kick_b clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* kick decoupling; the first edge after a stopped clock charges the other
+* pump node through its restore device and would lift kick past 1.98 V
+xkickcap kick vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkickcap_b kick_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gate drive while on, pg follows bot so that xconn sees only the boost
 xconn g pg top top sky130_fd_pr__pfet_01v8 w=4.5 l=0.35

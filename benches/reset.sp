@@ -22,7 +22,8 @@ vrst rst 0 pwl(0 {vdd} 400n {vdd} 400.1n 0 1600n 0 1600.1n {vdd})
 .save v(xdut.xs2d.g) v(xdut.xs2d.top) v(xdut.xs2d.bot) v(xdut.xs2d.pg) v(xdut.xs2d.up) v(xdut.xs2d.mid) v(xdut.xs2d.pump) v(xdut.xs2d.pump_b) v(xdut.xs2d.kick) v(xdut.xs2d.kick_b)
 
 .control
-tran 0.1n 1800n
+* steps of up to 1 ns between edges, as in coeff
+tran 1n 1800n
 write reset.raw
 
 meas tran held_up find v(vout) at=399n

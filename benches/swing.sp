@@ -50,7 +50,8 @@ vvin vin 0 pwl(0 0.9
 
 .control
 * 38 cycles, the last read at 3824 ns
-tran 0.1n 3825n
+* steps of up to 1 ns between edges, as in coeff
+tran 1n 3825n
 write swing.raw
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -203,13 +203,13 @@ rect m1 0.1 0.3 0.33 8.045
 rect m1 0.1 5.05 0.72 5.31
 rect m1 0.1 7.815 1.145 8.045
 
-# vdd: xoff1 gate, xpgup and xmidup; the booster row from both ends
+# vdd: xoff1 gate, xpgup and xmidup; the booster row along its foot to xstart
 rect m1 2.385 $pad_lo 2.615 12.75
 rect m1 2.105 8.25 2.895 8.75
-rect m1 7.605 8.8 8.395 9.06
-via1 8.0 8.93 h v
-rect m2 7.87 8.93 8.13 13.0
-via1 8.0 13.0 v v
+rect m1 7.605 8.6 8.395 8.86
+via1 8.0 8.73 h v
+rect m2 8.0 8.6 9.28 8.86
+via1 9.28 8.73 v h
 rect m1 9.165 $lower_lo 10.835 $lower_hi
 rect m1 9.165 $lower_lo 9.395 9.0
 rect m1 10.605 $lower_lo 10.835 8.5
@@ -234,8 +234,8 @@ rect m4 3.7 10.2 4.1 11.5
 # to an arm of the top plate
 rect m1 5.045 10.505 5.275 10.865
 rect m1 6.325 10.505 6.555 10.865
-stack 6.44 9.3 v
-rect m4 6.19 6.3 6.69 9.3
+stack 5.16 9.3 v
+rect m4 4.91 6.3 5.41 9.3
 rect m1 9.605 9.1 10.395 9.36
 stack 10.0 9.23 h
 rect m4 9.75 7.7 10.25 9.23

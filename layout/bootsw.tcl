@@ -113,7 +113,7 @@ tap nsd 0.6 9.15 3.35 9.56
 rect nwell 4.835 7.755 6.765 11.365
 tap nsd 5.02 10.775 6.58 11.185
 
-# a: inner strips of xsw, and xin
+# a: second and fourth strips of xsw, and xin
 rect m1 3.97 2.97 4.25 4.03
 rect m1 4.93 2.97 5.21 4.03
 rect via1 3.98 3.0 4.24 4.0
@@ -121,7 +121,7 @@ rect via1 4.94 3.0 5.2 4.0
 rect m2 0 2.95 5.24 4.05
 rect m1 4.955 4.6 5.795 4.86
 
-# b: outer strips of xsw to the east edge
+# b: first and third strips of xsw to the east edge
 rect m1 3.49 1.67 3.77 2.33
 rect m1 4.45 1.67 4.73 2.33
 rect via1 3.5 1.7 3.76 2.3
@@ -203,7 +203,8 @@ rect m1 0.1 0.3 0.33 8.045
 rect m1 0.1 5.05 0.72 5.31
 rect m1 0.1 7.815 1.145 8.045
 
-# vdd: xoff1 gate, xpgup and xmidup; the booster row along its foot to xstart
+# vdd: xoff1 gate, xpgup and xmidup; the booster row over to xcharge and
+# along its foot to xstart
 rect m1 2.385 $pad_lo 2.615 12.75
 rect m1 2.105 8.25 2.895 8.75
 rect m1 7.605 8.6 8.395 8.86

@@ -123,21 +123,26 @@ nmos xkickdn 10.3 14.0 1 0.15
 pmos xkickup_b 4.0 15.885 1.5 0.15 bottom
 pmos xkickup 10.3 15.885 1.5 0.15 bottom
 
-# capacitors: xboost over the nfets with xbotcap beside it, the kicks over
-# the booster row and their decoupling above them; every metal3 pad keeps
-# 1.34 um from each capm, as capm.11 asks
+# capacitors; every metal3 pad and plate keeps 1.34 um from each capm of
+# another plate, as capm.11 asks
+
+# xboost over the nfets, xbotcap beside it
 mim 5.15 0.3 6.37 6.37
 mim 0.15 0.6 3 3
 rect m3 0 0.1 3.3 0.6
+
+# xkick_b and xkick over the booster row
 mim 3.7 10.9 3 3
 mim 8.24 10.9 3 3
+
+# xkickcap_b and xkickcap above them on one vss plate
 mim 4.2 15.85 2 2
 mim 8.74 15.85 2 2
 rect m3 4.05 15.7 10.89 18.0
 rect m3 10.89 15.7 11.6 16.3
 
 # rails, taps and wells; the substrate tap stays 0.125 um in from the edges
-# so that its implant ends inside the cell, and the two wells keep 1.285 um
+# so that its implant ends inside the cell, and the wells keep 1.285 um
 # apart, as nwell.2a asks 1.27 um
 rect m1 0 0 $width 0.6
 tap psd 0.15 0.125 [expr {$width - 0.15}] 0.535
@@ -174,7 +179,8 @@ rect m1 2.605 4.6 3.33 4.83
 rect m1 3.1 $pad_lo 7.095 $pad_hi
 rect m1 5.685 $pad_hi 5.915 8.255
 
-# bot: both sides of the pg pair, to the bottom plate
+# bot: both sides of the pg pair, to a tab of the bottom plate, which takes
+# the top of xbotcap on metal4; via2 keeps 0.1 um off capm (capm.8)
 rect m1 6.005 5.05 6.845 5.31
 rect m1 8.43 [expr {$top_n - 0.42}] 9.27 $top_n
 via1 6.425 5.18 h h
@@ -238,7 +244,7 @@ rect m2 4.52 7.85 4.78 14.4
 via1 4.65 14.4 v h
 rect m1 3.855 14.16 4.81 14.93
 
-# kick and kick_b: driver drains on metal2, onto tabs above the kick plates,
+# kick and kick_b: driver drains on metal2 to tabs above the kick plates,
 # where the decoupling comes down on metal4
 foreach {x tab} {4.22 3.9 10.08 10.08} {
     via1 $x 13.5 v v
@@ -253,8 +259,9 @@ rect m4 3.7 14.06 4.1 16.1
 rect m4 3.7 15.7 4.8 16.3
 rect m4 9.88 14.06 10.28 16.1
 
-# vss: xmidcap and xbot to the rail, xoff2 and the xpgcas gate from the
-# west edge
+# vss: xmidcap and xbot to the rail, xoff2, the xpgcas gate and xkickdn_b
+# from the west edge, xkickdn and the upper plate from the east edge, and
+# the xbotcap plate from the rail
 rect m1 0.49 0.6 0.72 3.1
 rect m1 1.28 0.6 1.51 3.1
 rect m1 10.33 0.6 10.56 [expr {$top_n - 0.42}]
@@ -272,7 +279,8 @@ rect m1 0.1 5.05 0.72 5.31
 rect m1 0.1 7.815 1.145 8.045
 
 # vdd: xoff1 gate, xpgup and xmidup; the booster row over to xcharge and
-# along its foot to xstart, then the start devices' gates up to the rail
+# along its foot to xstart, over the start devices to the rail; the driver
+# pfets and the well tap
 rect m1 2.385 $pad_lo 2.615 [expr {$height - 0.6}]
 rect m1 2.105 8.25 2.895 8.75
 rect m1 7.605 8.6 8.395 8.86
@@ -291,14 +299,16 @@ rect m1 7.885 10.88 8.115 [expr {$height - 0.6}]
 rect m1 3.665 16.5 3.895 [expr {$height - 0.6}]
 rect m1 10.405 16.5 10.635 [expr {$height - 0.6}]
 
-# pump: xcharge and xpump_b gates, xpump drain, up to the xkick top plate
+# pump: xcharge and xpump_b gates, xpump drain and xstart_pump, up to the
+# xkick top plate
 rect m1 7.355 $upper_lo 9.645 $upper_hi
 rect m1 8.605 $top_p 8.835 $upper_hi
 stack 8.72 9.25 v
 rect m4 8.47 9.25 8.97 11.5
 rect m1 9.55 $upper_lo 9.895 10.3
 
-# pump_b: xpump gate and xpump_b drain, over to the xkick_b top plate
+# pump_b: xpump gate and xpump_b drain, over to the xkick_b top plate, and
+# up to xstart_pump_b on metal2
 rect m1 7.165 $lower_lo 8.645 $lower_hi
 rect m1 7.165 $lower_lo 7.395 8.5
 stack 7.28 8.3 v

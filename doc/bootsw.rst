@@ -2,39 +2,69 @@ Bootstrapped switch
 ===================
 
 ``bootsw`` is the switch of the integrator's sampling capacitor. It is one
-``nfet_01v8`` (xsw, W = 8 µm in two fingers, L = 0.15 µm) whose gate is held
-near the tracked input plus the supply while the switch is on, so the
-on-resistance hardly depends on the signal. A plain transmission gate cannot
-be used at 1.8 V, because at 0.9 V neither of its devices is properly on at
-the cold corners (finding DR-1 of the design review).
+``nfet_01v8`` of 12 µm in three 4 µm fingers (xsw1 to xsw3, L = 0.15 µm)
+whose gate is held near the tracked input plus the supply while the switch
+is on, so the on-resistance hardly depends on the signal. A plain
+transmission gate cannot be used at 1.8 V, because at 0.9 V neither of its
+devices is properly on at the cold corners (finding DR-1 of the design
+review).
 
 While clk is low the switch is off. The gate g is pulled to vss through xoff1
 and xoff2, the bottom plate of the boost capacitor (bot) is held at vss by
-xbot, and its top plate (top) is charged to vdd through xcharge, whose gate is
-g. When clk rises, pg falls through xpgclk, xconn joins top to g, and xin
-then lifts bot to the input a. The capacitor carries top and g to a plus the
-boost. pg follows bot through xpgtrack, so xconn sees only the boost between
-its gate and its source.
+xbot, and its top plate (top) is charged to vdd through xcharge. When clk
+rises, pg falls through xpgclk, xconn joins top to g, and xin then lifts bot
+to the input a. The capacitor carries top and g to a plus the boost. pg
+follows bot through xpgtrack, so xconn sees only the boost between its gate
+and its source.
+
+The precharge device xcharge is an nfet from vdd to top. Its gate (pump) is
+lifted to about 3.3 V while the switch is off by a local clock booster, a
+cross-coupled pair xpump and xpump_b with the kick capacitors xkick and
+xkick_b, so top charges fully to vdd. While the switch is on, pump sits at
+vdd and xcharge is off even with top at 2.9 V. No n-well lies on the
+precharge path, and every junction of xcharge is in the substrate and
+reverse-biased. The only n-well on the boosted node is that of xconn, whose
+body is top.
+
+The first signed-off cell charged top through a pfet in an n-well tied to
+top. At every opening top falls to about vdd × C / (C + Cg), below vdd,
+because the boost capacitor shared its charge with the gate, and the pfet's
+vdd side then forward-biased by 0.27 V to 0.75 V in the integrator. A
+cross-coupled pfet well selector was tried in its place and cannot hold the
+well, because while the switch is off top sits at vdd and the selector has no
+gate drive. On the schematic it read 0.45 V to 0.62 V of forward bias on the
+lone cell and 0.63 V in the integrator's reset bench at tt (trial runs of this
+change, not kept), so the nfet precharge with a booster was chosen.
 
 The boost is the supply shared between the boost capacitor (xboost, a
-``cap_mim_m3_1`` of 5.2 µm by 5.2 µm, 57.2 fF nominal) and the capacitance of
-g and top. It is largest at ss with high capacitance and at the lowest
+``cap_mim_m3_1`` of 6.37 µm by 6.37 µm, 85.0 fF nominal) and the capacitance
+of g and top. It is largest at ss with high capacitance and at the lowest
 tracked level, where it must stay at or under 1.5 V, because inside the
-integrator a Cs switch can close with 0.4 V across it.
+integrator a Cs switch can close with 0.4 V across it. The capacitor grows
+with the switch, so that the on-resistance stays under 400 Ω at 1.62 V
+(finding R4-2).
 
 Every pair of device terminals stays under 1.98 V at every instant, with
-clock edges of 0.1 ns. Three details hold it there:
+clock edges of 0.1 ns, from power-up on. The details that hold it there:
 
 - xoff1 has its gate on vdd and xmidup holds its source (mid) at vdd while the
   switch is on, so neither xoff1 nor xoff2 sees the boosted gate against vss.
-- xmidcap decouples mid, because the rising clk_b edge otherwise lifts mid
-  above 1.98 V through the gate overlap of xoff2 and xmidup.
-- xbot is slow (W = 1 µm, L = 0.5 µm), so that g falls before top when the
-  switch opens. xpgcas, a pfet with its gate on vss, keeps xpgup's drain out of
-  the negative excursion of pg.
-
-The body of xcharge and xconn is top, in an n-well of its own. The other
-pfets sit in an n-well on vdd.
+  xmidcap decouples mid against the clk_b edge.
+- xbot is slow (W = 0.42 µm, L = 1 µm), so that g falls before top when the
+  switch opens and xconn's drain stays below its well.
+- xbotcap (3 µm MiM) decouples bot, because at closing top gives charge to g
+  and would pull bot below vss, past 1.98 V on xpgclk's gate.
+- The kick capacitors are driven by local inverters (xkickup, xkickdn and the
+  same on kick_b) and not by clk and clk_b, because through the pump pair the
+  booster coupled one clock line into the other and took the clkgen outputs
+  0.19 V below vss, past 1.98 V on xmidup.
+- xkickcap and xkickcap_b (2 µm MiMs) decouple the kick nodes. The first edge
+  after a stopped clock charges the other pump node through its restore
+  device, and without them the kick node rose 0.28 V above vdd.
+- xstart holds top, and xstart_pump and xstart_pump_b hold the pump nodes, a
+  threshold below vdd at power-up and at the operating point. Without them
+  xoff1 lifts g above an uncharged top during the power-up ramp, and the first
+  kick takes a pump node below vss.
 
 Ports
 -----
@@ -74,30 +104,63 @@ Devices
      - model
      - W/L (µm)
      - role
-   * - xsw
+   * - xsw1 to xsw3
      - nfet_01v8
-     - 8/0.15, 2 fingers
-     - the switch
+     - 4/0.15 each
+     - the switch, three fingers written apart so that ngspice bins each as
+       the extraction does
    * - xin
      - nfet_01v8
      - 1/0.15
      - joins bot to a while on
    * - xboost
      - cap_mim_m3_1
-     - 5.2/5.2
+     - 6.37/6.37
      - boost capacitor, top plate on top
+   * - xbotcap
+     - cap_mim_m3_1
+     - 3/3
+     - decouples bot
    * - xbot
      - nfet_01v8
-     - 1/0.5
+     - 0.42/1
      - holds bot at vss while off
    * - xcharge
-     - pfet_01v8
+     - nfet_01v8
+     - 0.5/0.15
+     - charges top to vdd while off, gate on pump
+   * - xstart
+     - nfet_01v8
      - 1/0.15
-     - charges top to vdd while off
+     - holds top a threshold below vdd
+   * - xpump, xpump_b
+     - nfet_01v8
+     - 1/0.15
+     - restore each pump node to vdd while the other is high
+   * - xstart_pump, xstart_pump_b
+     - nfet_01v8
+     - 0.42/0.15
+     - hold the pump nodes a threshold below vdd
+   * - xkick, xkick_b
+     - cap_mim_m3_1
+     - 3/3
+     - kick the pump nodes
+   * - xkickup, xkickdn
+     - pfet_01v8, nfet_01v8
+     - 1.5/0.15, 1/0.15
+     - drive kick from clk
+   * - xkickup_b, xkickdn_b
+     - pfet_01v8, nfet_01v8
+     - 1.5/0.15, 1/0.15
+     - drive kick_b from clk_b
+   * - xkickcap, xkickcap_b
+     - cap_mim_m3_1
+     - 2/2
+     - decouple the kick nodes
    * - xconn
      - pfet_01v8
-     - 3/0.35
-     - joins top to g while on
+     - 4.5/0.35
+     - joins top to g while on, body on top
    * - xpgup, xpgcas
      - pfet_01v8
      - 0.5/0.15
@@ -112,7 +175,7 @@ Devices
      - holds pg at bot while on
    * - xoff1, xoff2
      - nfet_01v8
-     - 1/0.15, 0.42/0.5
+     - 2/0.15, 0.42/0.5
      - discharge g while off
    * - xmidup
      - pfet_01v8
@@ -126,44 +189,62 @@ Devices
 Benches
 -------
 
-``benches/ron.sp`` steps a through 0.4 V to 1.4 V in steps of 0.1 V, one level
-a cycle at 10 MHz, with b held 10 mV above a. Each Ron is 10 mV over the
-current at 95 ns of its cycle, 45 ns into the on phase, and ron_max_ohm is the
+``benches/ron.sp`` runs two cycles at a = 0.4 V, so that the booster rises
+from the operating point, and then steps a through 0.4 V to 1.4 V in steps
+of 0.1 V, one level a cycle at 10 MHz, with b held 10 mV above a. Each Ron is
+10 mV over the current 45 ns into the on phase, and ron_max_ohm is the
 largest. In a last cycle b sits at a, and q_inj_fc is the charge that enters
 b's source while the switch opens. A post script (``benches/ron_table.tcl``)
 writes the eleven values into ``build/ron/CORNER.csv`` for the settling model,
 or ``CORNER.schematic.csv`` for a run on the schematic.
 
-``benches/stress.sp`` switches two instances for two cycles, one with a at
-0.4 V and one with a at 1.4 V, each with b on 1 pF. It writes the whole
-transient, 10 ps steps at most, to a raw file. ``lib/stress.tcl`` then reads
-every MOS device under both instances from the netlist that signoff ran,
-takes the largest gate-source, gate-drain or drain-source voltage of any of
-them at any time point (stress_max_v), and the largest forward and reverse
-bias of any junction (junction_fwd_v, junction_rev_v). A missing node, an
-unread netlist line or a short raw file stops it with a message and no
-figure. The bench also prints the boost at 195 ns (boost_lo_v and
-boost_hi_v), and the charge left on b when the switch opens (q_inj_lo_fc and
-q_inj_hi_fc). Both benches print their CPU time as cpu_s.
+``benches/stress.sp`` ramps vdd from 0 V to its corner value in 100 ns while
+the clock already runs, its levels following vdd, and then switches two
+instances for three more cycles, one with a at 0.4 V and one with a at
+1.4 V, each with b on 1 pF. It writes the whole transient, 10 ps steps at
+most, to a raw file. ``lib/stress.tcl`` then reads every MOS device under both
+instances from the netlist that signoff ran, takes the largest gate-source,
+gate-drain or drain-source voltage of any of them at any time point
+(stress_max_v), and the largest forward and reverse bias of any junction
+(junction_fwd_v, junction_rev_v), with each pfet's n-well against the
+substrate. The bench also prints the boost at 395 ns (boost_lo_v and
+boost_hi_v), the pump node while off (pump_v), and the charge left on b when
+the switch opens (q_inj_lo_fc and q_inj_hi_fc). Both benches print their CPU
+time as cpu_s.
+
+The rows of the cell are ron (at most 400 Ω), stress (at most 1.98 V) and
+junction_fwd_cell (at most 0.3 V), at every corner. The planted fault
+well_on_top puts the first cell's pfet precharge, with its n-well on top, back
+into the schematic and the layout, and is caught on junction_fwd_cell.
 
 Layout
 ------
 
-``layout/bootsw.tcl`` draws the cell with the kit's device generators and
-routes it on li1, metal1 and metal2. It is 15.0 µm by 13.35 µm
-(200.25 µm², bootsw.area_um2).
+``layout/bootsw.tcl`` draws the cell with the kit's device generators for the
+transistors and routes it on li1, metal1 and metal2. It is 11.7 µm by
+18.05 µm (211.2 µm², bootsw.area_um2).
+
 .. image:: bootsw.png
    :width: 100%
    :alt: layout of bootsw from make pictures
- The nfets stand in one row above the vss rail,
-with a p+ tap strip under the rail. Four metal2 tracks (clk_b, clk, mid and
-pg) run between that row and the two n-wells. The well on vdd holds xpgcas,
-xpgup and xmidup, the well on top holds xconn and xcharge with an n+ tap of
-its own, and the two wells are 1.3 µm apart. The MiM sits at the upper right.
-top reaches its plate by a short strap and one via stack, and carries 6.4 fF
-of wiring capacitance, of which 3.0 fF is to bot and 2.0 fF to vss. xsw is
-one device of two fingers, which the extraction gives as two devices of
-4 µm.
+
+The nfets of the switch path stand in one row above the vss rail: xoff2,
+xoff1, xsw (one device of three fingers), xin, xpgtrack, xpgclk and xbot,
+with xmidcap below xoff2. Four metal2 tracks (clk_b, clk, mid and pg) run
+above that row. The vdd well holds xpgcas, xpgup and xmidup at the west, and
+the well on top holds xconn, drawn as two fingers of 2.25 µm with its gates
+joined on li1. The booster row (xpump_b, xpump, xcharge and xstart, with the
+two start devices of the pump nodes above it) sits east of xconn, and the
+kick drivers stand under a second vdd well at the top rail.
+
+The six MiMs are drawn in place by the script's ``mim`` procedure rather than
+by the kit's generator, whose cell adds a 1.66 µm bottom-plate strip on one
+side that capm.11 would keep 1.34 µm from every other capacitor. xboost sits
+over the nfet row with xbotcap beside it, the kick capacitors over the
+booster row, and their decoupling capacitors above them on one vss plate.
+Every bottom-plate via lands on a tab clear of the capm edge (capm.8). The
+extraction gives 3.2 fF of wiring on pump, 3.1 fF on pump_b, 8.7 fF on top
+and 4.8 fF on g.
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +268,12 @@ one device of two fingers, which the extraction gives as two devices of
      - metal1
      - bottom rail
 
-``make signoff`` passes drc (the kit's KLayout deck and Magic's full rules),
-lvs (14 devices and 6 ports) and pex (27.0 fF of wiring) for the cell.
-
 Results
 -------
 
-From ``make signoff`` on the extracted cell, with the same benches on the
-schematic beside it.
+After extraction, from ``make signoff`` of this change (ron, stress and
+junction_fwd_cell as judged; the boost and the pump node from the same
+runs' logs).
 
 .. list-table::
    :header-rows: 1
@@ -204,113 +283,83 @@ schematic beside it.
      - stress_max_v
      - junction_fwd_v
      - boost_lo_v
-     - q_inj_fc (ron)
-   * - tt
-     - 235.0
-     - 1.905
-     - 0.388
-     - 1.354
-     - −6.94
-   * - tt_cold
-     - 210.8
-     - 1.898
-     - 0.445
-     - 1.350
-     - −6.76
-   * - tt_hot
-     - 272.3
-     - 1.910
-     - 0.320
-     - 1.358
-     - −7.16
-   * - ss_cold
-     - 221.9
-     - 1.901
-     - 0.422
-     - 1.387
-     - −6.74
-   * - ss_hot
-     - 293.1
-     - 1.917
-     - 0.308
-     - 1.395
-     - −7.18
-   * - ff_cold
-     - 175.6
-     - 1.895
-     - 0.467
-     - 1.311
-     - −6.77
-   * - ff_hot
-     - 270.6
-     - 1.905
-     - 0.340
-     - 1.326
-     - −7.11
+     - pump_v
+EXTRACTED
+
+On the schematic, from ``signoff sim signoff/sc_integrator.toml BENCH
+--schematic`` on the final schematic of this change.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - ron_max_ohm, schematic
-     - stress_max_v, schematic
+     - ron_max_ohm
+     - stress_max_v
+     - junction_fwd_v
+     - boost_lo_v
+     - pump_v
    * - tt
-     - 179.6
-     - 1.894
+     - 115.5
+     - 1.875
+     - 0.086
+     - 1.437
+     - 3.35
    * - tt_cold
-     - 154.1
-     - 1.888
+     - 99.3
+     - 1.881
+     - 0.103
+     - 1.433
+     - 3.37
    * - tt_hot
-     - 216.7
-     - 1.900
+     - 137.6
+     - 1.874
+     - 0.155
+     - 1.439
+     - 3.32
    * - ss_cold
-     - 164.1
-     - 1.937
+     - 107.4
+     - 1.960
+     - 0.114
+     - 1.467
+     - 3.41
    * - ss_hot
-     - 236.0
-     - 1.907
+     - 152.9
+     - 1.883
+     - 0.130
+     - 1.474
+     - 3.37
    * - ff_cold
-     - 127.0
-     - 1.886
+     - 80.4
+     - 1.868
+     - 0.092
+     - 1.396
+     - 3.32
    * - ff_hot
-     - 212.3
-     - 1.894
+     - 129.3
+     - 1.866
+     - 0.129
+     - 1.399
+     - 3.27
 
-The largest on-resistance is always at a = 1.4 V. The extracted cell reads
-about 25% more than the schematic, because the junctions and wiring on g and
-top lower the boost by 0.06 V at a = 0.4 V and by 0.12 V at a = 1.4 V.
-q_inj_lo_fc and q_inj_hi_fc of the stress bench lie between −5.5 fC and
-−7.4 fC at every corner. A ron run took 4.1 s to 6.8 s of CPU and a stress
-run 3.5 s to 4.7 s (cpu_s), model loading included.
-
-On the extracted cell the worst stress is xpgtrack's drain-source voltage as
-the switch closes. On the schematic it is xpgclk's gate-source voltage at
-ss_cold, while bot is pulled below vss by the charge that top gives to g.
-
-The lone cell forward-biases a junction by up to 0.47 V (ff_cold). The worst
-is xcharge's vdd side as the switch opens, where top falls below vdd for less
-than a nanosecond before xcharge pulls it back. The integrator's own junction
-rows judge this inside the block, and they are still open.
+The largest on-resistance is always at a = 1.4 V.
 
 Boost against a hand calculation
 --------------------------------
 
-At the end of the on phase (195 ns of the stress bench) g minus a is the
-boost. By hand it is vdd × Cb / (Cb + Cg), with Cb = 2 fF/µm² × 5.35² µm² =
-57.2 fF at tt. Cg counts the gates that sit on g, in inversion:
+At the end of the last on phase (395 ns of the stress bench) g minus a is the
+boost. By hand it is vdd × Cb / (Cb + Cg), with Cb = 2 fF/µm² × 6.52² µm² =
+85.0 fF at tt. Cg counts the gates that sit on g, in inversion:
 Cox = 8.32 fF/µm² (toxe = 4.148 nm) on W × L, and two overlaps of
-0.245 fF/µm on W. That is 13.9 fF for xsw, 1.74 fF for xin, 0.87 fF for
-xpgtrack and 0.49 fF of overlap for xcharge, 17.0 fF in all, and it leaves out
-the junctions on g and top. The boost by hand is then 1.8 × 57.2 / 74.2 =
-1.387 V.
+0.245 fF/µm on W. That is 20.9 fF for the three fingers of xsw, 1.74 fF for
+xin and 0.87 fF for xpgtrack, 23.5 fF in all, and it leaves out the junctions
+on g and top. The boost by hand is then 1.8 × 85.0 / 108.5 = 1.410 V.
 
-The stress bench prints the boost at 195 ns as boost_lo_v and boost_hi_v, and
-the same values read from its raw file by ``lib/rawfile.tcl`` agree to
-1e-4 V. On the schematic at tt they are 1.416 V at a = 0.4 V and 1.336 V at
-a = 1.4 V, where the gate capacitance of xsw is larger. The hand figure lies
-between the two and 2% below the first.
+On the schematic at tt the stress bench reads 1.437 V at a = 0.4 V and
+1.356 V at a = 1.4 V, where the gate capacitance of xsw is larger. The hand
+figure lies between the two and 2% below the first.
 
 The on-resistance was held against a second simulation: an operating point of
-xsw alone at tt, with its source at 0.9 V, its drain at 0.91 V and its gate
-1.376 V above the source (the mean of the two boosts), gives 151.3 Ω, against
-ron_0p9 = 157.0 Ω of the ron bench on the schematic.
+the three fingers of xsw alone at tt, with their source at 0.9 V, their drain
+at 0.91 V and their gate 1.397 V above the source (the mean of the two
+boosts), gives 101.5 Ω, against ron_0p9 = 101.6 Ω of the ron bench on the
+schematic.

@@ -46,7 +46,8 @@ to the specification's seven. The supply is taken 10% low, at 1.62 V.
 Results
 -------
 
-Both cells on their extracted netlists, from
+Both cells on their extracted netlists, from ``make crossings`` of the change
+that redrew ``bootsw`` with its nfet precharge, which runs
 ``signoff sim signoff/crossings.toml BENCH --corner CORNER``.
 
 .. list-table::
@@ -61,54 +62,53 @@ Both cells on their extracted netlists, from
      - delay_ns
      - phase2_ns
    * - ss_cold_caplow
-     - 337.9
-     - 1.905
-     - 1.307
-     - 0.494
-     - 3.241
-     - 1.325
-     - 45.47
+     - 172.7
+     - 1.878
+     - 1.362
+     - 0.124
+     - 3.254
+     - 1.323
+     - 45.46
    * - ff_cold_caphigh
-     - 131.1
-     - 1.893
-     - 1.390
-     - 0.398
-     - 2.305
-     - 0.945
+     - 78.7
+     - 1.865
+     - 1.438
+     - 0.112
+     - 2.314
+     - 0.943
      - 46.77
    * - ss_hot_lowvdd
-     - 441.4
-     - 1.736
-     - 1.252
-     - 0.283
-     - 4.102
-     - 1.660
+     - 240.5
+     - 1.775
+     - 1.307
+     - 0.105
+     - 4.113
+     - 1.658
      - 44.29
    * - ff_hot_lowvdd
-     - 438.9
-     - 1.724
+     - 206.6
+     - 1.683
+     - 1.244
+     - 0.116
+     - 2.917
      - 1.183
-     - 0.324
-     - 2.908
-     - 1.185
-     - 45.95
+     - 45.94
    * - ss_cold_lowvdd
-     - 399.3
-     - 1.722
-     - 1.251
-     - 0.397
-     - 4.713
-     - 1.930
-     - 43.40
+     - 206.6
+     - 1.857
+     - 1.295
+     - 0.121
+     - 4.732
+     - 1.928
+     - 43.39
 
 The clock generator holds its three rows at every crossing, with the least
-margin on phase 2 at ss −40 °C and 1.62 V (43.40 ns against 43 ns). The switch keeps
-its stress under 1.98 V everywhere, but at 1.62 V its on-resistance passes
-the 400 Ω of the ron row at both hot corners (441 Ω at ss 125 °C and 439 Ω at
-ff 125 °C), because the boost falls with the supply. This miss stands on the
-open list. The lowest boost at 1.8 V is at ss −40 °C with low capacitance,
-where the MiM is smallest against the gate load, and the on-resistance there
-is 338 Ω.
+margin on phase 2 at ss −40 °C and 1.62 V (43.39 ns against 43 ns). The switch
+keeps its stress under 1.98 V and every junction under 0.3 V of forward bias
+everywhere. Its on-resistance is largest at ss 125 °C and 1.62 V, 240.5 Ω
+against the 400 Ω of the ron row, where the first cell read 441 Ω. The boost
+at 1.8 V is largest at ff −40 °C with high capacitance, 1.438 V, under the
+1.5 V of the architecture.
 
 The OTA was run on its extracted netlist with
 ``signoff sim signoff/crossings.toml ota_dc --corner CORNER``, whose post

@@ -15,7 +15,8 @@ cases, R2-1 to R2-4. They were read and not simulated, and the figures in their
 rows come from hand calculation only.
 
 At this stage the capacitor array (``cap_array``), the bootstrapped switch
-(``bootsw``) and the clock generator (``clkgen``) are built and signed off,
+(``bootsw``, redrawn for R4-1 and R4-2) and the clock generator (``clkgen``)
+are built and signed off,
 and the OTA (``ota_fc``) and the integrator (``sc_integrator``) are simulated
 at the schematic. The test of every other finding comes with a later part,
 as the last column states.
@@ -206,9 +207,9 @@ as the last column states.
      - The swing bench measures all five switches inside ``sc_integrator``
        with vin at both ends of its range and a reset from the low end of
        the walk, and the reset bench covers the reset from an overload above
-       the high end. On the schematic stress_circuit reads at most 1.963 V
-       (ss_cold), and junction_fwd is missed at every corner (0.59 V to
-       0.73 V), as the integrator's datasheet explains.
+       the high end. With the redrawn switch (R4-1), stress_circuit reads at
+       most 1.911 V and junction_fwd at most 0.118 V on the schematic
+       (ss_cold). The first switch missed junction_fwd at every corner.
    * - R2-4
      - medium
      - The settle bench applies only vcm + 0.4 V, while vcm − 0.4 V raises sum
@@ -254,9 +255,8 @@ scheme that R2-1 proposed.
        rst_delay_ns of 0.136 ns to 0.188 ns over the corners on the
        extracted cell in ``make signoff``. The reset bench
        (12-cycle overload, then a reset) on the schematic meets reset_hold
-       (2.07 mV at worst) and stress_overload (1.961 V at worst), and misses
-       junction_fwd_overload at every corner, through xcharge's well during
-       the power-up ramp, which stands on the open list.
+       (1.86 mV at worst), stress_overload (1.912 V) and, with the redrawn
+       switch (R4-1), junction_fwd_overload (0.141 V).
    * - R3-2
      - medium
      - A MiM boost capacitor tuned for a 1.497 V boost at tt gave 1.541 V at
@@ -266,10 +266,11 @@ scheme that R2-1 proposed.
      - The boost is held at or under 1.5 V at ss with high capacitance and
        the lowest tracked level. With the plain reset switch, no bootstrapped
        switch closes across more than 0.4 V.
-     - The stress bench of ``bootsw`` prints the boost: at most 1.395 V
-       (ss_hot, a = 0.4 V) on the extracted cell in ``make signoff``, and
-       stress_max_v at most 1.917 V. In-circuit stress (stress_circuit) is
-       still open.
+     - The stress bench of ``bootsw`` prints the boost: at most 1.449 V
+       (ss_hot, a = 0.4 V) on the redrawn extracted cell in
+       ``make signoff``, and 1.438 V at ff −40 °C with high capacitance in
+       the crossing study. stress_circuit on the schematic reads at most
+       1.911 V.
    * - R3-3
      - medium
      - At 70 dB the whole gain term of the coefficient is 1.365/3162, or
@@ -303,6 +304,84 @@ scheme that R2-1 proposed.
        and swing-end cases went untested.
      - Removed together with the phase-gated reset switches (R3-1).
      - None needed.
+
+After the integrator was simulated at the schematic, the architecture was
+changed for the switch's well, the widths of the gm/ID tables and the CI
+budget, and the changed parts were read again by hand calculation and small
+ngspice decks. That gave R4-1 to R4-5. R4-3 and R4-4 concern the OTA's tables
+and the CI budget and are tested with those parts. The rows below R4-5 were
+found by simulation while the switch was redrawn for R4-1 and R4-2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+   * - R4-1
+     - high
+     - The first ``bootsw`` charged top through a pfet in an n-well tied to
+       top. Top falls below vdd at every opening, and the pfet's vdd side
+       forward-biased by 0.59 V to 0.73 V in the swing bench and 0.53 V to
+       0.75 V in the reset bench. A cross-coupled pfet well selector has no
+       gate drive while the switch is off, and in a trial deck of this change
+       it still read 0.45 V to 0.62 V on the lone cell and 0.63 V in the reset
+       bench at tt.
+     - The precharge device is an nfet_01v8 whose gate is lifted to about
+       3.3 V by a local clock booster while the switch is off, and xconn
+       keeps its body on top. The stress bench of the lone cell starts with
+       a power-up ramp and prints junction_fwd_v, held by the project row
+       junction_fwd_cell.
+     - junction_fwd_cell on ``bootsw`` at every corner, the planted fault
+       well_on_top caught on it, and junction_fwd and junction_fwd_overload
+       of the integrator at every corner.
+   * - R4-2
+     - high
+     - At 1.62 V the first cell read 441 Ω at ss 125 °C and 439 Ω at
+       ff 125 °C, against the 400 Ω of the ron row. Widening the switch alone
+       does not mend it, because the boost falls as the gate grows.
+     - The switch is 12 µm in three 4 µm fingers, away from the bins' edges,
+       with a boost capacitor of 6.37 µm that grows with it.
+     - ron at the five crossings of ``make crossings``, in the crossing study.
+   * - R4-5
+     - high
+     - The coefficient error on the schematic is 0.05% to 0.07% larger than
+       the gain term explains.
+     - The prediction takes the gain from the sizer's own operating point and
+       models the rest from its physics.
+     - coeff_predict, which comes with the prediction and is still open.
+   * - R4-6
+     - high
+     - With the booster's kick capacitors on clk and clk_b, the pump pair
+       coupled one clock line into the other, and the clkgen outputs fell
+       0.19 V below vss, which put 1.989 V on xmidup's gate in the reset
+       bench at ss −40 °C.
+     - Local inverters drive the kick capacitors, and the clock lines see
+       only their gates. The outputs then fell 0.13 V below vss.
+     - stress_overload and stress_circuit of the integrator at every corner.
+   * - R4-7
+     - medium
+     - A clock that starts after the operating point (the swing bench) found
+       both pump nodes at 0.1 V, and the first kick took one 0.8 V below
+       vss. With start devices, the first edge charged the other pump node
+       through its restore device and lifted its kick node 0.28 V above vdd
+       (2.08 V on the driver).
+     - Start devices hold the pump nodes and top a threshold below vdd, and
+       2 µm MiMs decouple the kick nodes.
+     - stress_circuit and junction_fwd of the swing bench, which starts from
+       the operating point, at every corner.
+   * - R4-8
+     - medium
+     - In the first trials of the nfet precharge, top was pulled to vdd
+       faster than g fell at an opening, and xconn's drain forward-biased
+       its well by 0.38 V at ss −40 °C in the reset bench. At closing, the
+       charge that top gives to g pulled bot to −0.19 V, 1.99 V on xpgclk.
+     - xbot is slower (0.42/1 µm) and xoff1 wider (2 µm), and a 3 µm MiM
+       decouples bot.
+     - junction_fwd_overload and stress_overload at ss_cold.
 
 A coupling from cs_bot to sum or from cs_top to vout enters the coefficient
 through 1/Cf rather than 1/A. For that reason ``ricstray.tcl strays`` reports

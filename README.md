@@ -8,8 +8,11 @@ brown-out detector on the same clock follows the integrator.
 
 The capacitor array (`cap_array`), the bootstrapped switch (`bootsw`) and the
 clock generator (`clkgen`) are drawn, extracted and signed off, with the
-switch's ron and stress benches and the clock bench. The folded-cascode OTA
-(`ota_fc`) is sized by the tool and drawn from its netlist, and its extracted
+switch's ron and stress benches and the clock bench. The switch charges its
+boost capacitor through an nfet whose gate a local clock booster lifts above
+vdd, and its stress bench starts from a power-up ramp, so that the row
+junction_fwd_cell and the planted fault well_on_top hold its junctions.
+The folded-cascode OTA (`ota_fc`) is sized by the tool and drawn from its netlist, and its extracted
 gain meets the specification, while the sizer's prediction of that gain
 stays open. The integrator (`sc_integrator`) is assembled at the
 schematic with its coeff, settle and reset benches and the faults

@@ -284,7 +284,63 @@ runs' logs).
      - junction_fwd_v
      - boost_lo_v
      - pump_v
-EXTRACTED
+   * - tt
+     - 134.6
+     - 1.869
+     - 0.109
+     - 1.410
+     - 3.20
+   * - tt_cold
+     - 119.6
+     - 1.867
+     - 0.116
+     - 1.401
+     - 3.21
+   * - tt_hot
+     - 156.2
+     - 1.868
+     - 0.151
+     - 1.416
+     - 3.18
+   * - ss_cold
+     - 129.3
+     - 1.870
+     - 0.125
+     - 1.431
+     - 3.26
+   * - ss_hot
+     - 173.0
+     - 1.874
+     - 0.126
+     - 1.449
+     - 3.23
+   * - ff_cold
+     - 96.5
+     - 1.864
+     - 0.112
+     - 1.369
+     - 3.15
+   * - ff_hot
+     - 147.3
+     - 1.864
+     - 0.123
+     - 1.381
+     - 3.12
+
+ron, stress and junction_fwd_cell are met at every corner. The extracted cell
+reads 13% to 20% more on-resistance than the schematic, because the junctions
+and wiring on g and top lower the boost by 0.03 V at a = 0.4 V and by 0.08 V
+at a = 1.4 V. The worst stress is mostly xconn's gate-drain voltage as the
+switch closes, and the worst junction is xconn's drain against its well at the
+first opening after the power-up ramp, 0.15 V at tt_hot. q_inj_lo_fc and q_inj_hi_fc lie between −8.8 fC and −14.4 fC, and
+q_inj_fc of the ron bench between −13.0 fC and −13.8 fC, about twice those of
+the first cell, which had a switch of 8 µm. A ron run took 9.8 s to 13.1 s of
+CPU and a stress run 12.6 s to 16.0 s, in the 2-core run of ``.ci/run`` of
+this change.
+
+With the planted fault well_on_top, the extracted cell reads junction_fwd_v
+of 0.437 V at tt and 0.608 V at ss_cold, on the pfet's vdd side against the
+well on top.
 
 On the schematic, from ``signoff sim signoff/sc_integrator.toml BENCH
 --schematic`` on the final schematic of this change.

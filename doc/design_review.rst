@@ -139,9 +139,15 @@ as the last column states.
        runs six cycles and swing at most 40, and each run prints its CPU
        seconds. The budget table is set again from the first timed run of the
        extracted netlist.
-     - Comes with the first whole signoff run of the integrator on 2 cores,
-       where the CPU time of each bench in its log is held against the budget
-       table.
+     - The whole ``.ci/run`` on a fresh clone with an empty HOME, under
+       ``taskset -c 0,1``, after the switch was redrawn (integrator still at
+       the schematic): 2,901 s (48.4 min), of which make test 77 s and
+       make signoff 2,819 s (spec 2,265 s, faults 519 s, drc 44 s, lvs 38 s,
+       pex 37 s). CPU per run from cpu_s: coeff 32 s to 38 s, settle 37 s to
+       55 s, reset 74 s to 104 s, swing 176 s to 209 s, ron 10 s to 13 s and
+       stress 13 s to 16 s. coeff, reset and swing take time steps of up to
+       1 ns between edges since that change, which saved 40% of their CPU.
+       The budget for the extracted netlist is still to be held.
    * - DR-10
      - medium
      - The swing bench named each level by its start and swept 150 mV upward

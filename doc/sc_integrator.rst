@@ -154,9 +154,9 @@ reset bench does. It prints nothing when any part fails.
 Results on the schematic
 ------------------------
 
-From ``make signoff``, on the schematic of every cell and 40 mismatch
-samples at tt for coeff_mismatch. The whole run took 7 min 53 s of wall time
-on 8 cores (54 min of CPU), the faults 132 s of it.
+From the 2-core run of ``.ci/run`` of the change that redrew ``bootsw`` with
+its nfet precharge (``make signoff``), on the schematic of every cell and 40
+mismatch samples at tt for coeff_mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -168,62 +168,63 @@ on 8 cores (54 min of CPU), the faults 132 s of it.
      - settle_neg_ns
      - gain_in_circuit
    * - tt
-     - −0.080
-     - 0.296
-     - 19.6
-     - 16.1
-     - 3871
+     - −0.098
+     - 0.299
+     - 20.5
+     - 16.2
+     - 3830
    * - tt_cold
-     - −0.078
-     - 0.290
-     - 18.8
+     - −0.099
+     - 0.293
+     - 19.4
      - 15.0
-     - 4081
+     - 4037
    * - tt_hot
-     - −0.092
-     - 0.302
-     - 16.3
-     - 15.0
-     - 3127
+     - −0.106
+     - 0.305
+     - 17.7
+     - 17.4
+     - 3073
    * - ss_cold
-     - −0.068
-     - 0.289
-     - 15.9
-     - 16.0
-     - 4327
+     - −0.085
+     - 0.293
+     - 19.3
+     - 16.1
+     - 4289
    * - ss_hot
-     - −0.078
-     - 0.302
-     - 20.4
-     - 18.7
-     - 3273
+     - −0.091
+     - 0.305
+     - 16.1
+     - 16.9
+     - 3203
    * - ff_cold
-     - −0.090
-     - 0.290
-     - 18.4
-     - 13.8
-     - 3820
+     - −0.115
+     - 0.293
+     - 18.8
+     - 15.7
+     - 3790
    * - ff_hot
-     - −0.114
-     - 0.302
-     - 26.1
-     - 17.8
-     - 2959
+     - −0.128
+     - 0.306
+     - 21.8
+     - 17.0
+     - 2925
 
 coeff_err (at most 0.5%), settle (at most 40 ns), idd (at most 1 mA) and
 coeff_mag_err are met at every corner. Over the 40 samples the signed
-deviation runs from −0.181% to +0.011%, a three sigma of 0.096% against
-0.5%. The rows stay on the open list until the layout is extracted.
+deviation runs from −0.163% to −0.039%, a three sigma of 0.096% against
+0.5%. The rows stay on the open list until the layout is extracted. The
+12 µm switch settles 4 ns faster at ff_hot than the first 8 µm one, and its
+larger charge moves the coefficient by at most 0.014%.
 
-A coeff run took 41 s of CPU at tt and a settle run 41 s (cpu_s). The
-architecture's budget, which is for the extracted netlist, is 30 s for coeff
-and 45 s for settle, so coeff is already over its line on the schematic and
-will need fewer time steps or a split once the layout exists.
+A coeff run took 32 s to 38 s of CPU and a settle run 37 s to 55 s (cpu_s),
+with the coeff bench's time step at most 1 ns between edges. At 0.1 ns the
+coeff figures moved by under 0.001% and a run took 40% more CPU.
 
 Reset and overload on the schematic
 -----------------------------------
 
-From ``signoff sim signoff/sc_integrator.toml reset --schematic``.
+From the same run.
 
 .. list-table::
    :header-rows: 1
@@ -235,65 +236,61 @@ From ``signoff sim signoff/sc_integrator.toml reset --schematic``.
      - junction_fwd_v
      - cpu_s
    * - tt
-     - 0.16
-     - 1.769, 0.672
-     - 1.921
-     - 0.753
-     - 102.5
+     - 0.15
+     - 1.769, 0.650
+     - 1.896
+     - 0.096
+     - 87.1
    * - tt_cold
-     - 0.75
-     - 1.774, 0.671
-     - 1.943
-     - 0.639
-     - 108.3
+     - 0.83
+     - 1.774, 0.648
+     - 1.899
+     - 0.096
+     - 97.0
    * - tt_hot
-     - 0.21
-     - 1.760, 0.672
-     - 1.916
-     - 0.526
-     - 100.8
+     - 0.25
+     - 1.761, 0.652
+     - 1.892
+     - 0.097
+     - 73.6
    * - ss_cold
-     - 2.07
-     - 1.774, 0.673
-     - 1.961
-     - 0.615
-     - 110.3
+     - 1.86
+     - 1.774, 0.648
+     - 1.912
+     - 0.141
+     - 90.9
    * - ss_hot
-     - 0.23
-     - 1.760, 0.672
-     - 1.920
-     - 0.604
-     - 99.4
+     - 0.37
+     - 1.761, 0.651
+     - 1.893
+     - 0.101
+     - 83.6
    * - ff_cold
-     - 0.39
-     - 1.773, 0.669
-     - 1.910
-     - 0.625
-     - 119.2
+     - 0.53
+     - 1.773, 0.649
+     - 1.890
+     - 0.095
+     - 104.1
    * - ff_hot
      - 0.14
-     - 1.760, 0.672
-     - 1.898
-     - 0.532
-     - 96.7
+     - 1.761, 0.654
+     - 1.881
+     - 0.090
+     - 81.2
 
-reset_hold (at most 10 mV) and stress_overload (at most 1.98 V) are met at
-every corner. junction_fwd_overload (at most 0.3 V) is missed at every
-corner: while vdd ramps up, the vdd side of xcharge in each ``bootsw``
-forward-biases into the n-well that it shares with the boost node, which
-lags behind vdd. The well of xcharge and xconn would have to follow the
-higher of vdd and top, which ``bootsw`` does not do yet, and the row stands
-on the open list. A reset run takes 97 s to 119 s of CPU, over the 80 s that
-the architecture's budget gives it.
+reset_hold (at most 10 mV), stress_overload (at most 1.98 V) and
+junction_fwd_overload (at most 0.3 V) are met at every corner. The first
+``bootsw`` forward-biased its precharge pfet's vdd side by 0.53 V to 0.75 V
+while vdd ramped up. The redrawn switch charges top through an nfet and holds
+every junction under 0.15 V (design review R4-1). A reset run takes 74 s to
+104 s of CPU, over the 80 s that the architecture's budget gives it at four
+corners.
 
 Swing and in-circuit stress on the schematic
 --------------------------------------------
 
-From ``signoff sim signoff/sc_integrator.toml swing --schematic``. The low
-and high ends are the centres of the last good levels. The worst level
-column gives the largest error at or inside the ends, with its centre. The last column is
-junction_fwd_v over the run after the reset cycle, read again from the same
-raw file, for information.
+From the same run. The low and high ends are the centres of the last good
+levels.
 
 .. list-table::
    :header-rows: 1
@@ -302,94 +299,73 @@ raw file, for information.
      - low end (V)
      - high end (V)
      - swing_vpp
-     - worst level (%)
      - stress_max_v
      - junction_fwd_v
-     - after cycle 0
      - cpu_s
    * - tt
-     - 0.401
-     - 1.402
-     - 1.001
-     - 0.384 (1.402 V)
-     - 1.921
-     - 0.731
-     - 0.337
-     - 188
-   * - tt_cold
-     - 0.401
-     - 1.402
-     - 1.001
-     - 0.193 (1.402 V)
-     - 1.944
-     - 0.665
-     - 0.378
-     - 205
-   * - tt_hot
-     - 0.427
-     - 1.329
-     - 0.902
-     - 0.383 (0.427 V)
-     - 1.916
-     - 0.625
-     - 0.275
-     - 193
-   * - ss_cold
-     - 0.393
-     - 1.394
-     - 1.001
-     - 0.164 (1.394 V)
-     - 1.963
-     - 0.662
-     - 0.363
-     - 218
-   * - ss_hot
-     - 0.423
-     - 1.350
-     - 0.927
-     - 0.500 (1.350 V)
-     - 1.920
-     - 0.658
-     - 0.271
-     - 201
-   * - ff_cold
-     - 0.409
+     - 0.477
      - 1.410
-     - 1.001
-     - 0.230 (1.410 V)
-     - 1.911
-     - 0.664
-     - 0.393
-     - 219
+     - 0.933
+     - 1.894
+     - 0.094
+     - 196
+   * - tt_cold
+     - 0.481
+     - 1.447
+     - 0.967
+     - 1.899
+     - 0.094
+     - 207
+   * - tt_hot
+     - 0.474
+     - 1.341
+     - 0.867
+     - 1.890
+     - 0.090
+     - 176
+   * - ss_cold
+     - 0.477
+     - 1.444
+     - 0.967
+     - 1.912
+     - 0.118
+     - 209
+   * - ss_hot
+     - 0.472
+     - 1.340
+     - 0.868
+     - 1.892
+     - 0.092
+     - 178
+   * - ff_cold
+     - 0.483
+     - 1.449
+     - 0.966
+     - 1.892
+     - 0.092
+     - 201
    * - ff_hot
-     - 0.432
-     - 1.332
-     - 0.900
-     - 0.401 (1.332 V)
-     - 1.898
-     - 0.592
-     - 0.288
-     - 189
+     - 0.473
+     - 1.341
+     - 0.868
+     - 1.883
+     - 0.083
+     - 180
 
-swing (at least 0.8 V) is met at every corner, with 0.900 V at ff_hot. At the
-cold corners every level is good, and the width is that of the walk, about
-1.00 V. At the hot corners the high end comes nearer vcm than the low one.
-At ss_hot the level at 1.350 V reads 0.4998% and counts as good, and the next
-at 1.373 V reads 0.81%. The low end is 0.42 V to 0.43 V at the hot corners, where the lowest
-level, near 0.40 V, reads 0.53% to 0.65%.
+swing (at least 0.8 V) is met at every corner, with 0.867 V at tt_hot. At the
+hot corners the high end, about 1.34 V, sets the width. The low end is no
+longer the OTA's: every level of the walk is good there, and the walk now
+stops at 0.47 V to 0.48 V instead of 0.40 V, because its inputs allow for the
+6 mV that the first switch injected each cycle and the redrawn one injects
+more. The first switch's walk reached 0.39 V to 0.43 V. Until the walk is
+set again, the low end and swing_vpp at the cold corners read the walk and
+not the OTA, and the case stands on the open list.
 
-stress_circuit (at most 1.98 V) is met at every corner, with 1.963 V at
-ss_cold on xmidup in xs2. junction_fwd (at most 0.3 V) is missed at every
-corner. Its worst case is the first opening of xs2d at
-26 ns, when the vdd side of xcharge forward-biases into the n-well that it
-shares with the boost node, because the run starts from an operating point
-in which no boost capacitor is charged. After the reset cycle the same
-junction still reaches 0.27 V to 0.39 V each time xs2d opens, above the
-limit at the cold and tt corners. This is the fault that the reset bench
-shows at power-up, and the row stays on the open list until ``bootsw`` ties
-the well of xcharge and xconn to the higher of vdd and top.
+stress_circuit (at most 1.98 V) and junction_fwd (at most 0.3 V) are met at
+every corner, with 1.912 V and 0.118 V at ss_cold. The first switch missed
+junction_fwd at every corner, on the vdd side of its precharge pfet.
 
-A swing run takes 188 s to 219 s of CPU.
+A swing run takes 176 s to 209 s of CPU, with the same 1 ns step as coeff.
 
 At tt the swing is also held against the gain of the OTA alone. The closed
 form gives a per-cycle
@@ -399,38 +375,41 @@ A copy of ``benches/ota_dc.sp`` with the output held at 0.30 V to 1.50 V in
 10 mV steps, run at tt outside the configuration, reads 72.4 dB at vcm and
 crosses 48.1 dB at 0.324 V and 1.446 V. The 47.7 dB of the architecture's
 budget (A = 242) moves these to 0.322 V and 1.448 V. By its DC gain alone
-the OTA would hold the coefficient over 1.12 V, and the swing bench reads
-1.00 V at tt because its walk ends there, with 0.19% at the 0.40 V level and
-0.38% at the 1.40 V level. The closed form with the DC gain at the end of
-each of a level's two steps, weighted by their inputs, with the 0.08% that
-the levels near vcm read added, gives 0.26% and 0.45% for these two.
+the OTA would hold the coefficient over 1.12 V. With the first switch, whose
+walk reached both ends, the swing bench read 1.00 V at tt, with 0.19% at the
+0.40 V level and 0.38% at the 1.40 V level. The closed form with the DC gain
+at the end of each of a level's two steps, weighted by their inputs, with the
+0.08% that the levels near vcm read added, gave 0.26% and 0.45% for these
+two. With the redrawn switch the 1.41 V level reads 0.49% at tt.
 
 Checks against a second calculation
 -----------------------------------
 
 Coefficient at tt. The closed form of the two-plate gain error is
-(1 + (Cx + Cs + Cp)/Cf)/A. With the in-circuit gain A = 3871, Cs = 979.6 fF,
-Cf = 3918 fF, about 80 fF on sum (half of the input device's 145 fF of cgg,
-as the sizer counts it, and the overlaps of xs2 and xreset) and about 4.2 fF
-of overlap on cs_top, it gives 0.033%. The bench reads −0.080%. The remaining
-0.047% is not in the closed form: the switches' charge left on Cs that
-depends on the signal, and what is left of settling.
+(1 + (Cx + Cs + Cp)/Cf)/A. With the in-circuit gain A = 3830, Cs = 979.6 fF,
+Cf = 3918 fF, about 81 fF on sum (half of the input device's 145 fF of cgg,
+as the sizer counts it, and the overlaps of xs2 and xreset) and about 6.1 fF
+of overlap on cs_top (the 12 µm switches of xs1 and xs2 and xin of xs2), it
+gives 0.033%. The bench reads −0.098%. The remaining 0.065% is not in the
+closed form: the switches' charge left on Cs that depends on the signal, and
+what is left of settling.
 
 Settling at tt. With no wiring on the schematic, β is
-3918 / (3918 + 979.6 + 80 + 4.2) = 0.786 and the load 1 pF plus Cf in series
+3918 / (3918 + 979.6 + 81 + 6.1) = 0.786 and the load 1 pF plus Cf in series
 with Cs + Cx + Cp, 1.84 pF. ota_dc gives 63.6 MHz into 2.2 pF, so about
 76 MHz into 1.84 pF, βfu = 60 MHz and τ = 2.66 ns. 0.1% takes 6.9τ =
 18.4 ns, and the 1.1 ns from p2 to p2d before charge moves brings it to
-19.5 ns, against 19.6 ns for the positive step.
+19.5 ns, against 20.5 ns for the positive step.
 
 one_plate_bottom. The fault puts the top plate of Cs on vcm and switches the
 bottom plate, so the stray on cs_bot joins Cs. On the schematic that stray is
-only the gate overlap of xsw in xs1d and of xsw and xin in xs2 (the models
-give no junction without drawn areas), about 4.2 fF by hand, or 0.43% of Cs.
-The coeff bench reads coeff_mag_err_pct = 0.245% at tt, which with the
-two-plate error of −0.080% taken out is a stray of 0.33% of Cs (3.2 fF). The
-fault is caught on coeff_err (200.2%, the sign) but not yet on coeff_mag_err,
-which needs the bottom plate's own stray of the layout (14.8 fF to vss in the
-extracted capacitor array) and stands on the open list until then.
+only the gate overlap of the switches on cs_bot (the models give no junction
+without drawn areas), about 6.3 fF by hand for the 12 µm switch, or 0.64% of
+Cs. The coeff bench reads coeff_mag_err_pct = 0.344% at tt, which with the
+two-plate error of −0.098% taken out is a stray of 0.44% of Cs (4.3 fF). The
+fault is caught on coeff_err (200.3%, the sign) but not yet on coeff_mag_err
+(0.30% to 0.36% over the corners), which needs the bottom plate's own stray
+of the layout (14.8 fF to vss in the extracted capacitor array) and stands on
+the open list until then.
 cf_halved draws Cf as four units and doubles the coefficient, which
 coeff_err catches at 99.8% at tt.

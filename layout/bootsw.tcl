@@ -60,9 +60,7 @@ proc stack {x y m1_along} {
     via1 $x $y $m1_along h
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via3 $x $y
 }
 
 # metal2 onto a capacitor's bottom plate
@@ -81,13 +79,6 @@ proc mim {x0 y0 w l} {
     rect mimcap $x0 $y0 $x1 $y1
     rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     rect m4 [expr {$x0 + 0.195}] [expr {$y0 + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
-}
-
-# via3 from a plate up to metal4, centred on x y
-proc plate_up {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # nfets
@@ -189,7 +180,7 @@ rect m2 6.265 5.05 9.82 5.31
 rect m2 4.565 5.05 6.265 5.31
 rect m3 4.51 1.5 5.05 5.46
 plate_via 4.75 5.18
-plate_up 4.72 1.75
+via3 4.72 1.75 0.2
 rect m4 2.9 1.55 4.92 1.95
 
 # pg, and the xconn gates through a contact at the west end of their li
@@ -253,7 +244,7 @@ foreach {x tab} {4.22 3.9 10.08 10.08} {
     rect m2 [expr {min($x, $tab) - 0.2}] 14.12 [expr {max($x, $tab) + 0.13}] 14.4
     rect m3 [expr {$tab - 0.25}] 13.9 [expr {$tab + 0.25}] 14.46
     plate_via $tab 14.26
-    plate_up $tab 14.26
+    via3 $tab 14.26 0.2
 }
 rect m4 3.7 14.06 4.1 16.1
 rect m4 3.7 15.7 4.8 16.3

@@ -55,6 +55,13 @@ proc tap {type x0 y0 x1 y1} {
     }
 }
 
+# via3 centred on x y, with square metal3 and metal4 pads
+proc via3 {x y {pad 0.25}} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect m4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
 # li1 to metal1 contact centred on x y, metal1 running on past it vertically
 proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]

@@ -5,8 +5,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/sc_integrator.toml
 LAYOUTS := cap_array bootsw clkgen ota_fc
 CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
-TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner)/nfet.csv build/gmid/$(corner)/pfet.csv)
+TABLE_KINDS := nfet_10 pfet_20 nfet_1.5 pfet_5
+TABLES := $(foreach corner,$(CORNERS),$(TABLE_KINDS:%=build/gmid/$(corner)/%.csv))
 TABLE_INPUTS := gmid/tables.tcl lib/rawfile.tcl signoff/sc_integrator.limits.toml
+TABLE_LENGTHS := 0.15 0.25 0.5 1 2
+SWEEP = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl
 
 .PHONY: all layout tables ota pictures test drc lvs pex signoff crossings clean
 
@@ -24,11 +27,18 @@ build/gds/%.gds: layout/%.tcl $(wildcard lib/*.tcl)
 
 tables: $(TABLES)
 
-build/gmid/%/nfet.csv: $(TABLE_INPUTS)
-	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl $* nfet $@
+# the sizer's finger widths, then the triode bias devices at their own width and length
+build/gmid/%/nfet_10.csv: $(TABLE_INPUTS)
+	$(SWEEP) $* nfet 10 $@ $(TABLE_LENGTHS)
 
-build/gmid/%/pfet.csv: $(TABLE_INPUTS)
-	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl $* pfet $@
+build/gmid/%/pfet_20.csv: $(TABLE_INPUTS)
+	$(SWEEP) $* pfet 20 $@ $(TABLE_LENGTHS)
+
+build/gmid/%/nfet_1.5.csv: $(TABLE_INPUTS)
+	$(SWEEP) $* nfet 1.5 $@ 2
+
+build/gmid/%/pfet_5.csv: $(TABLE_INPUTS)
+	$(SWEEP) $* pfet 5 $@ 2
 
 # the sizer writes into build/ota, and the committed copies must match it
 OTA_ARGUMENTS := -fclk 10meg -settle 1e-3 -cload from_coeff

@@ -1,14 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib rawfile.tcl]
 
-set lengths {0.15 0.25 0.5 1 2}
-set body_biases {0 0.2 0.4 0.9 1.3}
-set vgs_step 0.01
-set vds_step 0.05
-set top 1.8
-
-# W/nf of 3 and 3.5 um fail the model parameter check at ff, so 5 um stays clear of them
-set width 5
+set body_biases {0 0.1 0.2 0.3 0.4 0.9 1.3}
+# vds runs finer up to 0.4 V, where the cascodes sit near the knee at the ends of the swing
+set gate_spans {{0 1.8 0.01}}
+set drain_spans {{0 0.4 0.01} {0.45 1.8 0.05}}
 
 set header {l_um vsb_v vgs_v vds_v id_a_per_um gm_s_per_um gds_s_per_um cgg_f_per_um vdsat_v}
 set quantities {id gm gds cgg vdsat}
@@ -99,7 +95,7 @@ proc instance {i j} {
 }
 
 proc deck {device corner_name corner kit} {
-    global lengths body_biases vgs_step vds_step top width quantities
+    global lengths body_biases gate_spans drain_spans width quantities
     set model sky130_fd_pr__${device}_01v8
 
     # the pfet's source stays at 0, so its gate and drain go negative and its body positive
@@ -127,18 +123,28 @@ proc deck {device corner_name corner kit} {
         lappend lines ".save $save"
     }
 
-    lappend lines .control "set filetype=binary" \
-        "dc vg 0 [expr {$sign * $top}] [expr {$sign * $vgs_step}] vd 0 [expr {$sign * $top}] [expr {$sign * $vds_step}]" \
-        "write run.raw" .endc .end
+    lappend lines .control "set filetype=binary"
+    lassign [lindex $gate_spans 0] gate_from gate_to gate_step
+    set part 0
+    foreach span $drain_spans {
+        lassign $span from to step
+        lappend lines "dc vg [expr {$sign * $gate_from}] [expr {$sign * $gate_to}] [expr {$sign * $gate_step}]\
+            vd [expr {$sign * $from}] [expr {$sign * $to}] [expr {$sign * $step}]" \
+            "write run$part.raw"
+        incr part
+    }
+    lappend lines .endc .end
     return [join $lines \n]\n
 }
 
-proc grid {step} {
-    global top
+proc grid {spans} {
     set values {}
-    set count [expr {round($top / $step)}]
-    for {set k 0} {$k <= $count} {incr k} {
-        lappend values [format %.4g [expr {$k * $step}]]
+    foreach span $spans {
+        lassign $span from to step
+        set count [expr {round(($to - $from) / $step)}]
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend values [format %.4g [expr {$from + $k * $step}]]
+        }
     }
     return $values
 }
@@ -149,19 +155,28 @@ proc write_file {path text} {
     close $handle
 }
 
-# the raw file's points, inner vg, checked against the grid the deck asked for
-proc read_sweep {raw device} {
-    global lengths body_biases vgs_step vds_step quantities
+# the raw files' points, inner vg, one file for each vds span, checked
+# against the grid that the deck asked for
+proc read_sweep {raws device} {
+    global lengths body_biases gate_spans drain_spans quantities
     set model sky130_fd_pr__${device}_01v8
-    set run [rawfile::read_real $raw]
-    set names [dict get $run names]
-    set data [dict get $run data]
-    set gates [grid $vgs_step]
-    set drains [grid $vds_step]
-    set expected [expr {[llength $gates] * [llength $drains]}]
-    if {[dict get $run points] != $expected} {
-        fail "$raw holds [dict get $run points] points, $expected expected"
+    set gates [grid $gate_spans]
+    set drains [grid $drain_spans]
+    set data {}
+    set names {}
+    foreach raw $raws span $drain_spans {
+        set run [rawfile::read_real $raw]
+        set expected [expr {[llength $gates] * [llength [grid [list $span]]]}]
+        if {[dict get $run points] != $expected} {
+            fail "$raw holds [dict get $run points] points, $expected expected"
+        }
+        if {$names ne "" && [dict get $run names] ne $names} {
+            fail "$raw saves other vectors than [lindex $raws 0]"
+        }
+        set names [dict get $run names]
+        lappend data {*}[dict get $run data]
     }
+    set raw [join $raws " and "]
 
     set columns {}
     foreach name {v(g) v(d)} {
@@ -238,9 +253,14 @@ proc table_text {columns data gates drains} {
     return [join $lines \n]\n
 }
 
-lassign $argv corner_name device out
-if {[llength $argv] != 3 || $device ni {nfet pfet}} {
-    fail "usage: tclsh gmid/tables.tcl CORNER nfet|pfet OUT.csv"
+set lengths [lassign $argv corner_name device width out]
+if {[llength $lengths] == 0 || $device ni {nfet pfet}} {
+    fail "usage: tclsh gmid/tables.tcl CORNER nfet|pfet WIDTH OUT.csv L..."
+}
+foreach value [list $width {*}$lengths] {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "width and lengths are in um and positive, not '$value'"
+    }
 }
 if {![info exists env(PDK_ROOT)] || ![info exists env(PDK)]} {
     fail "PDK_ROOT and PDK must be set"
@@ -269,9 +289,13 @@ foreach line [split $text \n] {
     }
 }
 
-lassign [read_sweep run.raw $device] columns data gates drains
+set raws {}
+for {set part 0} {$part < [llength $drain_spans]} {incr part} {
+    lappend raws run$part.raw
+}
+lassign [read_sweep $raws $device] columns data gates drains
 
 # a failed run leaves no table behind that make would take as built
 write_file $out.part [table_text $columns $data $gates $drains]
 file rename -force $out.part $out
-file delete run.raw
+file delete {*}$raws

@@ -8,7 +8,9 @@ namespace eval gmid {
     # a request this close to an end of an axis counts as on it, so 0.1 + 0.2 still reaches 0.3
     variable slack 1e-9
 
-    # grids(table) holds the axes; columns(table,l,vsb,vds,quantity) the values over the vgs axis
+    # grids(table) holds the axes; rows(table,l,vsb,vds) the points along the
+    # vgs axis, each as vgs and then the quantities in their order
+    variable rows
     variable grids
     variable columns
 }
@@ -24,7 +26,6 @@ proc gmid::table {corner device {folder {}}} {
 proc gmid::load {path} {
     variable header
     variable grids
-    variable columns
     set path [file normalize $path]
     if {[info exists grids($path)]} {
         return $path
@@ -48,6 +49,13 @@ proc gmid::load {path} {
     }
     if {[llength $lines] < 2} {
         error "gm/ID table $path has no rows"
+    }
+    if {!$suspect} {
+        set grid [Columns $path [string range $text [string first \n $text]+1 end]]
+        if {$grid ne ""} {
+            set grids($path) $grid
+            return $path
+        }
     }
 
     # scan reads a good line whole, and the cell by cell reading only names what is wrong in a bad one
@@ -86,25 +94,78 @@ proc gmid::load {path} {
     foreach l [dict get $grid l] {
         foreach vsb [dict get $grid vsb] {
             foreach vds [dict get $grid vds] {
-                foreach quantity {id gm gds cgg vdsat} {
-                    set $quantity {}
-                }
+                set points {}
                 foreach vgs [dict get $grid vgs] {
-                    lassign $rows([list $l $vsb $vgs $vds]) id_value gm_value gds_value cgg_value vdsat_value
-                    lappend id $id_value
-                    lappend gm $gm_value
-                    lappend gds $gds_value
-                    lappend cgg $cgg_value
-                    lappend vdsat $vdsat_value
+                    lappend points $vgs {*}$rows([list $l $vsb $vgs $vds])
                 }
-                foreach quantity {id gm gds cgg vdsat} {
-                    set columns($path,$l,$vsb,$vds,$quantity) [set $quantity]
-                }
+                set ::gmid::rows($path,$l,$vsb,$vds) $points
             }
         }
     }
     set grids($path) $grid
     return $path
+}
+
+# a clean table read whole, a block of rows for each L, VSB and VDS; any
+# irregularity returns nothing, and the line by line reading names it
+proc gmid::Columns {path body} {
+    variable rows
+    set cells [split [string trimright $body \n] ",\n"]
+    if {[llength $cells] % 9} {
+        return ""
+    }
+    foreach {l vsb vgs vds id gm gds cgg vdsat} $cells {
+        lappend blocks($l,$vsb,$vds) $vgs $id $gm $gds $cgg $vdsat
+    }
+    unset cells
+
+    # axis values as numbers, each written one way only
+    foreach name [array names blocks] {
+        lassign [split $name ,] l vsb vds
+        foreach axis {l vsb vds} {
+            set value [set $axis]
+            set number [expr {double($value)}]
+            if {[info exists written($axis,$number)] && $written($axis,$number) ne $value} {
+                return ""
+            }
+            set written($axis,$number) $value
+            set seen_$axis\($number) 1
+        }
+    }
+    set grid {}
+    foreach axis {l vsb vds} {
+        dict set grid $axis [lsort -real [array names seen_$axis]]
+    }
+    if {[array size blocks] != [llength [dict get $grid l]] * [llength [dict get $grid vsb]]
+        * [llength [dict get $grid vds]]} {
+        return ""
+    }
+
+    # every block on one vgs axis, without repeats
+    set gates ""
+    set found {}
+    foreach name [array names blocks] {
+        set points [lsort -real -stride 6 -index 0 $blocks($name)]
+        set axis [lmap {vgs - - - - -} $points {set vgs}]
+        if {[catch {::tcl::mathop::+ {*}$points} sum] || $sum in {Inf -Inf}} {
+            return ""
+        }
+        if {$gates eq ""} {
+            set gates $axis
+            if {[llength [lsort -real -unique $gates]] != [llength $gates]} {
+                return ""
+            }
+        } elseif {$axis ne $gates} {
+            return ""
+        }
+        lassign [split $name ,] l vsb vds
+        dict set found [expr {double($l)}],[expr {double($vsb)}],[expr {double($vds)}] $points
+    }
+    dict for {key points} $found {
+        set rows($path,$key) $points
+    }
+    return [dict create l [dict get $grid l] vsb [dict get $grid vsb] \
+        vgs [lmap value $gates {expr {double($value)}}] vds [dict get $grid vds]]
 }
 
 proc gmid::Cells {path number line width} {
@@ -178,21 +239,22 @@ proc gmid::at {table l vgs vds vsb} {
 
 proc gmid::Point {table l vgs_bracket vds_bracket vsb_bracket} {
     variable quantities
-    variable columns
+    variable rows
     lassign $vgs_bracket - - t i j
     lassign $vds_bracket vds_low vds_high u
     lassign $vsb_bracket vsb_low vsb_high w
-    set result {}
-    foreach quantity $quantities {
-        set value 0.0
-        foreach vsb [list $vsb_low $vsb_high] vsb_weight [list [expr {1 - $w}] $w] {
-            foreach vds [list $vds_low $vds_high] vds_weight [list [expr {1 - $u}] $u] {
-                set column $columns($table,$l,$vsb,$vds,$quantity)
-                set value [expr {$value + $vsb_weight * $vds_weight
-                    * ((1 - $t) * [lindex $column $i] + $t * [lindex $column $j])}]
-            }
+    set sums {0.0 0.0 0.0 0.0 0.0}
+    foreach vsb [list $vsb_low $vsb_high] vsb_weight [list [expr {1 - $w}] $w] {
+        foreach vds [list $vds_low $vds_high] vds_weight [list [expr {1 - $u}] $u] {
+            set weight [expr {$vsb_weight * $vds_weight}]
+            set low [lrange $rows($table,$l,$vsb,$vds) [expr {6 * $i + 1}] [expr {6 * $i + 5}]]
+            set high [lrange $rows($table,$l,$vsb,$vds) [expr {6 * $j + 1}] [expr {6 * $j + 5}]]
+            set sums [lmap sum $sums a $low b $high {expr {$sum + $weight * ((1 - $t) * $a + $t * $b)}}]
         }
-        dict set result $quantity $value
+    }
+    set result {}
+    foreach quantity $quantities sum $sums {
+        dict set result $quantity $sum
     }
     return $result
 }
@@ -233,12 +295,13 @@ proc gmid::at_gm_id {table l gm_id vds vsb} {
 # axis and stops where gm/ID stops rising, which keeps leakage-dominated
 # points at the bottom of the axis out of the answer
 proc gmid::Solve {table l gm_id vds vsb} {
-    variable columns
+    variable rows
     variable quantities
     variable slack
     set gates [dict get [grid $table] vgs]
-    set currents $columns($table,$l,$vsb,$vds,id)
-    set transconductances $columns($table,$l,$vsb,$vds,gm)
+    set points $rows($table,$l,$vsb,$vds)
+    set currents [lmap {- value - - - -} $points {set value}]
+    set transconductances [lmap {- - value - - -} $points {set value}]
     set where "at the grid point L $l um, VDS $vds V, VSB $vsb V"
 
     set top [expr {[llength $gates] - 1}]
@@ -285,9 +348,10 @@ proc gmid::Solve {table l gm_id vds vsb} {
     set t [expr {min(max($t, 0.0), 1.0)}]
 
     set result [dict create vgs [expr {(1 - $t) * [lindex $gates $i] + $t * [lindex $gates $k]}]]
-    foreach quantity $quantities {
-        set column $columns($table,$l,$vsb,$vds,$quantity)
-        dict set result $quantity [expr {(1 - $t) * [lindex $column $i] + $t * [lindex $column $k]}]
+    set low [lrange $points [expr {6 * $i + 1}] [expr {6 * $i + 5}]]
+    set high [lrange $points [expr {6 * $k + 1}] [expr {6 * $k + 5}]]
+    foreach quantity $quantities a $low b $high {
+        dict set result $quantity [expr {(1 - $t) * $a + $t * $b}]
     }
     return $result
 }

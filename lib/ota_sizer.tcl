@@ -28,15 +28,18 @@ namespace eval ota_sizer {
     # switch turn-on and slewing leave
     variable linear_share 0.55
 
-    # triode devices of the cascode bias, set in ngspice so that both cascode
-    # gates keep about 0.1 V over vdsat from -40 to 125 C
+    # finger width of each device type in um; the models are binned by the
+    # width of one finger, so the tables are swept at exactly these widths
+    variable finger {nfet 10 pfet 20}
+
+    # triode devices of the cascode bias, width and length, set in ngspice so
+    # that both cascode gates keep about 0.1 V over vdsat from -40 to 125 C;
+    # each has a table of its own width
     variable pfet_triode {5 2}
     variable nfet_triode {1.5 2}
 
     # drain junction and overlap per um of width on a folded node
     variable junction_per_um 0.8e-15
-
-    variable finger_max 25.0
 
     # past this the pair runs so deep in weak inversion that its own gate
     # capacitance eats the gm it adds
@@ -46,9 +49,13 @@ namespace eval ota_sizer {
     variable tables ""
 }
 
-proc ota_sizer::Table {corner device} {
+proc ota_sizer::Table {corner device {width {}}} {
     variable tables
-    return [gmid::table $corner $device $tables]
+    variable finger
+    if {$width eq ""} {
+        set width [dict get $finger $device]
+    }
+    return [gmid::table $corner ${device}_$width $tables]
 }
 
 # vgs at which a device carries the given current density
@@ -70,8 +77,8 @@ proc ota_sizer::Vgs_for {table l density vds vsb} {
 }
 
 # small-signal values of a device of width w carrying current at vds and vsb
-proc ota_sizer::Device {corner device l w current vds vsb} {
-    set table [Table $corner $device]
+proc ota_sizer::Device {corner device l w current vds vsb {table_width {}}} {
+    set table [Table $corner $device $table_width]
     set vgs [Vgs_for $table $l [expr {$current / $w}] $vds $vsb]
     set point [gmid::at $table $l $vgs $vds $vsb]
     set result [dict create vgs $vgs]
@@ -89,9 +96,21 @@ proc ota_sizer::Device {corner device l w current vds vsb} {
     return $result
 }
 
-# current of a device of width w at a set vgs
-proc ota_sizer::Current {corner device l w vgs vds vsb} {
-    return [expr {$w * [dict get [gmid::at [Table $corner $device] $l $vgs $vds $vsb] id]}]
+# current of a device of width w at a set vgs; a bisection may probe past the
+# table's body bias while it searches, so that axis is held at its ends
+proc ota_sizer::Current {corner device l w vgs vds vsb {table_width {}}} {
+    set vsb [expr {min(max($vsb, 0.0), 1.3)}]
+    return [expr {$w * [dict get [gmid::at [Table $corner $device $table_width] $l $vgs $vds $vsb] id]}]
+}
+
+# current of a diode-connected device at gate and drain v
+proc ota_sizer::Diode {corner device l w vsb v} {
+    return [Current $corner $device $l $w $v $v $vsb]
+}
+
+# gate of the reference diode that carries ibias
+proc ota_sizer::Reference_gate {corner width} {
+    return [Root [list ota_sizer::Diode $corner nfet 1 $width 0] 0.1 1.8 $::ota_sizer::ibias]
 }
 
 # bisection on a function that rises with its argument
@@ -128,16 +147,25 @@ proc ota_sizer::worst {figures {sense largest}} {
     return $best
 }
 
-# width in whole fingers of at most finger_max, on a 0.5 um step, off the
-# 3 um and 3.5 um fingers whose ff bins fail the model check
-proc ota_sizer::Fingers {width} {
-    variable finger_max
-    set count [expr {int(ceil($width / $finger_max))}]
-    set finger [expr {ceil(2.0 * $width / $count) / 2.0}]
-    if {$finger in {3.0 3.5}} {
-        set finger 4.0
+# drawn width and finger count: whole fingers of the device type's width, at
+# least one; a width within a part in a million of a whole count takes it
+proc ota_sizer::Fingers {device width} {
+    variable finger
+    if {![dict exists $finger $device]} {
+        error "no finger width for device '$device'"
     }
-    return [list [expr {$count * $finger}] $count]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "a $device width must be a positive number of um, not '$width'"
+    }
+    set size [dict get $finger $device]
+    set count [expr {max(1, int(ceil($width / $size - 1e-6)))}]
+    return [list [expr {$count * $size}] $count]
+}
+
+# fingers of a replica that carries ibias, nearest the density of a device
+# of the given fingers that carries current
+proc ota_sizer::Replica {fingers current} {
+    return [expr {max(1, round($fingers * $::ota_sizer::ibias / $current))}]
 }
 
 # width at which a device runs at the given vdsat, at its own worst corner
@@ -223,7 +251,7 @@ proc ota_sizer::size {fclk settle cload} {
                        at gm/ID [format %.1f $ratio] at ss_hot, $asked, past its\
                        [format %.0f $::ota_sizer::input_limit] um limit"
             }
-            lassign [Fingers $width] input_width input_fingers
+            lassign [Fingers nfet $width] input_width input_fingers
             set cold [Device ss_cold nfet 0.5 $input_width $half $vds $vtail]
             set vtail [expr {$vcm - [dict get $cold vgs]}]
             set cx [expr {[dict get [Device tt nfet 0.5 $input_width $half $vds $vtail] cgg] * 0.5}]
@@ -236,9 +264,12 @@ proc ota_sizer::size {fclk settle cload} {
         if {$target <= 0.02} {
             error "the tail has [format %.0f [expr {1000 * $headroom}]] mV at ss_cold, which leaves no room for its vdsat"
         }
+        # the tail takes tail_ratio fingers for each finger of the reference
         lassign [Width_for_vdsat nfet 1 $tail $target $target 0 ss_cold] tail_width
-        lassign [Fingers [expr {max($tail_width, 80.0)}]] tail_width tail_fingers
-        set diode [Vgs_for [Table ss_hot nfet] 1 [expr {$tail / $tail_width}] 0.65 0]
+        lassign [Fingers nfet [expr {max($tail_width, 80.0) / $tail_ratio}]] reference_width reference_fingers
+        set tail_fingers [expr {$tail_ratio * $reference_fingers}]
+        set tail_width [expr {$tail_ratio * $reference_width}]
+        set diode [Reference_gate ss_hot $reference_width]
         set pair_current [Current ss_hot nfet 1 $tail_width $diode $vtail 0]
     }
     set vdsat [dict get [Device ss_cold nfet 1 $tail_width $tail $vtail 0] vdsat]
@@ -248,7 +279,7 @@ proc ota_sizer::size {fclk settle cload} {
     # fold sources carry 1.3 times the tail's largest slewing current
     set largest 0.0
     foreach corner $corners {
-        set diode [Vgs_for [Table $corner nfet] 1 [expr {$ibias * $tail_ratio / $tail_width}] 0.65 0]
+        set diode [Reference_gate $corner $reference_width]
         set current [Current $corner nfet 1 $tail_width $diode [expr {$vtail + 0.17}] 0]
         set largest [expr {max($largest, $current)}]
     }
@@ -258,20 +289,24 @@ proc ota_sizer::size {fclk settle cload} {
 
     # the pfet stack shares vdd - 1.35 V at the top of the range
     set top [expr {$vdd - [lindex $::ota_sizer::swing end]}]
+    # the fold sources take fold_ratio fingers for each finger of their gate diode
     lassign [Width_for_vdsat pfet 2 $fold 0.2 0.3 0 $hot] fold_width fold_corner
-    lassign [Fingers $fold_width] fold_width fold_fingers
+    lassign [Fingers pfet [expr {$fold_width / $fold_ratio}]] gate_width gate_fingers
+    set fold_fingers [expr {$fold_ratio * $gate_fingers}]
+    set fold_width [expr {$fold_ratio * $gate_width}]
     lassign [Width_for_vdsat pfet 1 $branch 0.15 0.2 0.25 $hot] cascode_width cascode_corner
-    lassign [Fingers $cascode_width] cascode_width cascode_fingers
+    lassign [Fingers pfet $cascode_width] cascode_width cascode_fingers
     lassign [Width_for_vdsat nfet 1 $branch 0.15 0.2 0.25 $hot] ncascode_width
-    lassign [Fingers $ncascode_width] ncascode_width ncascode_fingers
+    lassign [Fingers nfet $ncascode_width] ncascode_width ncascode_fingers
     lassign [Width_for_vdsat nfet 1 $branch 0.15 0.25 0 $hot] mirror_width
-    lassign [Fingers $mirror_width] mirror_width mirror_fingers
+    lassign [Fingers nfet $mirror_width] mirror_width mirror_fingers
     if {0.2 + 0.15 + 0.05 > $top} {
         error "the pfet stack needs 0.4 V above the top of the range, and only $top V is left"
     }
 
-    # bias replicas at 10 uA
-    set diode_width [expr {$tail_width / $tail_ratio}]
+    # bias replicas at 10 uA, the cascode gates nearest their cascodes' density
+    set pgate_fingers [Replica $cascode_fingers $branch]
+    set ngate_fingers [Replica $ncascode_fingers $branch]
     set sizes [dict create \
         input [list $input_width 0.5 $input_fingers] \
         tail [list $tail_width 1 $tail_fingers] \
@@ -279,11 +314,11 @@ proc ota_sizer::size {fclk settle cload} {
         pcascode [list $cascode_width 1 $cascode_fingers] \
         ncascode [list $ncascode_width 1 $ncascode_fingers] \
         mirror [list $mirror_width 1 $mirror_fingers] \
-        reference [list $diode_width 1 1] \
-        sink [list $diode_width 1 1] \
-        fold_gate [list [Round [expr {$fold_width / $fold_ratio}]] 2 1] \
-        pcascode_gate [list [Round [expr {$cascode_width * $ibias / $branch}]] 1 1] \
-        ncascode_gate [list [Round [expr {$ncascode_width * $ibias / $branch}]] 1 1] \
+        reference [list $reference_width 1 $reference_fingers] \
+        sink [list $reference_width 1 $reference_fingers] \
+        fold_gate [list $gate_width 2 $gate_fingers] \
+        pcascode_gate [list [expr {$pgate_fingers * [dict get $::ota_sizer::finger pfet]}] 1 $pgate_fingers] \
+        ncascode_gate [list [expr {$ngate_fingers * [dict get $::ota_sizer::finger nfet]}] 1 $ngate_fingers] \
         ptriode [list {*}$::ota_sizer::pfet_triode 1] \
         ntriode [list {*}$::ota_sizer::nfet_triode 1]]
     return [dict create sizes $sizes fold_ratio $fold_ratio tail $tail fold $fold \
@@ -299,10 +334,6 @@ proc ota_sizer::tail_check {rest unbalanced} {
                    with the pair at $name, under the 50 mV it needs"
         }
     }
-}
-
-proc ota_sizer::Round {width} {
-    return [expr {max(0.42, round($width * 10) / 10.0)}]
 }
 
 # tail node with inn the given amount below inp, the pair sharing the tail
@@ -321,87 +352,187 @@ proc ota_sizer::Sharing {corner width tail vds vsb offset first} {
     return [expr {$one - $two - $offset}]
 }
 
-# fold node and mirror drain from the cascode bias replicas at a corner
+# gate voltages of the bias network at a corner: the reference, the fold
+# source gate, and each cascode gate from its triode device and replica
 proc ota_sizer::Bias {corner design} {
     variable vdd
-    variable ibias
     set sizes [dict get $design sizes]
+    lassign [dict get $sizes reference] reference_width
+    set vbn [Reference_gate $corner $reference_width]
 
-    # pfet side: xb5 in triode from vdd to yp, xb6 a diode from yp to vcp
-    lassign [dict get $sizes ptriode] triode_width triode_length
-    lassign [dict get $sizes pcascode_gate] replica_width
-    set yp [Root [list ota_sizer::Ptriode $corner $triode_width $triode_length $replica_width] \
-        [expr {$vdd - 0.6}] [expr {$vdd - 0.005}] [expr {-$ibias}]]
+    set vsg [Root [list ota_sizer::Fold_gate $corner $design $vbn] 0.2 [expr {$vdd - 0.01}] 0.0]
+    set vbpf [expr {$vdd - $vsg}]
 
-    # nfet side: xb10 in triode from vss to yn, xb9 a diode from vcn to yn
-    lassign [dict get $sizes ntriode] triode_width triode_length
-    lassign [dict get $sizes ncascode_gate] replica_width
-    set yn [Root [list ota_sizer::Ntriode $corner $triode_width $triode_length $replica_width] \
-        0.005 0.6 $ibias]
+    set vsg [Root [list ota_sizer::Pcascode_gate $corner $design $vbn] 0.2 [expr {$vdd - 0.05}] 0.0]
+    set vcp [expr {$vdd - $vsg}]
+    set yp [Pcascode_source $corner $design $vcp]
 
-    # the replicas run at the cascodes' density, so each cascode's source
-    # sits where its replica's does
-    return [list $yp $yn]
+    set vcn [Root [list ota_sizer::Ncascode_gate $corner $design $vbpf] 0.2 [expr {$vdd - 0.05}] 0.0]
+    set yn [Ncascode_source $corner $design $vcn]
+    return [dict create vbn $vbn vbpf $vbpf vcp $vcp yp $yp vcn $vcn yn $yn]
 }
 
-# current of the pfet triode device when the replica diode sits on yp, negated
-# so that it rises with yp
-proc ota_sizer::Ptriode {corner width length replica yp} {
+# xb3's current less what xb4 sinks, rising with xb3's source-gate voltage
+proc ota_sizer::Fold_gate {corner design vbn vsg} {
     variable vdd
-    variable ibias
-    set vsb [expr {$vdd - $yp}]
-    set vsg [Vgs_for [Table $corner pfet] 1 [expr {$ibias / $replica}] 0.9 [expr {min($vsb, 1.3)}]]
-    set gate [expr {min($vdd - ($yp - $vsg), 1.8)}]
-    return [expr {-[Current $corner pfet $length $width $gate [expr {$vdd - $yp}] 0]}]
-}
-
-proc ota_sizer::Ntriode {corner width length replica yn} {
-    variable ibias
-    set vgs [Vgs_for [Table $corner nfet] 1 [expr {$ibias / $replica}] 0.9 [expr {min($yn, 1.3)}]]
-    return [Current $corner nfet $length $width [expr {min($yn + $vgs, 1.8)}] $yn 0]
-}
-
-# gain at one output level, and the small-signal values that the poles need
-proc ota_sizer::Point {corner design vout} {
-    variable vdd
-    variable vcm
-    variable ibias
-    variable tail_ratio
     set sizes [dict get $design sizes]
-    lassign [Bias $corner $design] vfold vmirror
-
-    lassign [dict get $sizes tail] tail_width
-    set diode [Vgs_for [Table $corner nfet] 1 [expr {$ibias * $tail_ratio / $tail_width}] 0.65 0]
-    set vtail [dict get $design vtail]
-    set tail [Current $corner nfet 1 $tail_width $diode $vtail 0]
-
-    lassign [dict get $sizes fold] fold_width
     lassign [dict get $sizes fold_gate] gate_width
-    set vsg [Vgs_for [Table $corner pfet] 2 [expr {$ibias / $gate_width}] 0.9 0]
-    set fold [Current $corner pfet 2 $fold_width $vsg [expr {$vdd - $vfold}] 0]
+    lassign [dict get $sizes sink] sink_width
+    return [expr {[Diode $corner pfet 2 $gate_width 0 $vsg]
+        - [Current $corner nfet 1 $sink_width $vbn [expr {$vdd - $vsg}] 0]}]
+}
+
+# xb5 in triode from vdd to yp and the replica xb6 from yp to vcp carry one current
+proc ota_sizer::Pcascode_source {corner design vcp} {
+    variable vdd
+    return [Root [list ota_sizer::Pstack $corner $design $vcp] [expr {$vcp + 0.001}] [expr {$vdd - 0.001}] 0.0]
+}
+
+proc ota_sizer::Pstack {corner design vcp yp} {
+    variable vdd
+    set sizes [dict get $design sizes]
+    lassign [dict get $sizes pcascode_gate] replica_width
+    lassign [dict get $sizes ptriode] triode_width triode_length
+    return [expr {[Diode $corner pfet 1 $replica_width [expr {$vdd - $yp}] [expr {$yp - $vcp}]]
+        - [Current $corner pfet $triode_length $triode_width [expr {$vdd - $vcp}] [expr {$vdd - $yp}] 0 $triode_width]}]
+}
+
+# the stack's current less what xb7 sinks, rising as vcp falls
+proc ota_sizer::Pcascode_gate {corner design vbn vsg} {
+    variable vdd
+    set sizes [dict get $design sizes]
+    lassign [dict get $sizes ptriode] triode_width triode_length
+    lassign [dict get $sizes sink] sink_width
+    set vcp [expr {$vdd - $vsg}]
+    set yp [Pcascode_source $corner $design $vcp]
+    return [expr {[Current $corner pfet $triode_length $triode_width $vsg [expr {$vdd - $yp}] 0 $triode_width]
+        - [Current $corner nfet 1 $sink_width $vbn $vcp 0]}]
+}
+
+# xb10 in triode from vss to yn and the replica xb9 from vcn to yn carry one current
+proc ota_sizer::Ncascode_source {corner design vcn} {
+    return [Root [list ota_sizer::Nstack $corner $design $vcn] 0.001 [expr {$vcn - 0.001}] 0.0]
+}
+
+proc ota_sizer::Nstack {corner design vcn yn} {
+    set sizes [dict get $design sizes]
+    lassign [dict get $sizes ncascode_gate] replica_width
+    lassign [dict get $sizes ntriode] triode_width triode_length
+    return [expr {[Current $corner nfet $triode_length $triode_width $vcn $yn 0 $triode_width]
+        - [Diode $corner nfet 1 $replica_width $yn [expr {$vcn - $yn}]]}]
+}
+
+# the stack's current less what xb8 sources, rising with vcn
+proc ota_sizer::Ncascode_gate {corner design vbpf vcn} {
+    variable vdd
+    set sizes [dict get $design sizes]
+    lassign [dict get $sizes ntriode] triode_width triode_length
+    lassign [dict get $sizes fold_gate] gate_width
+    set yn [Ncascode_source $corner $design $vcn]
+    return [expr {[Current $corner nfet $triode_length $triode_width $vcn $yn 0 $triode_width]
+        - [Current $corner pfet 2 $gate_width [expr {$vdd - $vbpf}] [expr {$vdd - $vcn}] 0]}]
+}
+
+# the tail's current less the pair's, rising with the tail node
+proc ota_sizer::Tail_node {corner design vbn vfold vtail} {
+    variable vcm
+    set sizes [dict get $design sizes]
+    lassign [dict get $sizes input] input_width
+    lassign [dict get $sizes tail] tail_width
+    return [expr {[Current $corner nfet 1 $tail_width $vbn $vtail 0]
+        - 2 * [Current $corner nfet 0.5 $input_width [expr {$vcm - $vtail}] [expr {$vfold - $vtail}] $vtail]}]
+}
+
+# what the pfet cascode takes from the fold node less what the fold source
+# leaves after half the tail, rising with the fold node
+proc ota_sizer::Fold_node {corner design bias half vout vfold} {
+    variable vdd
+    set sizes [dict get $design sizes]
+    lassign [dict get $sizes fold] fold_width
+    lassign [dict get $sizes pcascode] cascode_width
+    set vsb [expr {$vdd - $vfold}]
+    set cascode [Current $corner pfet 1 $cascode_width [expr {$vfold - [dict get $bias vcp]}] \
+        [expr {$vfold - $vout}] $vsb]
+    set fold [Current $corner pfet 2 $fold_width [expr {$vdd - [dict get $bias vbpf]}] $vsb 0]
+    return [expr {$cascode + $half - $fold}]
+}
+
+# the nfet cascode's current, negated so that it rises with its source
+proc ota_sizer::Cascode_source {corner design bias vout vn} {
+    lassign [dict get [dict get $design sizes] ncascode] cascode_width
+    return [expr {-[Current $corner nfet 1 $cascode_width [expr {[dict get $bias vcn] - $vn}] \
+        [expr {$vout - $vn}] $vn]}]
+}
+
+# operating point of the output side at one output level, with the pair
+# balanced: the fold node and the mirror drain are solved from the cascodes'
+# own gate-source voltages at their drawn density
+proc ota_sizer::Operating_point {corner design vout {bias {}}} {
+    variable vdd
+    if {$bias eq ""} {
+        set bias [Bias $corner $design]
+    }
+    set vbn [dict get $bias vbn]
+    set vcp [dict get $bias vcp]
+    set vfold [expr {$vdd - 0.3}]
+    set vtail [dict get $design vtail]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set vtail [Root [list ota_sizer::Tail_node $corner $design $vbn $vfold] 0.01 0.6 0.0]
+        lassign [dict get [dict get $design sizes] tail] tail_width
+        set tail [Current $corner nfet 1 $tail_width $vbn $vtail 0]
+        set low [expr {max($vcp, $vout) + 0.001}]
+        if {[catch {Root [list ota_sizer::Fold_node $corner $design $bias [expr {$tail / 2}] $vout] \
+                $low [expr {$vdd - 0.001}] 0.0} vfold]} {
+            error "at $corner and an output of $vout V the fold sources cannot carry half the tail\
+                   and feed the cascode: $vfold"
+        }
+    }
+    lassign [dict get [dict get $design sizes] fold] fold_width
+    set fold [Current $corner pfet 2 $fold_width [expr {$vdd - [dict get $bias vbpf]}] [expr {$vdd - $vfold}] 0]
     set branch [expr {$fold - $tail / 2}]
     if {$branch <= 0} {
         error "at $corner the fold sources give [format %.3g $fold] A, less than half the tail"
     }
+    set high [expr {min([dict get $bias vcn], $vout) - 0.001}]
+    if {[catch {Root [list ota_sizer::Cascode_source $corner $design $bias $vout] 0.001 $high \
+            [expr {-$branch}]} vmirror]} {
+        error "at $corner and an output of $vout V the nfet cascode cannot carry\
+               [format %.3g $branch] A: $vmirror"
+    }
+    return [dict create bias $bias vtail $vtail tail $tail vfold $vfold fold $fold branch $branch vmirror $vmirror]
+}
+
+# output resistance of a cascode over its source resistance
+proc ota_sizer::Cascoded {device below} {
+    set ro [expr {1.0 / [dict get $device gds]}]
+    return [expr {$ro + (1 + ([dict get $device gm] + [dict get $device gmb]) * $ro) * $below}]
+}
+
+# gain at one output level, and the small-signal values that the poles need
+proc ota_sizer::Point {corner design vout {bias {}}} {
+    variable vdd
+    set sizes [dict get $design sizes]
+    set point [Operating_point $corner $design $vout $bias]
+    dict with point {}
 
     lassign [dict get $sizes input] width
     set input [Device $corner nfet 0.5 $width [expr {$tail / 2}] [expr {$vfold - $vtail}] $vtail]
+    lassign [dict get $sizes fold] width
+    set fold_device [Device $corner pfet 2 $width $fold [expr {$vdd - $vfold}] 0]
     lassign [dict get $sizes pcascode] width
     set pcascode [Device $corner pfet 1 $width $branch [expr {$vfold - $vout}] [expr {$vdd - $vfold}]]
-    set fold_device [Device $corner pfet 2 $fold_width $fold [expr {$vdd - $vfold}] 0]
     lassign [dict get $sizes ncascode] width
     set ncascode [Device $corner nfet 1 $width $branch [expr {$vout - $vmirror}] $vmirror]
     lassign [dict get $sizes mirror] width
     set mirror [Device $corner nfet 1 $width $branch $vmirror 0]
 
-    set up [expr {([dict get $pcascode gm] + [dict get $pcascode gmb]) / ([dict get $pcascode gds] \
-        * ([dict get $fold_device gds] + [dict get $input gds]))}]
-    set down [expr {([dict get $ncascode gm] + [dict get $ncascode gmb])
-        / ([dict get $ncascode gds] * [dict get $mirror gds])}]
+    set up [Cascoded $pcascode [expr {1.0 / ([dict get $fold_device gds] + [dict get $input gds])}]]
+    set down [Cascoded $ncascode [expr {1.0 / [dict get $mirror gds]}]]
     set rout [expr {$up * $down / ($up + $down)}]
     set gain [expr {[dict get $input gm] * $rout}]
     return [dict create gain $gain tail $tail fold $fold branch $branch vfold $vfold vmirror $vmirror \
-        input $input pcascode $pcascode ncascode $ncascode mirror $mirror fold_device $fold_device]
+        vtail $vtail bias $bias input $input pcascode $pcascode ncascode $ncascode mirror $mirror \
+        fold_device $fold_device]
 }
 
 proc ota_sizer::Margin {crossover fold_pole mirror_pole} {
@@ -422,8 +553,9 @@ proc ota_sizer::predict {design} {
     set result {}
     foreach corner $corners {
         set gains {}
+        set bias [Bias $corner $design]
         foreach vout $swing {
-            set point [Point $corner $design $vout]
+            set point [Point $corner $design $vout $bias]
             lappend gains [expr {20 * log10([dict get $point gain])}]
             if {$vout == 0.9} {
                 set middle $point

@@ -148,8 +148,8 @@ test gmid-missing-corner {a corner that was not built names make tables} -body {
     set folder [file join $::root build tests gmid empty]
     file delete -force $folder
     file mkdir $folder
-    gmid::table ss_hot nfet $folder
-} -returnCodes error -match glob -result {no gm/ID table */build/tests/gmid/empty/ss_hot/nfet.csv; make tables builds it}
+    gmid::table ss_hot nfet_10 $folder
+} -returnCodes error -match glob -result {no gm/ID table */build/tests/gmid/empty/ss_hot/nfet_10.csv; make tables builds it}
 
 foreach {name expected} {
     header {gm/ID table */gmid_header.csv: header is 'l_um,vsb_v,vgs_v,vds_v,id_a,gm_s_per_um,*', expected 'l_um,vsb_v,vgs_v,vds_v,id_a_per_um,gm_s_per_um,*'}
@@ -177,9 +177,9 @@ proc gmid_build {tables} {
     return ""
 }
 
-# one device alone with its source off ground, on the includes that signoff writes for ss with
-# high res and cap; gm is the slope of the drain current over 1 mV either side
-proc gmid_operating_point {name temp device l vgs vds vsb} {
+# one device of w and nf alone with its source off ground, on the includes that signoff writes
+# for ss with high res and cap; gm and gds are the slopes of the drain current over 1 mV either side
+proc gmid_operating_point {name temp device w nf l vgs vds vsb} {
     global env
     set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
         [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}] libs.tech combined]
@@ -205,15 +205,18 @@ proc gmid_operating_point {name temp device l vgs vds vsb} {
         set sign -1
     }
     set gate [expr {$source + $sign * $vgs}]
+    set drain [expr {$source + $sign * $vds}]
     lappend lines ".temp $temp" \
         "vs s 0 $source" \
         "vb b 0 [expr {$source - $sign * $vsb}]" \
         "vg g 0 $gate" \
-        "vd d 0 [expr {$source + $sign * $vds}]" \
-        "x1 d g s b sky130_fd_pr__${device}_01v8 w=5 l=$l nf=1" \
+        "vd d 0 $drain" \
+        "x1 d g s b sky130_fd_pr__${device}_01v8 w=$w l=$l nf=$nf" \
         .control]
-    foreach {label step} {mid 0 up 0.001 down -0.001} {
-        lappend lines "alter vg dc = [expr {$gate + $sign * $step}]" op \
+    foreach {label source_name value} [list mid vg $gate up vg [expr {$gate + $sign * 0.001}] \
+            down vg [expr {$gate - $sign * 0.001}] drain_up vd [expr {$drain + $sign * 0.001}] \
+            drain_down vd [expr {$drain - $sign * 0.001}]] {
+        lappend lines "alter vg dc = $gate" "alter vd dc = $drain" "alter $source_name dc = $value" op \
             "let current = [expr {-$sign}] * i(vd)" "echo \"id_$label = \$&current\""
     }
     lappend lines .endc .end
@@ -241,18 +244,18 @@ proc gmid_operating_point {name temp device l vgs vds vsb} {
             dict set figures $label $value
         }
     }
-    if {$failed || [dict size $figures] != 3} {
+    if {$failed || [dict size $figures] != 5} {
         error "ngspice in $folder gave no operating point: $output"
     }
     dict with figures {}
-    return [dict create id $mid gm [expr {($up - $down) / 0.002}]]
+    return [dict create id $mid gm [expr {($up - $down) / 0.002}] gds [expr {($drain_up - $drain_down) / 0.002}]]
 }
 
-# the table's id and gm for 5 um beside the operating point's, with their difference
-proc gmid_against {label table op} {
+# the table's id, gm and gds for the device's width beside the operating point's, with their difference
+proc gmid_against {label w table op {quantities {id gm}}} {
     set wrong {}
-    foreach quantity {id gm} {
-        set from_table [expr {5 * [dict get $table $quantity]}]
+    foreach quantity $quantities {
+        set from_table [expr {$w * [dict get $table $quantity]}]
         set direct [dict get $op $quantity]
         set difference [expr {100 * ($from_table / $direct - 1)}]
         puts [format "%s %s: table %.5e, operating point %.5e, %+.3f%%" \
@@ -265,7 +268,7 @@ proc gmid_against {label table op} {
 }
 
 # a failed build fails each test below on its message, and leaves the other test files running
-set gmid_build_failure [gmid_build {ss_cold/nfet ss_hot/nfet ss_hot/pfet}]
+set gmid_build_failure [gmid_build {ss_cold/nfet_10 ss_hot/nfet_10 ss_hot/pfet_20 ss_hot/nfet_1.5}]
 
 proc gmid_built {corner device} {
     if {$::gmid_build_failure ne ""} {
@@ -275,33 +278,43 @@ proc gmid_built {corner device} {
 }
 
 test gmid-real-grid {the built table holds the grid of the architecture} -body {
-    set grid [gmid::grid [gmid_built ss_cold nfet]]
+    set grid [gmid::grid [gmid_built ss_cold nfet_10]]
+    set drains [dict get $grid vds]
     list [dict get $grid l] [dict get $grid vsb] \
         [llength [dict get $grid vgs]] [lindex [dict get $grid vgs] 0] [lindex [dict get $grid vgs] end] \
-        [llength [dict get $grid vds]] [lindex [dict get $grid vds] 0] [lindex [dict get $grid vds] end]
-} -result {{0.15 0.25 0.5 1.0 2.0} {0.0 0.2 0.4 0.9 1.3} 181 0.0 1.8 37 0.0 1.8}
+        [llength $drains] [lrange $drains 0 2] [lrange $drains 39 42] [lindex $drains end]
+} -result {{0.15 0.25 0.5 1.0 2.0} {0.0 0.1 0.2 0.3 0.4 0.9 1.3} 181 0.0 1.8 69 {0.0 0.01 0.02} {0.39 0.4 0.45 0.5} 1.8}
 
+# a device of six 10 um fingers against the 10 um table
 foreach {corner temp} {ss_cold -40 ss_hot 125} {
-    test gmid-real-$corner-nfet "nfet_01v8 at $corner, L 0.5 um, VGS 0.8 V, VDS 0.6 V, VSB 0.2 V" -body {
-        set table [gmid::at [gmid_built $corner nfet] 0.5 0.8 0.6 0.2]
-        set op [gmid_operating_point $corner-nfet $temp nfet 0.5 0.8 0.6 0.2]
-        gmid_against "$corner nfet" $table $op
+    test gmid-real-$corner-nfet "nfet_01v8 of 6 fingers at $corner, L 0.5 um, VGS 0.8 V, VDS 0.6 V, VSB 0.2 V" -body {
+        set table [gmid::at [gmid_built $corner nfet_10] 0.5 0.8 0.6 0.2]
+        set op [gmid_operating_point $corner-nfet $temp nfet 60 6 0.5 0.8 0.6 0.2]
+        gmid_against "$corner nfet" 60 $table $op
     } -result {}
 }
 
-test gmid-real-ss_hot-pfet {pfet_01v8 at ss_hot, L 1 um, |VGS| 1.0 V, |VDS| 0.6 V, |VSB| 0.4 V} -body {
-    set table [gmid::at [gmid_built ss_hot pfet] 1 1.0 0.6 0.4]
-    set op [gmid_operating_point ss_hot-pfet 125 pfet 1 1.0 0.6 0.4]
-    gmid_against "ss_hot pfet" $table $op
+# the pfet cascode near its knee, between grid points on every axis, with its output conductance
+test gmid-real-ss_hot-pfet {pfet_01v8 of 9 fingers at ss_hot, L 1 um, |VGS| 0.905 V, |VDS| 0.155 V, |VSB| 0.25 V} -body {
+    set table [gmid::at [gmid_built ss_hot pfet_20] 1 0.905 0.155 0.25]
+    set op [gmid_operating_point ss_hot-pfet 125 pfet 180 9 1 0.905 0.155 0.25]
+    gmid_against "ss_hot pfet" 180 $table $op {id gm gds}
+} -result {}
+
+# the triode device of the nfet cascode bias against its own 1.5 um table
+test gmid-real-ss_hot-triode {nfet_01v8 of 1.5 um at ss_hot, L 2 um, VGS 0.955 V, VDS 0.255 V, VSB 0} -body {
+    set table [gmid::at [gmid_built ss_hot nfet_1.5] 2 0.955 0.255 0]
+    set op [gmid_operating_point ss_hot-triode 125 nfet 1.5 1 2 0.955 0.255 0]
+    gmid_against "ss_hot nfet triode" 1.5 $table $op {id gds}
 } -result {}
 
 # the input pair's own points, off every grid: VDS 0.625 V and VSB 0.15 V over the tail node
 foreach {corner temp gm_id} {ss_hot 125 15 ss_cold -40 21} {
     test gmid-real-$corner-gm-id "gm/ID $gm_id at $corner, L 0.5 um, VDS 0.625 V, VSB 0.15 V" -body {
-        set table [gmid::at_gm_id [gmid_built $corner nfet] 0.5 $gm_id 0.625 0.15]
+        set table [gmid::at_gm_id [gmid_built $corner nfet_10] 0.5 $gm_id 0.625 0.15]
         set vgs [dict get $table vgs]
         puts [format "%s nfet gm/ID %s: VGS %.4f V" $corner $gm_id $vgs]
-        set op [gmid_operating_point $corner-gm-id $temp nfet 0.5 $vgs 0.625 0.15]
-        gmid_against "$corner nfet gm/ID $gm_id" $table $op
+        set op [gmid_operating_point $corner-gm-id $temp nfet 60 6 0.5 $vgs 0.625 0.15]
+        gmid_against "$corner nfet gm/ID $gm_id" 60 $table $op
     } -result {}
 }

@@ -187,7 +187,64 @@ test ota_sizer-missing-table {without tables the sizer names make tables} -setup
     ota_sizer::size 10e6 1e-3 from_coeff
 } -cleanup {
     set gmid::root $sizer_root
-} -returnCodes error -match glob -result {no gm/ID table */build/tests/ota/no-tables/build/gmid/ss_hot/nfet.csv; make tables builds it}
+} -returnCodes error -match glob -result {no gm/ID table */build/tests/ota/no-tables/build/gmid/ss_hot/nfet_10.csv; make tables builds it}
+
+# a finger width or a triode width that make tables does not sweep
+foreach {name variable value table} {
+    finger finger {nfet 12 pfet 20} nfet_12
+    triode nfet_triode {2 2} nfet_2
+} {
+    test ota_sizer-unswept-$name "a $name width without a table stops the sizer on $table" -setup {
+        sizer_ready
+        set sizer_kept [set ota_sizer::$variable]
+        set ota_sizer::$variable $value
+    } -body {
+        ota_sizer::predict [ota_sizer::size 10e6 1e-3 from_coeff]
+    } -cleanup {
+        set ota_sizer::$variable $sizer_kept
+    } -returnCodes error -match glob -result "no gm/ID table */build/gmid/*/$table.csv; make tables builds it"
+}
+
+# quantization to whole fingers: nfet 10 um, pfet 20 um
+foreach {name device width expected} {
+    under nfet 29.9 {30 3}
+    whole nfet 30 {30 3}
+    within nfet 30.00001 {30 3}
+    over nfet 30.1 {40 4}
+    below nfet 4 {10 1}
+    pfet-over pfet 180.5 {200 10}
+} {
+    test ota_sizer-fingers-$name "$width um of $device draws [lindex $expected 1] fingers" -body {
+        ota_sizer::Fingers $device $width
+    } -result $expected
+}
+
+foreach {name device width message} {
+    zero nfet 0 {a nfet width must be a positive number of um, not '0'}
+    garbled pfet 12um {a pfet width must be a positive number of um, not '12um'}
+    device nokit 10 {no finger width for device 'nokit'}
+} {
+    test ota_sizer-fingers-$name "a width of '$width' for $device fails" -body {
+        ota_sizer::Fingers $device $width
+    } -returnCodes error -result $message
+}
+
+# every drawn finger is as wide as a table that make tables sweeps
+test ota_sizer-netlist-fingers {each device's w over nf is its type's finger width, or a triode width} -body {
+    sizer_ready
+    set wrong {}
+    foreach line [split [sizer_read [file join $sizer_again ota_fc.spice]] \n] {
+        if {![regexp {^(x\S+) .* sky130_fd_pr__(\w+)_01v8 w=(\S+) l=(\S+) nf=(\d+) } $line -> name device w l nf]} {
+            continue
+        }
+        set finger [expr {$w / $nf}]
+        set allowed [list [dict get $ota_sizer::finger $device] [lindex [set ota_sizer::${device}_triode] 0]]
+        if {[lsearch -real $allowed $finger] < 0} {
+            lappend wrong "$name $w/$nf"
+        }
+    }
+    set wrong
+} -result {}
 
 # by hand at tt
 test ota_sizer-hand-tt {the tt ugf is gm / (2 pi CL) and the slew rate the tail current over CL} -body {

@@ -288,8 +288,8 @@ scheme that R2-1 proposed.
        ends, and the project row gain_predict holds it to 3 dB.
      - ota_dc's post script prints gain_delta_db against
        ``design/ota_fc.predict``, with tests just inside and just past 3 dB
-       of either sign. On the extracted OTA it reads 2.5 dB to 7.6 dB, so
-       gain_predict stands on the open list.
+       of either sign. On the extracted OTA it read 2.5 dB to 7.6 dB with
+       the first tables, and reads 0.18 dB to 0.23 dB since R4-3.
    * - R3-4
      - low
      - In reset the loop closes at a feedback factor of 1 with about 1.35 pF
@@ -352,6 +352,23 @@ found by simulation while the switch was redrawn for R4-1 and R4-2.
      - The switch is 12 µm in three 4 µm fingers, away from the bins' edges,
        with a boost capacitor of 6.37 µm that grows with it.
      - ron at the five crossings of ``make crossings``, in the crossing study.
+   * - R4-3
+     - high
+     - The sizer's gain missed ota_dc by 2.5 dB to 7.6 dB, worst at ss 125 °C
+       and 1.35 V. Its tables were swept at 5 µm, a finger width in another
+       bin of the models than the 21.5 µm to 25 µm fingers that it drew, and
+       it took each cascode's source from its replica's, 10 mV to 12 mV away
+       from the simulated fold node where the gain at 1.35 V is steepest.
+     - The tables are swept at the drawn finger widths, 10 µm for the nfets
+       and 20 µm for the pfets, both in the widest bin, and the two triode
+       devices get tables of their own width. The sizer draws whole fingers
+       of those widths, VDS runs in 10 mV steps up to 0.4 V, and the fold
+       node and the mirror drain are solved from each cascode's own
+       gate-source voltage at its drawn density. The gain now lies within
+       0.23 dB of the extracted cell at every corner and level.
+     - gain_predict after extraction at every corner, the quantization and
+       unswept-width cases of ``tests/ota_sizer.test``, and the table points
+       at the drawn widths and finger counts in ``tests/gmid.test``.
    * - R4-5
      - high
      - The coefficient error on the schematic is 0.05% to 0.07% larger than

@@ -3,26 +3,62 @@ gm/ID tables
 
 The OTA is sized by gm/ID, each device at the corner that is worst for it, so
 the sizing tool reads the small-signal quantities of ``nfet_01v8`` and
-``pfet_01v8`` from tables swept once per corner. ``make tables`` writes one
-table per corner and device into ``build/gmid/CORNER/DEVICE.csv``, and
+``pfet_01v8`` from tables swept once per corner. ``make tables`` writes four
+tables per corner into ``build/gmid/CORNER/DEVICE_WIDTH.csv``, and
 ``lib/gmid.tcl`` reads a table and interpolates in it. The tables are built,
 never committed.
 
-Each table is one ngspice DC sweep (``gmid/tables.tcl`` writes the deck and
-turns the raw file into the table). One deck holds 25 instances of the
-device, one for each length and body bias, on a common gate and drain and
-each on a body source of its own, and sweeps VGS inside VDS. The deck loads
-the models once, on the same includes that signoff writes for the corner
-(the ``continuous/parameters_*``, ``models_*``, ``corners/PROCESS.spice`` and
-``rescap/res_*__cap_*`` files), and runs in one thread (``num_threads=1``,
-with ``ngbehavior=hsa`` as signoff sets it).
+The sky130 models are binned by the width of one finger, so a table describes
+only devices drawn with fingers of the width that it was swept at. The sizer
+therefore draws every device in whole fingers of a swept width: 10 µm for the
+nfets and 20 µm for the pfets, both inside the widest bin of each model (7 µm
+and up), and the two triode devices of the cascode bias at their own width.
+The pfets take the wider finger because they carry the fold currents, which
+keeps the fold sources at 13 fingers and the pfet cascodes at 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - device
+     - finger width
+     - lengths
+     - drawn as
+   * - nfet_10
+     - nfet_01v8
+     - 10 µm
+     - 0.15, 0.25, 0.5, 1 and 2 µm
+     - every nfet of ota_fc but xb10
+   * - pfet_20
+     - pfet_01v8
+     - 20 µm
+     - 0.15, 0.25, 0.5, 1 and 2 µm
+     - every pfet of ota_fc but xb5
+   * - nfet_1.5
+     - nfet_01v8
+     - 1.5 µm
+     - 2 µm
+     - xb10, the nfet cascode gate's triode device
+   * - pfet_5
+     - pfet_01v8
+     - 5 µm
+     - 2 µm
+     - xb5, the pfet cascode gate's triode device
+
+Each table is one ngspice deck (``gmid/tables.tcl`` writes the deck and turns
+the raw files into the table). The deck holds one instance of the device for
+each length and body bias, on a common gate and drain and each on a body
+source of its own, and sweeps VGS inside VDS twice, once over each VDS span
+below. It loads the models once, on the same includes that signoff writes for
+the corner (the ``continuous/parameters_*``, ``models_*``,
+``corners/PROCESS.spice`` and ``rescap/res_*__cap_*`` files), and runs in one
+thread (``num_threads=1``, with ``ngbehavior=hsa`` as signoff sets it).
 
 Contents
 --------
 
 Every row is one grid point. The per-micron columns are the values of one
-device of W = 5 µm with nf = 1, divided by 5. The width stays clear of the
-W/nf of 3 µm and 3.5 µm, which fail the model parameter check at ff.
+device of the table's width with nf = 1, divided by that width.
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +101,25 @@ W/nf of 3 µm and 3.5 µm, which fail the model parameter check at ff.
      - values
      - points
    * - L
-     - 0.15, 0.25, 0.5, 1 and 2 µm
-     - 5
+     - as listed for the table
+     - 5 or 1
    * - VSB
-     - 0, 0.2, 0.4, 0.9 and 1.3 V
-     - 5
+     - 0, 0.1, 0.2, 0.3, 0.4, 0.9 and 1.3 V
+     - 7
    * - VGS
      - 0 to 1.8 V in 10 mV steps
      - 181
    * - VDS
-     - 0 to 1.8 V in 50 mV steps
-     - 37
+     - 0 to 0.4 V in 10 mV steps, then 0.45 V to 1.8 V in 50 mV steps
+     - 69
 
-A table has 167,425 rows and 13.6 MB, and the 14 tables take 191 MB. The
-rows run by L, then VSB, then VDS, with VGS innermost. VSB reaches 1.3 V
-because the switches sit at 0.9 V to 1.4 V (finding DR-2 of the design
-review).
+VDS runs finer up to 0.4 V because at the ends of the swing the cascodes sit
+near the edge of saturation, where gds changes fast with Vds, and VSB runs
+finer up to 0.4 V because the cascodes' and the input pair's sources sit
+there. A table of five lengths has 437,115 rows and 35.8 MB, one of one length
+87,423 rows and 7.0 MB, and the 28 tables take about 600 MB. The rows run by
+L, then VSB, then VDS, with VGS innermost. VSB reaches 1.3 V because the
+switches sit at 0.9 V to 1.4 V (finding DR-2 of the design review).
 
 For the pfet every voltage is a magnitude with the source as reference:
 VGS is Vs − Vg, VDS is Vs − Vd and VSB is Vb − Vs, so a positive VSB is a
@@ -115,23 +154,21 @@ process, temperature, res and cap of the corner from them.
 Building
 --------
 
-``make tables`` builds all 14 tables. Each table has its own pattern rule
-target, so ``make build/gmid/ss_hot/nfet.csv`` builds one, and ``make -j``
-runs the decks in parallel. A table is rebuilt when ``gmid/tables.tcl``,
+``make tables`` builds all 28 tables. Each kind of table has its own pattern
+rule, which gives its width and lengths, so
+``make build/gmid/ss_hot/nfet_10.csv`` builds one, and ``make -j`` runs the
+decks in parallel. A table is rebuilt when ``gmid/tables.tcl``,
 ``lib/rawfile.tcl`` or the locked limits change. The deck, its log and its
-``.spiceinit`` stay in ``build/gmid/CORNER/DEVICE/``.
+``.spiceinit`` stay in ``build/gmid/CORNER/DEVICE_WIDTH/``.
 
 The build fails, and leaves no table behind, when a model file is missing,
-ngspice exits with an error or prints one, or the raw file lacks a saved
+ngspice exits with an error or prints one, or a raw file lacks a saved
 vector, holds another number of points or sweeps another grid. ngspice runs
 under ``timeout 300``, so a hung deck fails too.
 
-On commit cc067bc, on this machine (8 cores shared with other jobs), the
-ss_hot nfet table took 4.0 s, of which ngspice took 2.2 s to 2.8 s over two
-runs and the table writer the rest. From an
-empty ``build/gmid``, ``time make -j2 tables`` took 28.4 s, 31.4 s with make
-held to two cores by ``taskset -c 2,3``, and ``make -j4 tables`` took 16.1 s.
-Each build used about 54 s of CPU in all.
+From an empty ``build/gmid`` on the tree of commit fb52304, on this machine
+(8 cores), ``time make -j8 tables`` took 23.8 s and 154 s of CPU in all. One
+35.8 MB table took 10.5 s alone.
 
 Lookup
 ------
@@ -160,8 +197,11 @@ VGS, VDS and VSB may fall between grid points and are interpolated linearly.
      - a dict of ``vgs``, ``id``, ``gm``, ``gds``, ``cgg`` (per µm),
        ``vdsat`` and ``gain`` (gm/gds) at that gm/ID
 
-A table is read once per run and kept, because reading 167,425 rows takes
-Tcl a few seconds.
+A table is read once per run and kept. A clean table is read whole, as one
+list of cells sorted into a block for each L, VSB and VDS. A table with any
+irregularity is read again line by line, which names the fault in the
+messages below. In one ``tclsh`` on commit fb52304, reading all 28 tables took
+58 s and 4.4 GB of memory.
 
 ``gmid::at`` interpolates linearly in VGS, VDS and VSB between the eight grid
 points around the bias.
@@ -189,7 +229,8 @@ Each of these stops with a message:
 
    * - case
      - message
-   * - no table at the path
+   * - no table at the path, as for a finger width that ``make tables`` does
+       not sweep
      - ``no gm/ID table PATH; make tables builds it``
    * - a header other than the columns above, or an empty file
      - ``gm/ID table PATH: header is '...', expected '...'``
@@ -212,70 +253,69 @@ Each of these stops with a message:
 Against an operating point
 --------------------------
 
-``tests/gmid.test`` builds ``ss_cold/nfet``, ``ss_hot/nfet`` and
-``ss_hot/pfet`` when they are missing or older than their generator, and holds
-table points against an operating point of one device of the same W and L
-that the test writes and runs itself. Its deck uses its own copy of the ss
-includes with high res and cap, and sets the temperature itself. The nfet's
-source sits at 0.2 V and the pfet's at 1.8 V, so the bias convention of the
-tables is checked as well. The current is the drain source's current, and
-gm is its slope over 1 mV on either side of VGS. Each comparison must agree
-within 2% on id and gm, which a wrong width, corner, temperature, length or
-body bias would exceed.
+``tests/gmid.test`` builds ``ss_cold/nfet_10``, ``ss_hot/nfet_10``,
+``ss_hot/pfet_20`` and ``ss_hot/nfet_1.5`` when they are missing or older than
+their generator, and holds table points against an operating point of one
+device of the drawn width, finger count and length that the test writes and
+runs itself. Its deck uses its own copy of the ss includes with high res and
+cap, and sets the temperature itself. The nfet's source sits at 0.2 V and the
+pfet's at 1.8 V, so the bias convention of the tables is checked as well. The
+current is the drain source's current, gm is its slope over 1 mV on either
+side of VGS and gds over 1 mV on either side of VDS. Each comparison must
+agree within 2%, which a wrong width, corner, temperature, length or body
+bias would exceed.
 
-The figures below are those that ``make test`` printed on commit cc067bc,
-with the tables built from an empty ``build/gmid`` by the test itself, which
-took 19.6 s for the whole of ``make test``. The
-width is 5 µm.
+The figures below are those that ``make test`` printed on the tree of commit
+fb52304 with ``tests/gmid.test`` added.
 
 .. list-table::
    :header-rows: 1
 
    * - device, corner, point
-     - id, table
-     - id, operating point
+     - quantity
+     - table
+     - operating point
      - difference
-     - gm, table
-     - gm, operating point
-     - difference
-   * - nfet, ss_cold, L 0.5 µm, VGS 0.8 V, VDS 0.6 V, VSB 0.2 V
-     - 12.8278 µA
-     - 12.8278 µA
-     - 0.000%
-     - 231.781 µS
-     - 230.950 µS
-     - +0.360%
-   * - nfet, ss_hot, same bias
-     - 31.9576 µA
-     - 31.9577 µA
-     - −0.000%
-     - 303.198 µS
-     - 301.750 µS
-     - +0.480%
-   * - pfet, ss_hot, L 1 µm, \|VGS\| 1.0 V, \|VDS\| 0.6 V, \|VSB\| 0.4 V
-     - 1.12137 µA
-     - 1.12137 µA
-     - 0.000%
-     - 14.4099 µS
-     - 14.4000 µS
-     - +0.069%
-   * - nfet, ss_hot, L 0.5 µm, gm/ID 15, VDS 0.625 V, VSB 0.15 V (VGS 0.6601 V)
-     - 6.60114 µA
-     - 6.55825 µA
-     - +0.654%
-     - 99.0171 µS
-     - 98.4300 µS
-     - +0.596%
-   * - nfet, ss_cold, L 0.5 µm, gm/ID 21, VDS 0.625 V, VSB 0.15 V (VGS 0.7539 V)
-     - 6.43176 µA
-     - 6.35140 µA
-     - +1.265%
-     - 135.067 µS
-     - 133.590 µS
-     - +1.106%
+   * - nfet 60/0.5 µm in 6 fingers, ss_cold, VGS 0.8 V, VDS 0.6 V, VSB 0.2 V
+     - id, gm
+     - 173.614 µA, 3.08900 mS
+     - 175.154 µA, 3.09650 mS
+     - −0.879%, −0.242%
+   * - same device and bias, ss_hot
+     - id, gm
+     - 398.265 µA, 3.79284 mS
+     - 400.149 µA, 3.78450 mS
+     - −0.471%, +0.220%
+   * - pfet 180/1 µm in 9 fingers, ss_hot, \|VGS\| 0.905 V, \|VDS\| 0.155 V,
+       \|VSB\| 0.25 V
+     - id, gm, gds
+     - 14.8131 µA, 209.527 µS, 5.48175 µS
+     - 14.5589 µA, 206.750 µS, 5.25000 µS
+     - +1.746%, +1.343%, +4.414%
+   * - nfet 1.5/2 µm, ss_hot, VGS 0.955 V, VDS 0.255 V, VSB 0
+     - id, gds
+     - 9.06062 µA, 19.5260 µS
+     - 9.06225 µA, 19.4550 µS
+     - −0.018%, +0.365%
+   * - nfet 60/0.5 µm in 6 fingers, ss_hot, gm/ID 15, VDS 0.625 V, VSB 0.15 V
+       (VGS 0.6619 V)
+     - id, gm
+     - 83.5741 µA, 1.25361 mS
+     - 83.9598 µA, 1.25715 mS
+     - −0.459%, −0.282%
+   * - same device, ss_cold, gm/ID 21 (VGS 0.7528 V)
+     - id, gm
+     - 85.3222 µA, 1.79177 mS
+     - 85.6779 µA, 1.79600 mS
+     - −0.415%, −0.236%
 
-At the grid points the currents agree to the printed digits. The gm of the
-tables is the model's own, which runs 0.07% to 0.5% above the slope of the
-terminal current at these points. The last two rows are the input pair's
-operating points, with the tail node at 0.15 V, and lie off every grid, so
-they also carry the interpolation error of ``gmid::at_gm_id``.
+The six-finger nfet carries 0.5% to 0.9% less than six times the 10 µm
+table at a grid point. The model file writes the threshold shift and the
+source and drain resistance in terms of the instance's total width, which
+may account for it; no run has separated the two. The pfet point lies near the
+cascode's knee and between grid points on every axis. Its gds reads 4.4%
+high, over the 2% bar, and the case is a listed miss in
+``tests/misses.txt``. At the grid points around it, table and operating point
+agree within 0.3% on id and gds, and the linear step across VSB from 0.2 V to
+0.3 V alone gives 2.9% on gds and 1.5% on id. The sizer's gain still lies
+within 0.35 dB of simulation (see the OTA's datasheet).

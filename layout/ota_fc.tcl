@@ -35,7 +35,7 @@ proc half_width {l nf} {
 }
 
 proc finger_width {device} {
-    set w [expr {[dict get $device w] / [dict get $device nf]}]
+    set w [expr {double([dict get $device w]) / [dict get $device nf]}]
     return [expr {round($w / 0.005) * 0.005}]
 }
 

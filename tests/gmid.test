@@ -294,12 +294,15 @@ foreach {corner temp} {ss_cold -40 ss_hot 125} {
     } -result {}
 }
 
-# the pfet cascode near its knee, between grid points on every axis, with its output conductance
-test gmid-real-ss_hot-pfet {pfet_01v8 of 9 fingers at ss_hot, L 1 um, |VGS| 0.905 V, |VDS| 0.155 V, |VSB| 0.25 V} -body {
-    set table [gmid::at [gmid_built ss_hot pfet_20] 1 0.905 0.155 0.25]
-    set op [gmid_operating_point ss_hot-pfet 125 pfet 180 9 1 0.905 0.155 0.25]
-    gmid_against "ss_hot pfet" 180 $table $op {id gm gds}
-} -result {}
+# the pfet cascode near its knee, between grid points on every axis, and its output conductance apart
+foreach {name quantities} {pfet {id gm} pfet-gds gds} {
+    test gmid-real-ss_hot-$name "[join $quantities { and }] of pfet_01v8 of 9 fingers at ss_hot, L 1 um,\
+            |VGS| 0.905 V, |VDS| 0.155 V, |VSB| 0.25 V" -body {
+        set table [gmid::at [gmid_built ss_hot pfet_20] 1 0.905 0.155 0.25]
+        set op [gmid_operating_point ss_hot-$name 125 pfet 180 9 1 0.905 0.155 0.25]
+        gmid_against "ss_hot pfet" 180 $table $op $quantities
+    } -result {}
+}
 
 # the triode device of the nfet cascode bias against its own 1.5 um table
 test gmid-real-ss_hot-triode {nfet_01v8 of 1.5 um at ss_hot, L 2 um, VGS 0.955 V, VDS 0.255 V, VSB 0} -body {

@@ -19,7 +19,7 @@ test netlist-ota {every device of the committed OTA, with the tail's size} -body
     set devices [netlist::devices [file join $::root design ota_fc.spice] ota_fc]
     set tail [netlist::device $devices xm5]
     list [llength $devices] [dict get $tail nodes] [dict get $tail w] [dict get $tail l] [dict get $tail nf]
-} -result {20 {tail ibias vss vss} 80.0 1 4}
+} -result {20 {tail ibias vss vss} 100 1 10}
 
 test netlist-no-w {a device without w fails on its line} -body {
     netlist_error no_w
@@ -68,8 +68,8 @@ proc netlist_copy {folder} {
     set handle [open [file join $::root design ota_fc.spice]]
     set text [read $handle]
     close $handle
-    if {![regsub {(\nxm5 [^\n]*) w=80\.0 } $text {\1 w=20.0 } text]} {
-        error "no xm5 of w=80.0 in design/ota_fc.spice"
+    if {![regsub {(\nxm5 [^\n]*) w=100 } $text {\1 w=25 } text]} {
+        error "no xm5 of w=100 in design/ota_fc.spice"
     }
     set handle [open $folder/design/ota_fc.spice w]
     puts -nonewline $handle $text
@@ -122,4 +122,4 @@ test netlist-tail-drawn {a quartered tail width in the netlist is the width draw
     netlist_copy $folder
     exec make -s -C $folder build/gds/ota_fc.gds PDK_ROOT=[netlist_pdk_root]
     netlist_tail_width $folder
-} -result 20
+} -result 25.0

@@ -107,11 +107,14 @@ device. `make ota` writes both files into `build/ota/` and compares them with
 the committed ones. The reference "Folded-cascode OTA" gives the sizing and
 the prediction against simulation.
 
-The sizer reads gm/ID tables of `nfet_01v8` and `pfet_01v8`.
-`make tables` sweeps both devices at the seven corners in ngspice and writes
-`build/gmid/CORNER/DEVICE.csv`, and `lib/gmid.tcl` looks up current density,
-gm, gds, cgg, vdsat and gain at a given VGS or gm/ID. The reference "gm/ID
-tables" describes the columns, the grid and the lookup.
+The sizer reads gm/ID tables of `nfet_01v8` and `pfet_01v8`, swept at the
+finger widths that it draws (10 µm for the nfets, 20 µm for the pfets, and
+the two triode bias devices at their own width), because the models are
+binned by the width of one finger. `make tables` sweeps them at the seven
+corners in ngspice and writes `build/gmid/CORNER/DEVICE_WIDTH.csv`, and
+`lib/gmid.tcl` looks up current density, gm, gds, cgg, vdsat and gain at a
+given VGS or gm/ID. The reference "gm/ID tables" describes the columns, the
+grid and the lookup.
 
 An unknown option or command, a missing value, a garbled number, a
 capacitance or gain that is not above zero, a negative stray (`-cp` and `-cx`

@@ -32,6 +32,11 @@ namespace eval ota_sizer {
     # width of one finger, so the tables are swept at exactly these widths
     variable finger {nfet 10 pfet 20}
 
+    # the fold source gate diode runs at this many times ibias, because its
+    # node carries the gates of both fold sources and must come down from vdd
+    # within the reset that follows power-up
+    variable fold_gate_share 3
+
     # triode devices of the cascode bias, width and length, set in ngspice so
     # that both cascode gates keep about 0.1 V over vdsat from -40 to 125 C;
     # each has a table of its own width
@@ -210,6 +215,7 @@ proc ota_sizer::size {fclk settle cload} {
     variable vcm
     variable ibias
     variable tail_ratio
+    variable fold_gate_share
     variable linear_share
     variable hot
     variable corners
@@ -316,7 +322,10 @@ proc ota_sizer::size {fclk settle cload} {
         mirror [list $mirror_width 1 $mirror_fingers] \
         reference [list $reference_width 1 $reference_fingers] \
         sink [list $reference_width 1 $reference_fingers] \
-        fold_gate [list $gate_width 2 $gate_fingers] \
+        fold_sink [list [expr {$fold_gate_share * $reference_width}] 1 \
+            [expr {$fold_gate_share * $reference_fingers}]] \
+        fold_gate [list [expr {$fold_gate_share * $gate_width}] 2 [expr {$fold_gate_share * $gate_fingers}]] \
+        fold_copy [list $gate_width 2 $gate_fingers] \
         pcascode_gate [list [expr {$pgate_fingers * [dict get $::ota_sizer::finger pfet]}] 1 $pgate_fingers] \
         ncascode_gate [list [expr {$ngate_fingers * [dict get $::ota_sizer::finger nfet]}] 1 $ngate_fingers] \
         ptriode [list {*}$::ota_sizer::pfet_triode 1] \
@@ -377,7 +386,7 @@ proc ota_sizer::Fold_gate {corner design vbn vsg} {
     variable vdd
     set sizes [dict get $design sizes]
     lassign [dict get $sizes fold_gate] gate_width
-    lassign [dict get $sizes sink] sink_width
+    lassign [dict get $sizes fold_sink] sink_width
     return [expr {[Diode $corner pfet 2 $gate_width 0 $vsg]
         - [Current $corner nfet 1 $sink_width $vbn [expr {$vdd - $vsg}] 0]}]
 }
@@ -427,7 +436,7 @@ proc ota_sizer::Ncascode_gate {corner design vbpf vcn} {
     variable vdd
     set sizes [dict get $design sizes]
     lassign [dict get $sizes ntriode] triode_width triode_length
-    lassign [dict get $sizes fold_gate] gate_width
+    lassign [dict get $sizes fold_copy] gate_width
     set yn [Ncascode_source $corner $design $vcn]
     return [expr {[Current $corner nfet $triode_length $triode_width $vcn $yn 0 $triode_width]
         - [Current $corner pfet 2 $gate_width [expr {$vdd - $vbpf}] [expr {$vdd - $vcn}] 0]}]
@@ -583,7 +592,7 @@ proc ota_sizer::predict {design} {
             lappend margins [Margin [expr {$beta * $gm / ($two_pi * $cl)}] $fold_pole $mirror_pole]
         }
         set slew [expr {[dict get $middle tail] / $load / 1e6}]
-        set current [expr {2 * [dict get $middle fold] + 3 * $::ota_sizer::ibias}]
+        set current [expr {2 * [dict get $middle fold] + (3 + $::ota_sizer::fold_gate_share) * $::ota_sizer::ibias}]
         dict set result $corner [dict create \
             gain_db [lindex $gains 1] gain_lo_db [lindex $gains 0] gain_hi_db [lindex $gains 2] \
             ugf_mhz [expr {$ugf / 1e6}] pm_open_deg [lindex $margins 0] pm2_deg [lindex $margins 1] \
@@ -627,7 +636,7 @@ proc ota_sizer::netlist {design command} {
         }
         "reference and fold source gate" {
             xb1 {ibias ibias vss vss} nfet reference
-            xb4 {vbpf ibias vss vss} nfet sink
+            xb4 {vbpf ibias vss vss} nfet fold_sink
             xb3 {vbpf vbpf vdd vdd} pfet fold_gate
         }
         "pfet cascode gate" {
@@ -636,7 +645,7 @@ proc ota_sizer::netlist {design command} {
             xb6 {vcp vcp yp vdd} pfet pcascode_gate
         }
         "nfet cascode gate" {
-            xb8 {vcn vbpf vdd vdd} pfet fold_gate
+            xb8 {vcn vbpf vdd vdd} pfet fold_copy
             xb9 {vcn vcn yn vss} nfet ncascode_gate
             xb10 {yn vcn vss vss} nfet ntriode
         }

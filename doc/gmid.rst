@@ -57,8 +57,10 @@ thread (``num_threads=1``, with ``ngbehavior=hsa`` as signoff sets it).
 Contents
 --------
 
-Every row is one grid point. The per-micron columns are the values of one
-device of the table's width with nf = 1, divided by that width.
+The header gives the four key columns and then the VGS axis, and each row
+holds one quantity of one L, VSB and VDS along that axis. The per-micron
+quantities are the values of one device of the table's width with nf = 1,
+divided by that width.
 
 .. list-table::
    :header-rows: 1
@@ -72,12 +74,22 @@ device of the table's width with nf = 1, divided by that width.
    * - vsb_v
      - V
      - source to body
-   * - vgs_v
-     - V
-     - gate to source
    * - vds_v
      - V
      - drain to source
+   * - quantity
+     -
+     - the name of the row's quantity, below
+   * - one column for each VGS of the header
+     - V
+     - the quantity at that gate to source voltage
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - unit
+     - content
    * - id_a_per_um
      - A/µm
      - drain current per width (``@m...[id]``)
@@ -116,9 +128,9 @@ device of the table's width with nf = 1, divided by that width.
 VDS runs finer up to 0.4 V because at the ends of the swing the cascodes sit
 near the edge of saturation, where gds changes fast with Vds, and VSB runs
 finer up to 0.4 V because the cascodes' and the input pair's sources sit
-there. A table of five lengths has 437,115 rows and 35.8 MB, one of one length
-87,423 rows and 7.0 MB, and the 28 tables take about 600 MB. The rows run by
-L, then VSB, then VDS, with VGS innermost. VSB reaches 1.3 V because the
+there. A table of five lengths has 12,075 rows and 28.7 MB, one of one
+length 2,415 rows and 5.7 MB, and the 28 tables take 460 MB. The rows run by L, then VSB, then VDS, with the five
+quantities innermost. VSB reaches 1.3 V because the
 switches sit at 0.9 V to 1.4 V (finding DR-2 of the design review).
 
 For the pfet every voltage is a magnitude with the source as reference:
@@ -197,11 +209,13 @@ VGS, VDS and VSB may fall between grid points and are interpolated linearly.
      - a dict of ``vgs``, ``id``, ``gm``, ``gds``, ``cgg`` (per µm),
        ``vdsat`` and ``gain`` (gm/gds) at that gm/ID
 
-A table is read once per run and kept. A clean table is read whole, as one
-list of cells sorted into a block for each L, VSB and VDS. A table with any
-irregularity is read again line by line, which names the fault in the
-messages below. In one ``tclsh`` on commit fb52304, reading all 28 tables took
-58 s and 4.4 GB of memory.
+A table is read once per run and kept. Reading checks every row's key, name
+and count of values and the characters of its values, and keeps each row as
+text. The values of a block of L, VSB and VDS are split into numbers the
+first time a lookup needs them, which is also where a value that only looks
+like a number (``2.2.0``) stops the lookup. Reading all 28 tables in one
+``tclsh`` took 11.7 s and 1.8 GB of memory, on the commit that brought this
+reading.
 
 ``gmid::at`` interpolates linearly in VGS, VDS and VSB between the eight grid
 points around the bias.
@@ -232,16 +246,28 @@ Each of these stops with a message:
    * - no table at the path, as for a finger width that ``make tables`` does
        not sweep
      - ``no gm/ID table PATH; make tables builds it``
-   * - a header other than the columns above, or an empty file
-     - ``gm/ID table PATH: header is '...', expected '...'``
-   * - a row with more or fewer than 9 cells
-     - ``gm/ID table PATH line N: 8 cells, 9 expected``
-   * - a cell that is not a decimal number (``nan``, ``n/a``, ``1e999``)
+   * - a header other than the key columns and a VGS axis, or an empty file
+     - ``gm/ID table PATH: header is '...', expected
+       'l_um,vsb_v,vds_v,quantity' and the VGS values``
+   * - a VGS of the header that is not a number, or that does not rise
+     - ``gm/ID table PATH: the header's VGS '0.5x' is not a number``
+   * - a row of fewer than five cells, or with another count of values than
+       the header's VGS axis
+     - ``gm/ID table PATH line N: 2 values, 3 expected``
+   * - a key or a value that is not a decimal number (``nan``, ``n/a``,
+       ``1e999``)
      - ``gm/ID table PATH line N: 'n/a' is not a number``
-   * - a grid point given twice
-     - ``gm/ID table PATH line N repeats the point L, VSB, VGS, VDS = ...``
-   * - a grid point missing
-     - ``gm/ID table PATH has 23 rows, and its grid of 2 by 2 by 3 by 2 needs 24``
+   * - a quantity name other than the five above
+     - ``gm/ID table PATH line N: 'gm' is not one of id_a_per_um, ...``
+   * - a row given twice
+     - ``gm/ID table PATH line N repeats L, VSB, VDS = 1.0, 0.4, 0.2 of
+       gds_s_per_um``
+   * - a row missing
+     - ``gm/ID table PATH has 39 rows, and its grid of 2 by 2 by 2 (L, VSB,
+       VDS) with 5 quantities needs 40``
+   * - a value that only looks like a number, at the first lookup of its block
+     - ``gm/ID table PATH holds a value that is not a number in its id row at
+       L 1.0 um, VSB 0.0 V, VDS 0.2 V``
    * - an L that the table does not hold
      - ``L 0.75 um is not in gm/ID table PATH, which has L = 0.5, 1.0 um``
    * - VGS, VDS or VSB outside the table, by more than 1 nV

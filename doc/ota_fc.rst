@@ -47,6 +47,13 @@ devices drawn at its width.
    At L = 2 µm they are sized for a vdsat of 0.2 V at the hottest corner,
    and the pfet cascodes, the nfet cascodes and the mirror at L = 1 µm for
    0.15 V, so the pfet stack keeps 0.05 V spare at 1.35 V.
+#. The fold source gate diode xb3 and its sink xb4 run at three times ibias.
+   Their node carries the gates of both fold sources, 1,040 µm² of gate, and
+   at 10 µA it came down from vdd so slowly after power-up that at ss −40 °C
+   the output still lay 69 mV from vcm at the end of the first reset of the
+   reset bench. At three times ibias a lone OTA in unity gain with 3 pF
+   reaches vcm 100 ns after the supply does at ss −40 °C, where at ibias it
+   took about 300 ns (a deck run outside the project).
 #. The cascode gates come from replicas at 10 µA, each a diode of one finger
    over or under a triode device (xb5, 5/2 µm, and xb10, 1.5/2 µm), whose
    sizes were set in ngspice so that both cascodes keep about 0.1 V over
@@ -84,14 +91,22 @@ devices drawn at its width.
      - mirror
      - 50/1, 5
      - 80 µA each
-   * - xb1, xb4, xb7
-     - ibias diode and its sinks
+   * - xb1, xb7
+     - ibias diode and the pfet cascode gate's sink
      - 10/1, 1
      - 10 µA each
-   * - xb3, xb8
-     - fold source gate and its copy
+   * - xb4
+     - fold source gate's sink
+     - 30/1, 3
+     - 30 µA
+   * - xb3
+     - fold source gate
+     - 60/2, 3
+     - 30 µA
+   * - xb8
+     - copy of the fold source gate into the nfet cascode gate
      - 20/2, 1
-     - 10 µA each
+     - 10 µA
    * - xb5, xb6
      - pfet cascode gate
      - 5/2 and 20/1, 1 each
@@ -134,8 +149,8 @@ strips and the tail on the odd ones, and one dummy finger at each end on a
 diffusion of its own, with drain, source and gate on vss, which LVS drops as
 a shorted dummy. With this order the two centroids coincide. The drops of
 inp, fl, tail, fr and inn are mirrored about the pair's centre, and the
-extraction gives fl 99.7 fF against fr 98.2 fF of wiring. The cell is
-112.0 µm by 59.4 µm (6537.0 µm², ota_fc.area_um2), its extraction holds 99
+extraction gives fl 100.2 fF against fr 98.7 fF of wiring. The cell is
+116.6 µm by 59.4 µm (6807.4 µm², ota_fc.area_um2), its extraction holds 103
 devices, one a finger, and every port is a metal4 pin on its west edge.
 
 .. image:: ota_fc.png
@@ -143,8 +158,8 @@ devices, one a finger, and every port is a metal4 pin on its west edge.
    :alt: layout of ota_fc from make pictures
 
 ``signoff run signoff/sc_integrator.toml --only drc,lvs,pex`` on commit
-fb52304 passes drc (the kit's KLayout deck and Magic's full rules), lvs (20
-devices and 6 ports) and pex (894.1 fF of wiring) for the cell.
+8639bf8 passes drc (the kit's KLayout deck and Magic's full rules), lvs (20
+devices and 6 ports) and pex (919.9 fF of wiring) for the cell.
 
 Ports
 -----
@@ -182,7 +197,7 @@ of the drain current against VSB, and writes the figures into
 ``design/ota_fc.predict``. ``benches/ota_dc.sp`` holds the output at 0.45 V,
 0.9 V and 1.35 V through an ideal DC loop, with 2.2 pF on out, and reads the
 open-loop gain at 10 Hz, the unity-gain frequency and the phase margin at
-0.9 V. The figures below are from commit fb52304: the predicted ones from
+0.9 V. The figures below are from commit 8639bf8: the predicted ones from
 ``design/ota_fc.predict``, the extracted ones from
 ``signoff sim signoff/sc_integrator.toml ota_dc``.
 
@@ -242,7 +257,7 @@ A post script on ota_dc (``benches/gain_predict.tcl``) prints gain_delta_db,
 the largest magnitude of the simulated less the predicted gain over the
 three levels, and the project row gain_predict holds it to 3 dB. After
 extraction it reads 0.18 dB (ss_cold) to 0.23 dB (ff_cold), and on the
-schematic (``--schematic``) 0.07 dB (ss_cold) to 0.34 dB (ff_cold).
+schematic (``--schematic``) 0.19 dB (ss_hot) to 0.24 dB (ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -261,16 +276,16 @@ schematic (``--schematic``) 0.07 dB (ss_cold) to 0.34 dB (ff_cold).
      - 0.19 dB
    * - ss_cold
      - 0.18 dB
-     - 0.07 dB
+     - 0.20 dB
    * - ss_hot
      - 0.19 dB
-     - 0.22 dB
+     - 0.19 dB
    * - ff_cold
      - 0.23 dB
-     - 0.34 dB
+     - 0.24 dB
    * - ff_hot
      - 0.19 dB
-     - 0.27 dB
+     - 0.22 dB
 
 The first sizer swept its tables at 5 µm and drew fingers of 21.5 µm to
 25 µm, which fall in another bin of the models, and took each cascode's

@@ -6,8 +6,9 @@ set body_biases {0 0.1 0.2 0.3 0.4 0.9 1.3}
 set gate_spans {{0 1.8 0.01}}
 set drain_spans {{0 0.4 0.01} {0.45 1.8 0.05}}
 
-set header {l_um vsb_v vgs_v vds_v id_a_per_um gm_s_per_um gds_s_per_um cgg_f_per_um vdsat_v}
+set header {l_um vsb_v vds_v quantity}
 set quantities {id gm gds cgg vdsat}
+set column_names {id_a_per_um gm_s_per_um gds_s_per_um cgg_f_per_um vdsat_v}
 
 proc fail {message} {
     puts stderr "tables: $message"
@@ -223,29 +224,24 @@ proc read_sweep {raws device} {
     return [list $columns $data $gates $drains]
 }
 
-proc table_text {columns data gates drains} {
-    global lengths body_biases quantities width header
-    set lines [list [join $header ,]]
+# a row for each L, VSB, VDS and quantity, its values along the VGS axis of the header
+proc table_text {picks data gates drains} {
+    global lengths body_biases quantities column_names width header
+    set lines [list [join [concat $header $gates] ,]]
+    set count [llength $gates]
     for {set i 0} {$i < [llength $lengths]} {incr i} {
         set l [lindex $lengths $i]
         for {set j 0} {$j < [llength $body_biases]} {incr j} {
             set vsb [lindex $body_biases $j]
-            set picks {}
-            foreach quantity $quantities {
-                lappend picks [dict get $columns $i,$j,$quantity]
-            }
-            lassign $picks id_column gm_column gds_column cgg_column vdsat_column
-            set point 0
+            set first 0
             foreach vds $drains {
-                foreach vgs $gates {
-                    set row [lindex $data $point]
-                    incr point
-                    set cells [list $l $vsb $vgs $vds]
-                    foreach column [list $id_column $gm_column $gds_column $cgg_column] {
-                        lappend cells [format %.6e [expr {[lindex $row $column] / $width}]]
-                    }
-                    lappend cells [format %.6e [lindex $row $vdsat_column]]
-                    lappend lines [join $cells ,]
+                set rows [lrange $data $first [expr {$first + $count - 1}]]
+                incr first $count
+                foreach quantity $quantities name $column_names {
+                    set column [dict get $picks $i,$j,$quantity]
+                    set scale [expr {$quantity eq "vdsat" ? 1.0 : double($width)}]
+                    set values [lmap row $rows {format %.6e [expr {[lindex $row $column] / $scale}]}]
+                    lappend lines [join [list $l $vsb $vds $name {*}$values] ,]
                 }
             }
         }

@@ -2,17 +2,20 @@ namespace eval gmid {
     namespace export table load grid at at_gm_id
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable header {l_um vsb_v vgs_v vds_v id_a_per_um gm_s_per_um gds_s_per_um cgg_f_per_um vdsat_v}
+    variable header {l_um vsb_v vds_v quantity}
     variable quantities {id gm gds cgg vdsat}
+    variable names {id_a_per_um gm_s_per_um gds_s_per_um cgg_f_per_um vdsat_v}
 
     # a request this close to an end of an axis counts as on it, so 0.1 + 0.2 still reaches 0.3
     variable slack 1e-9
 
-    # grids(table) holds the axes; rows(table,l,vsb,vds) the points along the
-    # vgs axis, each as vgs and then the quantities in their order
-    variable rows
+    # grids(table) holds the axes and texts(table,l,vsb,vds,quantity) a row's
+    # values as read; rows(table,l,vsb,vds) is made from them when first
+    # asked, the points along the vgs axis, each as vgs and then the
+    # quantities in their order
     variable grids
-    variable columns
+    variable texts
+    variable rows
 }
 
 proc gmid::table {corner device {folder {}}} {
@@ -25,7 +28,9 @@ proc gmid::table {corner device {folder {}}} {
 
 proc gmid::load {path} {
     variable header
+    variable names
     variable grids
+    variable texts
     set path [file normalize $path]
     if {[info exists grids($path)]} {
         return $path
@@ -35,153 +40,127 @@ proc gmid::load {path} {
     }
 
     set handle [open $path]
-    set text [read $handle]
+    set lines [split [read $handle] \n]
     close $handle
-    set lines [split $text \n]
-
-    # one look over the whole text spares the cell check on every line of a clean table
-    set suspect [regexp {[^-+.0-9eE,\n]|[eE]\+?[0-9]{3}} [string range $text [string first \n $text] end]]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
-    if {[lindex $lines 0] ne [join $header ,]} {
-        error "gm/ID table $path: header is '[lindex $lines 0]', expected '[join $header ,]'"
+
+    # the header names the four key columns and then gives the vgs axis
+    set first [split [lindex $lines 0] ,]
+    if {[lrange $first 0 3] ne $header || [llength $first] < 5} {
+        error "gm/ID table $path: header is '[lindex $lines 0]', expected '[join $header ,]' and the VGS values"
     }
+    set gates {}
+    foreach value [lrange $first 4 end] {
+        if {![Number $value]} {
+            error "gm/ID table $path: the header's VGS '$value' is not a number"
+        }
+        if {$gates ne "" && $value <= [lindex $gates end]} {
+            error "gm/ID table $path: the header's VGS values must rise, and $value follows [lindex $gates end]"
+        }
+        lappend gates [expr {double($value)}]
+    }
+    set count [llength $gates]
     if {[llength $lines] < 2} {
         error "gm/ID table $path has no rows"
     }
-    if {!$suspect} {
-        set grid [Columns $path [string range $text [string first \n $text]+1 end]]
-        if {$grid ne ""} {
-            set grids($path) $grid
-            return $path
-        }
-    }
 
-    # scan reads a good line whole, and the cell by cell reading only names what is wrong in a bad one
-    set width [llength $header]
-    set format [join [lrepeat $width %g] ,]%s
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[scan $line $format l vsb vgs vds id gm gds cgg vdsat rest] != $width
-            || ($suspect && [regexp {[^-+.0-9eE,]|[eE]\+?[0-9]{3}} $line])} {
-            lassign [Cells $path $number $line $width] l vsb vgs vds id gm gds cgg vdsat
+        set cuts {}
+        set at -1
+        for {set k 0} {$k < 4} {incr k} {
+            set at [string first , $line [expr {$at + 1}]]
+            if {$at < 0} {
+                error "gm/ID table $path line $number: [llength [split $line ,]] cells, at least 5 expected"
+            }
+            lappend cuts $at
         }
-        set key [list $l $vsb $vgs $vds]
-        if {[info exists rows($key)]} {
-            error "gm/ID table $path line $number repeats the point L, VSB, VGS, VDS = [join $key {, }]"
+        lassign [split [string range $line 0 [lindex $cuts 3]-1] ,] l vsb vds name
+        set values [string range $line [lindex $cuts 3]+1 end]
+        set key {}
+        foreach value [list $l $vsb $vds] {
+            if {![Number $value]} {
+                error "gm/ID table $path line $number: '$value' is not a number"
+            }
+            lappend key [expr {double($value)}]
         }
-        set rows($key) [list $id $gm $gds $cgg $vdsat]
+        set quantity [lsearch -exact $names $name]
+        if {$quantity < 0} {
+            error "gm/ID table $path line $number: '$name' is not one of [join $names {, }]"
+        }
+        set quantity [lindex $::gmid::quantities $quantity]
+        set cells [expr {[string length $values] - [string length [string map {, {}} $values]] + 1}]
+        if {$cells != $count} {
+            error "gm/ID table $path line $number: $cells values, $count expected"
+        }
+        if {[regexp {[^-+.0-9eE,]|[eE]\+?[0-9]{3}|,,|^,|,$} $values]} {
+            foreach value [split $values ,] {
+                if {![Number $value]} {
+                    error "gm/ID table $path line $number: '$value' is not a number"
+                }
+            }
+        }
+        lassign $key l vsb vds
+        if {[info exists texts($path,$l,$vsb,$vds,$quantity)]} {
+            error "gm/ID table $path line $number repeats L, VSB, VDS = [join $key {, }] of $name"
+        }
+        set texts($path,$l,$vsb,$vds,$quantity) $values
         set seen_l($l) 1
         set seen_vsb($vsb) 1
-        set seen_vgs($vgs) 1
         set seen_vds($vds) 1
     }
 
     set grid {}
-    set points 1
+    set blocks 1
     foreach axis {l vsb vgs vds} {
+        if {$axis eq "vgs"} {
+            dict set grid vgs $gates
+            continue
+        }
         set values [lsort -real [array names seen_$axis]]
         dict set grid $axis $values
-        set points [expr {$points * [llength $values]}]
+        set blocks [expr {$blocks * [llength $values]}]
     }
-    if {[array size rows] != $points} {
-        error "gm/ID table $path has [array size rows] rows, and its grid of\
-            [join [lmap axis {l vsb vgs vds} {llength [dict get $grid $axis]}] { by }] needs $points"
-    }
-
-    foreach l [dict get $grid l] {
-        foreach vsb [dict get $grid vsb] {
-            foreach vds [dict get $grid vds] {
-                set points {}
-                foreach vgs [dict get $grid vgs] {
-                    lappend points $vgs {*}$rows([list $l $vsb $vgs $vds])
-                }
-                set ::gmid::rows($path,$l,$vsb,$vds) $points
-            }
-        }
+    set needed [expr {$blocks * [llength $names]}]
+    if {$number - 1 != $needed} {
+        error "gm/ID table $path has [expr {$number - 1}] rows, and its grid of\
+            [join [lmap axis {l vsb vds} {llength [dict get $grid $axis]}] { by }] (L, VSB, VDS)\
+            with [llength $names] quantities needs $needed"
     }
     set grids($path) $grid
     return $path
 }
 
-# a clean table read whole, a block of rows for each L, VSB and VDS; any
-# irregularity returns nothing, and the line by line reading names it
-proc gmid::Columns {path body} {
-    variable rows
-    set cells [split [string trimright $body \n] ",\n"]
-    if {[llength $cells] % 9} {
-        return ""
-    }
-    foreach {l vsb vgs vds id gm gds cgg vdsat} $cells {
-        lappend blocks($l,$vsb,$vds) $vgs $id $gm $gds $cgg $vdsat
-    }
-    unset cells
-
-    # axis values as numbers, each written one way only
-    foreach name [array names blocks] {
-        lassign [split $name ,] l vsb vds
-        foreach axis {l vsb vds} {
-            set value [set $axis]
-            set number [expr {double($value)}]
-            if {[info exists written($axis,$number)] && $written($axis,$number) ne $value} {
-                return ""
-            }
-            set written($axis,$number) $value
-            set seen_$axis\($number) 1
-        }
-    }
-    set grid {}
-    foreach axis {l vsb vds} {
-        dict set grid $axis [lsort -real [array names seen_$axis]]
-    }
-    if {[array size blocks] != [llength [dict get $grid l]] * [llength [dict get $grid vsb]]
-        * [llength [dict get $grid vds]]} {
-        return ""
-    }
-
-    # every block on one vgs axis, without repeats
-    set gates ""
-    set found {}
-    foreach name [array names blocks] {
-        set points [lsort -real -stride 6 -index 0 $blocks($name)]
-        set axis [lmap {vgs - - - - -} $points {set vgs}]
-        if {[catch {::tcl::mathop::+ {*}$points} sum] || $sum in {Inf -Inf}} {
-            return ""
-        }
-        if {$gates eq ""} {
-            set gates $axis
-            if {[llength [lsort -real -unique $gates]] != [llength $gates]} {
-                return ""
-            }
-        } elseif {$axis ne $gates} {
-            return ""
-        }
-        lassign [split $name ,] l vsb vds
-        dict set found [expr {double($l)}],[expr {double($vsb)}],[expr {double($vds)}] $points
-    }
-    dict for {key points} $found {
-        set rows($path,$key) $points
-    }
-    return [dict create l [dict get $grid l] vsb [dict get $grid vsb] \
-        vgs [lmap value $gates {expr {double($value)}}] vds [dict get $grid vds]]
+# a decimal number, finite and without hex, binary or blanks
+proc gmid::Number {value} {
+    return [expr {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,3})?$} $value]
+        && abs(double($value)) != Inf}]
 }
 
-proc gmid::Cells {path number line width} {
-    set cells [split $line ,]
-    if {[llength $cells] != $width} {
-        error "gm/ID table $path line $number: [llength $cells] cells, $width expected"
+# the points of one block along the vgs axis, made from its rows on first use
+proc gmid::Block {table l vsb vds} {
+    variable rows
+    variable texts
+    variable quantities
+    if {[info exists rows($table,$l,$vsb,$vds)]} {
+        return $rows($table,$l,$vsb,$vds)
     }
-    set values {}
-    foreach cell $cells {
-        if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,3})?$} $cell]
-            || abs(double($cell)) == Inf} {
-            error "gm/ID table $path line $number: '$cell' is not a number"
+    foreach quantity $quantities {
+        set $quantity [split $texts($table,$l,$vsb,$vds,$quantity) ,]
+        if {[catch {::tcl::mathop::+ {*}[set $quantity]}]} {
+            error "gm/ID table $table holds a value that is not a number in its $quantity row at\
+                   L $l um, VSB $vsb V, VDS $vds V"
         }
-        lappend values [expr {double($cell)}]
     }
-    return $values
+    set points {}
+    foreach vgs [dict get [grid $table] vgs] a $id b $gm c $gds d $cgg e $vdsat {
+        lappend points $vgs $a $b $c $d $e
+    }
+    set rows($table,$l,$vsb,$vds) $points
+    return $points
 }
 
 proc gmid::grid {table} {
@@ -239,7 +218,6 @@ proc gmid::at {table l vgs vds vsb} {
 
 proc gmid::Point {table l vgs_bracket vds_bracket vsb_bracket} {
     variable quantities
-    variable rows
     lassign $vgs_bracket - - t i j
     lassign $vds_bracket vds_low vds_high u
     lassign $vsb_bracket vsb_low vsb_high w
@@ -247,8 +225,9 @@ proc gmid::Point {table l vgs_bracket vds_bracket vsb_bracket} {
     foreach vsb [list $vsb_low $vsb_high] vsb_weight [list [expr {1 - $w}] $w] {
         foreach vds [list $vds_low $vds_high] vds_weight [list [expr {1 - $u}] $u] {
             set weight [expr {$vsb_weight * $vds_weight}]
-            set low [lrange $rows($table,$l,$vsb,$vds) [expr {6 * $i + 1}] [expr {6 * $i + 5}]]
-            set high [lrange $rows($table,$l,$vsb,$vds) [expr {6 * $j + 1}] [expr {6 * $j + 5}]]
+            set points [Block $table $l $vsb $vds]
+            set low [lrange $points [expr {6 * $i + 1}] [expr {6 * $i + 5}]]
+            set high [lrange $points [expr {6 * $j + 1}] [expr {6 * $j + 5}]]
             set sums [lmap sum $sums a $low b $high {expr {$sum + $weight * ((1 - $t) * $a + $t * $b)}}]
         }
     }
@@ -295,11 +274,10 @@ proc gmid::at_gm_id {table l gm_id vds vsb} {
 # axis and stops where gm/ID stops rising, which keeps leakage-dominated
 # points at the bottom of the axis out of the answer
 proc gmid::Solve {table l gm_id vds vsb} {
-    variable rows
     variable quantities
     variable slack
     set gates [dict get [grid $table] vgs]
-    set points $rows($table,$l,$vsb,$vds)
+    set points [Block $table $l $vsb $vds]
     set currents [lmap {- value - - - -} $points {set value}]
     set transconductances [lmap {- - value - - -} $points {set value}]
     set where "at the grid point L $l um, VDS $vds V, VSB $vsb V"

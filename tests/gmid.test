@@ -152,19 +152,29 @@ test gmid-missing-corner {a corner that was not built names make tables} -body {
 } -returnCodes error -match glob -result {no gm/ID table */build/tests/gmid/empty/ss_hot/nfet_10.csv; make tables builds it}
 
 foreach {name expected} {
-    header {gm/ID table */gmid_header.csv: header is 'l_um,vsb_v,vgs_v,vds_v,id_a,gm_s_per_um,*', expected 'l_um,vsb_v,vgs_v,vds_v,id_a_per_um,gm_s_per_um,*'}
+    header {gm/ID table */gmid_header.csv: header is 'l_um,vsb_v,vds,quantity,0.4,0.5,0.6', expected 'l_um,vsb_v,vds_v,quantity' and the VGS values}
     empty {gm/ID table */gmid_empty.csv: header is '', expected *}
+    vgs {gm/ID table */gmid_vgs.csv: the header's VGS '0.5x' is not a number}
+    fall {gm/ID table */gmid_fall.csv: the header's VGS values must rise, and 0.5 follows 0.6}
     cell {gm/ID table */gmid_cell.csv line 8: 'n/a' is not a number}
     nan {gm/ID table */gmid_nan.csv line 20: 'nan' is not a number}
     overflow {gm/ID table */gmid_overflow.csv line 5: '1e999' is not a number}
-    short {gm/ID table */gmid_short.csv line 12: 8 cells, 9 expected}
-    gap {gm/ID table */gmid_gap.csv has 23 rows, and its grid of 2 by 2 by 3 by 2 needs 24}
-    repeat {gm/ID table */gmid_repeat.csv line 15 repeats the point L, VSB, VGS, VDS = 0.5, 0.0, 0.4, 0.2}
+    key {gm/ID table */gmid_key.csv line 3: '1.0.0' is not a number}
+    quantity {gm/ID table */gmid_quantity.csv line 9: 'gm' is not one of id_a_per_um, gm_s_per_um, gds_s_per_um, cgg_f_per_um, vdsat_v}
+    short {gm/ID table */gmid_short.csv line 12: 2 values, 3 expected}
+    gap {gm/ID table */gmid_gap.csv has 39 rows, and its grid of 2 by 2 by 2 (L, VSB, VDS) with 5 quantities needs 40}
+    repeat {gm/ID table */gmid_repeat.csv line 15 repeats L, VSB, VDS = 1.0, 0.4, 0.2 of gds_s_per_um}
 } {
     test gmid-garbled-$name "a garbled table ($name) fails" -body {
         gmid::load [gmid_case $name]
     } -returnCodes error -match glob -result $expected
 }
+
+# a value with its digits out of order passes the reading and stops the first lookup of its block
+test gmid-garbled-dots {a value of '2.2.0' fails where its block is first used} -body {
+    set dots [gmid::load [gmid_case dots]]
+    list [catch {gmid::at $dots 0.5 0.5 0.2 0}] [catch {gmid::at $dots 1 0.5 0.2 0} message] $message
+} -result {0 1 {gm/ID table */gmid_dots.csv holds a value that is not a number in its id row at L 1.0 um, VSB 0.0 V, VDS 0.2 V}} -match glob
 
 # the real tables against ngspice
 

@@ -405,6 +405,16 @@ found by simulation while the switch was redrawn for R4-1 and R4-2.
      - xbot is slower (0.42/1 µm) and xoff1 wider (2 µm), and a 3 µm MiM
        decouples bot.
      - junction_fwd_overload and stress_overload at ss_cold.
+   * - R4-9
+     - medium
+     - With the OTA redrawn for R4-3, the reset bench's output lay 69 mV
+       from vcm at ss −40 °C at the end of the reset that follows power-up
+       (46 mV at tt −40 °C, 18 mV at ff −40 °C). The fold source gate node,
+       which carries the gates of both fold sources, came down from vdd at
+       the 10 µA of its sink, and the first OTA had only just made it.
+     - The fold source gate diode and its sink run at three times ibias,
+       which adds 20 µA of supply current.
+     - reset_hold at every corner.
 
 A coupling from cs_bot to sum or from cs_top to vout enters the coefficient
 through 1/Cf rather than 1/A. For that reason ``ricstray.tcl strays`` reports

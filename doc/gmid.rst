@@ -178,9 +178,9 @@ ngspice exits with an error or prints one, or a raw file lacks a saved
 vector, holds another number of points or sweeps another grid. ngspice runs
 under ``timeout 300``, so a hung deck fails too.
 
-From an empty ``build/gmid`` on the tree of commit fb52304, on this machine
-(8 cores), ``time make -j8 tables`` took 23.8 s and 154 s of CPU in all. One
-35.8 MB table took 10.5 s alone.
+From an empty ``build/gmid`` on commit 097198b, on this machine, ``time make
+-j6 tables`` held to six cores by ``taskset`` took 33.6 s and 159 s of CPU in
+all, while a CI run went on on the other two cores.
 
 Lookup
 ------
@@ -194,9 +194,10 @@ VGS, VDS and VSB may fall between grid points and are interpolated linearly.
 
    * - procedure
      - returns
-   * - ``gmid::table CORNER DEVICE ?FOLDER?``
-     - loads ``FOLDER/CORNER/DEVICE.csv`` (``build/gmid`` by default) and
-       returns the table's name for the other procedures
+   * - ``gmid::table CORNER KIND ?FOLDER?``
+     - loads ``FOLDER/CORNER/KIND.csv`` (``build/gmid`` by default), where
+       KIND is a table of the list above such as ``nfet_10``, and returns
+       the table's name for the other procedures
    * - ``gmid::load PATH``
      - loads a table from any path and returns its name
    * - ``gmid::grid TABLE``

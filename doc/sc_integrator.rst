@@ -154,9 +154,9 @@ reset bench does. It prints nothing when any part fails.
 Results on the schematic
 ------------------------
 
-From the 2-core run of ``.ci/run`` of the change that redrew ``bootsw`` with
-its nfet precharge (``make signoff``), on the schematic of every cell and 40
-mismatch samples at tt for coeff_mismatch.
+From the 2-core run of ``.ci/run`` on commit 097198b, which redrew ``ota_fc``
+at the tables' finger widths (``make signoff``), on the schematic of every
+cell and 40 mismatch samples at tt for coeff_mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -169,55 +169,60 @@ mismatch samples at tt for coeff_mismatch.
      - gain_in_circuit
    * - tt
      - −0.098
-     - 0.299
-     - 20.5
-     - 16.2
-     - 3830
+     - 0.322
+     - 20.3
+     - 16.8
+     - 3733
    * - tt_cold
      - −0.099
-     - 0.293
-     - 19.4
-     - 15.0
-     - 4037
+     - 0.316
+     - 19.6
+     - 15.4
+     - 3939
    * - tt_hot
      - −0.106
-     - 0.305
-     - 17.7
-     - 17.4
-     - 3073
+     - 0.329
+     - 18.5
+     - 18.7
+     - 2976
    * - ss_cold
-     - −0.085
-     - 0.293
-     - 19.3
-     - 16.1
-     - 4289
+     - −0.087
+     - 0.317
+     - 16.8
+     - 16.8
+     - 3983
    * - ss_hot
-     - −0.091
-     - 0.305
+     - −0.093
+     - 0.329
      - 16.1
-     - 16.9
-     - 3203
+     - 16.8
+     - 2979
    * - ff_cold
-     - −0.115
-     - 0.293
-     - 18.8
-     - 15.7
-     - 3790
+     - −0.114
+     - 0.314
+     - 19.1
+     - 14.1
+     - 3831
    * - ff_hot
-     - −0.128
-     - 0.306
-     - 21.8
-     - 17.0
-     - 2925
+     - −0.127
+     - 0.329
+     - 21.0
+     - 17.8
+     - 2944
 
 coeff_err (at most 0.5%), settle (at most 40 ns), idd (at most 1 mA) and
 coeff_mag_err are met at every corner. Over the 40 samples the signed
-deviation runs from −0.163% to −0.039%, a three sigma of 0.096% against
+deviation runs from −0.161% to −0.040%, a three sigma of 0.095% against
 0.5%. The rows stay on the open list until the layout is extracted. The
 12 µm switch settles 4 ns faster at ff_hot than the first 8 µm one, and its
-larger charge moves the coefficient by at most 0.014%.
+larger charge moves the coefficient by at most 0.014%. Against the 2-core run
+of commit edd7eb9, before ``ota_fc`` was redrawn, coeff_dev_pct moved by at
+most 0.002%, settle_ns by at most 2.5 ns (ss_cold, 19.3 ns to 16.8 ns) with
+its worst corner, ff_hot, from 21.8 ns to 21.0 ns, and
+idd rose by 21 µA to 24 µA, of which 20 µA is the fold source gate's
+(design review R4-9).
 
-A coeff run took 32 s to 38 s of CPU and a settle run 37 s to 55 s (cpu_s),
+A coeff run at a corner took 32 s to 44 s of CPU and a settle run 42 s to 57 s (cpu_s),
 with the coeff bench's time step at most 1 ns between edges. At 0.1 ns the
 coeff figures moved by under 0.001% and a run took 40% more CPU.
 
@@ -236,54 +241,54 @@ From the same run.
      - junction_fwd_v
      - cpu_s
    * - tt
-     - 0.15
-     - 1.769, 0.650
-     - 1.896
-     - 0.096
-     - 87.1
+     - 0.12
+     - 1.768, 0.650
+     - 1.895
+     - 0.095
+     - 98.0
    * - tt_cold
-     - 0.83
-     - 1.774, 0.648
+     - 0.06
+     - 1.773, 0.649
      - 1.899
      - 0.096
-     - 97.0
+     - 113.6
    * - tt_hot
      - 0.25
-     - 1.761, 0.652
-     - 1.892
+     - 1.760, 0.652
+     - 1.891
      - 0.097
-     - 73.6
+     - 84.5
    * - ss_cold
-     - 1.86
-     - 1.774, 0.648
-     - 1.912
-     - 0.141
-     - 90.9
-   * - ss_hot
-     - 0.37
-     - 1.761, 0.651
-     - 1.893
-     - 0.101
-     - 83.6
-   * - ff_cold
-     - 0.53
+     - 1.74
      - 1.773, 0.649
+     - 1.912
+     - 0.140
+     - 102.3
+   * - ss_hot
+     - 0.15
+     - 1.759, 0.651
+     - 1.894
+     - 0.101
+     - 86.8
+   * - ff_cold
+     - 0.03
+     - 1.774, 0.649
      - 1.890
-     - 0.095
-     - 104.1
+     - 0.094
+     - 99.8
    * - ff_hot
-     - 0.14
+     - 0.13
      - 1.761, 0.654
      - 1.881
      - 0.090
-     - 81.2
+     - 85.2
 
 reset_hold (at most 10 mV), stress_overload (at most 1.98 V) and
 junction_fwd_overload (at most 0.3 V) are met at every corner. The first
 ``bootsw`` forward-biased its precharge pfet's vdd side by 0.53 V to 0.75 V
 while vdd ramped up. The redrawn switch charges top through an nfet and holds
-every junction under 0.15 V (design review R4-1). A reset run takes 74 s to
-104 s of CPU, over the 80 s that the architecture's budget gives it at four
+every junction under 0.15 V (design review R4-1). A reset run takes 85 s to
+114 s of CPU, over the 80 s that the architecture's budget gives it at four
 corners.
 
 Swing and in-circuit stress on the schematic
@@ -306,51 +311,51 @@ levels.
      - 0.477
      - 1.410
      - 0.933
-     - 1.894
-     - 0.094
-     - 196
+     - 1.893
+     - 0.093
+     - 206
    * - tt_cold
-     - 0.481
+     - 0.480
      - 1.447
      - 0.967
      - 1.899
-     - 0.094
-     - 207
+     - 0.095
+     - 213
    * - tt_hot
      - 0.474
      - 1.341
      - 0.867
-     - 1.890
-     - 0.090
-     - 176
+     - 1.889
+     - 0.089
+     - 197
    * - ss_cold
      - 0.477
      - 1.444
      - 0.967
      - 1.912
      - 0.118
-     - 209
+     - 244
    * - ss_hot
      - 0.472
      - 1.340
      - 0.868
      - 1.892
      - 0.092
-     - 178
+     - 211
    * - ff_cold
      - 0.483
-     - 1.449
+     - 1.450
      - 0.966
      - 1.892
      - 0.092
-     - 201
+     - 230
    * - ff_hot
      - 0.473
      - 1.341
      - 0.868
      - 1.883
      - 0.083
-     - 180
+     - 172
 
 swing (at least 0.8 V) is met at every corner, with 0.867 V at tt_hot. At the
 hot corners the high end, about 1.34 V, sets the width. The low end is no
@@ -365,7 +370,7 @@ stress_circuit (at most 1.98 V) and junction_fwd (at most 0.3 V) are met at
 every corner, with 1.912 V and 0.118 V at ss_cold. The first switch missed
 junction_fwd at every corner, on the vdd side of its precharge pfet.
 
-A swing run takes 176 s to 209 s of CPU, with the same 1 ns step as coeff.
+A swing run takes 172 s to 244 s of CPU, with the same 1 ns step as coeff.
 
 At tt the swing is also held against the gain of the OTA alone. The closed
 form gives a per-cycle

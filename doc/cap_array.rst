@@ -36,6 +36,7 @@ substrate under the array is vss. LVS drops the dummies as shorted devices,
 and the schematic ``design/cap_array.spice`` lists only the ten active units.
 ``layout/cap_array.tcl`` draws the cell with Magic and writes
 ``build/gds/cap_array.gds`` under ``make layout``.
+
 .. image:: cap_array.png
    :width: 100%
    :alt: layout of cap_array from make pictures

@@ -102,6 +102,7 @@ shapes from the kit's LEF when the script runs. The nand and delay ring runs
 left to right along the lower row and back along the upper one. Neighbouring
 cells are joined on metal1, and clk, clkn, a1, a2, a1d and a2d run on metal2.
 The cell is 36.72 µm by 5.92 µm with its rails (217.38 µm², clkgen.area_um2).
+
 .. image:: clkgen.png
    :width: 100%
    :alt: layout of clkgen from make pictures

@@ -128,7 +128,7 @@ window in which vout never leaves the band stops the bench with an error.
 ``benches/reset.sp`` ramps vdd from 0 V in 100 ns with rst high and vin at
 vcm + 0.4 V, holds the reset for four cycles, releases it for a 12-cycle
 overload, in which vout saturates and sum drifts away from vcm, and resets
-again for two cycles. reset_err_mv is the larger |vout − vcm| at the end of
+again for two cycles. reset_err_mv is the larger magnitude of vout − vcm at the end of
 the two resets. The deck saves only the nodes of the four ``bootsw`` and the
 reset switch, and ``lib/stress.tcl`` reads them for stress_max_v and
 junction_fwd_v over the whole run, as the stress bench of ``bootsw`` does.

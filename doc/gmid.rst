@@ -342,7 +342,9 @@ source and drain resistance in terms of the instance's total width, which
 may account for it; no run has separated the two. The pfet point lies near the
 cascode's knee and between grid points on every axis. Its gds reads 4.4%
 high, over the 2% bar, and the case is a listed miss in
-``tests/misses.txt``. At the grid points around it, table and operating point
-agree within 0.3% on id and gds, and the linear step across VSB from 0.2 V to
-0.3 V alone gives 2.9% on gds and 1.5% on id. The sizer's gain still lies
+``tests/misses.txt``. In a probe with the test's own deck, table and
+operating point agreed within 0.35% on id and gds at two grid points around
+it (\|VGS\| 0.9 V, \|VDS\| 0.15 V, \|VSB\| 0.2 V, and 0.91 V, 0.16 V, 0.3 V),
+and at \|VGS\| 0.9 V and \|VDS\| 0.15 V the linear step across VSB from
+0.2 V to 0.3 V alone gave 2.9% on gds and 1.5% on id. The sizer's gain still lies
 within 0.24 dB of simulation at every corner and level (see the OTA's datasheet).

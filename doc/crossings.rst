@@ -114,7 +114,8 @@ The OTA was run on its extracted netlist with
 ``signoff sim signoff/crossings.toml ota_dc --corner CORNER``, whose post
 script stops at these corners because the sizer predicts none of them, so
 the figures below are read from each run's log. ``make crossings`` leaves
-ota_dc out for that reason.
+ota_dc out for that reason. The figures are those of the OTA redrawn at the
+tables' finger widths, run on commit 381acc7.
 
 .. list-table::
    :header-rows: 1
@@ -126,38 +127,38 @@ ota_dc out for that reason.
      - ugf, MHz
      - phase margin, °
    * - ss_cold_caplow
-     - 70.1
-     - 73.3
-     - 68.1
-     - 69.5
-     - 58.1
-   * - ff_cold_caphigh
-     - 69.1
-     - 72.1
-     - 67.5
-     - 69.6
+     - 70.6
+     - 73.6
+     - 68.7
+     - 67.3
      - 58.6
+   * - ff_cold_caphigh
+     - 69.9
+     - 72.8
+     - 68.3
+     - 68.6
+     - 58.5
    * - ss_hot_lowvdd
-     - 58.0
-     - 69.8
-     - 23.3
-     - 50.9
-     - 61.3
+     - 59.7
+     - 70.5
+     - 24.3
+     - 49.6
+     - 61.5
    * - ff_hot_lowvdd
-     - 59.2
-     - 69.0
-     - 23.4
-     - 51.1
-     - 61.9
+     - 61.0
+     - 69.9
+     - 24.6
+     - 50.5
+     - 61.6
    * - ss_cold_lowvdd
-     - 70.2
-     - 72.4
-     - 38.4
-     - 69.1
-     - 57.3
+     - 70.6
+     - 72.8
+     - 39.0
+     - 67.0
+     - 57.8
 
 The ota_gain row at 0.9 V holds at every crossing. At 1.62 V the pfet stack
-has only 0.27 V above 1.35 V, so the gain there falls to 23 dB at 125 °C,
+has only 0.27 V above 1.35 V, so the gain there falls to 24 dB at 125 °C,
 and the output range at a low supply ends well below 1.35 V. The
 specification's swing row is set at 1.8 V, and the crossings were run before
 the swing bench was built.

@@ -483,11 +483,10 @@ proc ota_sizer::Operating_point {corner design vout {bias {}}} {
     }
     set vbn [dict get $bias vbn]
     set vcp [dict get $bias vcp]
+    lassign [dict get [dict get $design sizes] tail] tail_width
     set vfold [expr {$vdd - 0.3}]
-    set vtail [dict get $design vtail]
     for {set pass 0} {$pass < 3} {incr pass} {
         set vtail [Root [list ota_sizer::Tail_node $corner $design $vbn $vfold] 0.01 0.6 0.0]
-        lassign [dict get [dict get $design sizes] tail] tail_width
         set tail [Current $corner nfet 1 $tail_width $vbn $vtail 0]
         set low [expr {max($vcp, $vout) + 0.001}]
         if {[catch {Root [list ota_sizer::Fold_node $corner $design $bias [expr {$tail / 2}] $vout] \

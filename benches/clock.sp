@@ -10,10 +10,10 @@ vrst rst 0 pwl(0 0 230n 0 230.1n {vdd})
 
 * loads as in the integrator: one switch on each phase pair, the reset gate on rst_buf
 vcm cm 0 0.9
-xl1 cm b1 p1 p1_b vdd vss bootsw
-xl1d cm b1d p1d p1d_b vdd vss bootsw
-xl2 cm b2 p2 p2_b vdd vss bootsw
-xl2d cm b2d p2d p2d_b vdd vss bootsw
+xl1 cm b1 cm p1 p1_b vdd vss bootsw
+xl1d cm b1d cm p1d p1d_b vdd vss bootsw
+xl2 cm b2 cm p2 p2_b vdd vss bootsw
+xl2d cm b2d cm p2d p2d_b vdd vss bootsw
 cb1 b1 vss 1p
 cb1d b1d vss 1p
 cb2 b2 vss 1p

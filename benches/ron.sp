@@ -1,6 +1,6 @@
 ron: on-resistance of bootsw from 0.4 V to 1.4 V
 
-xdut a b clk clk_b vdd vss bootsw
+xdut a b a clk clk_b vdd vss bootsw
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,7 +1,7 @@
 stress: device voltages of bootsw at 0.4 V and at 1.4 V, from power-up through four cycles
 
-xlo a_lo b_lo clk clk_b vdd vss bootsw
-xhi a_hi b_hi clk clk_b vdd vss bootsw
+xlo a_lo b_lo a_lo clk clk_b vdd vss bootsw
+xhi a_hi b_hi a_hi clk clk_b vdd vss bootsw
 
 * vdd ramps up in 100 ns while the clock already runs, as in the reset bench
 vdd vdd 0 pwl(0 0 100n {vdd})

@@ -1,12 +1,15 @@
-* bootsw: bootstrapped nfet_01v8 switch, a is the tracked side, on while clk is high
-.subckt bootsw a b clk clk_b vdd vss
+* bootsw: bootstrapped nfet_01v8 switch between a and b, on while clk is high
+.subckt bootsw a b ref clk clk_b vdd vss
 
 * main switch in three 4 um fingers, written apart so that ngspice bins
 * each finger as the extraction does
 xsw1 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xsw2 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xsw3 a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xin a g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+
+* the boost capacitor's bottom plate sits on ref while on, so its charge
+* comes from ref and not through a from the signal path
+xin ref g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * boost capacitor, top plate on the boosted node; its size holds the boost
 * at or under 1.5 V at ss with high capacitance and the lowest tracked level
@@ -46,7 +49,8 @@ xkickcap kick vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xkickcap_b kick_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gate drive while on, pg follows bot so that xconn sees only the boost
-xconn g pg top top sky130_fd_pr__pfet_01v8 w=4.5 l=0.35
+xconn1 g pg top top sky130_fd_pr__pfet_01v8 w=2.25 l=0.35
+xconn2 g pg top top sky130_fd_pr__pfet_01v8 w=2.25 l=0.35
 xpgup up clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 xpgcas pg vss up vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 xpgclk pg clk bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5

@@ -146,13 +146,16 @@ rect nwell 3.4 14.36 10.9 $height
 tap nsd 4.8 16.85 9.5 17.26
 rect m1 4.8 16.94 9.5 [expr {$height - 0.6}]
 
-# a: second and fourth strips of xsw, and xin
+# a: second and fourth strips of xsw
 rect m1 3.97 2.97 4.25 4.03
 rect m1 4.93 2.97 5.21 4.03
 rect via1 3.98 3.0 4.24 4.0
 rect via1 4.94 3.0 5.2 4.0
 rect m2 0 2.95 5.24 4.05
-rect m1 4.955 4.6 5.795 4.86
+
+# ref: the free side of xin to the east edge, under the bot wiring
+via1 5.68 4.56 v h
+rect m2 5.52 4.43 $width 4.69
 
 # b: first and third strips of xsw to the east edge
 rect m1 3.49 1.67 3.77 2.33
@@ -324,6 +327,7 @@ rect m4 9.75 6.3 10.25 9.23
 # pins
 pin a m2 0 2.95 0.5 4.05
 pin b m2 [expr {$width - 0.5}] 1.6 $width 2.4
+pin ref m2 [expr {$width - 0.5}] 4.43 $width 4.69
 set y [dict get $tracks clk]
 pin clk m2 0 [expr {$y - 0.13}] 0.5 [expr {$y + 0.13}]
 set y [dict get $tracks clk_b]

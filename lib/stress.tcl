@@ -139,6 +139,9 @@ proc stress::devices {netlist deck paths} {
     foreach path $paths {
         set parts [split [string tolower $path] .]
         lassign [deck_instance $deck [lindex $parts 0]] nodes model
+
+        # gnd is ngspice's other name for node 0, which the raw file does not hold
+        set nodes [lmap node $nodes {expr {$node eq "gnd" ? 0 : $node}}]
         set prefix [lindex $parts 0]
         foreach part [lrange $parts 1 end] {
             set map [PortMap $cells $model $nodes $path]

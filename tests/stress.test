@@ -406,3 +406,21 @@ v3 n3 0 0.2
     list [stress::devices $stress_cells $deck xdut.xother] [dict get $figures stress_max_v] \
         [lrange [dict get $figures stress] 0 1]
 } -result {{{xdut.xother n n2 n3 n3 0}} 1.7000 {xdut.xother gd}}
+
+# ngspice takes gnd for node 0, and no v(gnd) is written
+test stress-top-gnd {a deck that writes its ground as gnd reads as one that writes 0} -body {
+    set found {}
+    foreach ground {0 gnd} {
+        lassign [stress_sim top-$ground $stress_cells "
+xdut d g s $ground one_nfet
+vd d 0 0.2
+vg g $ground pwl(0 0 40n 1.6 100n 1.2)
+vs s 0 0.5
+"] folder deck raw
+        set run [stress_post $folder $raw $stress_cells $deck xdut]
+        set figures [dict get $run figures]
+        lappend found [dict get $run code] [stress::devices $stress_cells $deck xdut] \
+            [dict get $figures stress_max_v] [dict get $figures junction_rev_v]
+    }
+    set found
+} -result {0 {{xdut.xdev n d g s 0}} 1.4000 0.5000 0 {{xdut.xdev n d g s 0}} 1.4000 0.5000}

@@ -1,4 +1,4 @@
-swing: per-cycle coefficient of sc_integrator over its output range, and its switches' device voltages
+swing: per-cycle coefficient of sc_integrator at both ends of its output range, and its switches' device voltages
 
 xdut vin vcm vout clk rst ibias vdd vss sc_integrator
 
@@ -8,38 +8,25 @@ vvcm vcm 0 0.9
 ibias vdd ibias 10u
 cload vout vss 1p
 
-* phase 1 while clk is high, from 25 ns of each 100 ns cycle
-vclk clk 0 pulse(0 {vdd} 25n 0.1n 0.1n 49.9n 100n)
+* phase 1 while clk is high, from 25 ns of each 100 ns cycle, and from the start
+vclk clk 0 pulse({vdd} 0 75n 0.1n 0.1n 49.9n 100n)
+vrst rst 0 0
 
-* reset in cycle 0, and in cycle 19 from phase 1 on, so that the read of cycle 18 at 1924 ns is clear of it
-vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1925n 0 1925.1n {vdd} 2000n {vdd} 2000.1n 0)
+* each end of the range is walked in a run of its own, which starts with Cf
+* charged so that vout sits 350 mV from vcm; the low end first, then the high
+* end after alterparam side=1
+.param side=-1
+.ic v(vout)={0.9 + 0.35*side} v(xdut.sum)=0.9
 
-* a level is a full-scale cycle followed by a smaller one of the opposite sign,
-* and each input is set 5 ns into its cycle, while the bottom plate sits on vcm
-* the walk allows for the 6 mV that the schematic injects each cycle at every
-* corner (5.5 mV to 6.6 mV in coeff), or the down walk would stop 110 mV above
-* 0.35 V and the up walk pass 1.45 V by as much
-vvin vin 0 pwl(0 0.9
-* down, travel to 0.75 V
-+ 105n 0.9 106n 0.5 205n 0.5 206n 0.65
-* levels at 0.7 V and 0.6 V, 100 mV apart, with travel between
-+ 305n 0.65 306n 0.5 405n 0.5 406n 1.1 505n 1.1 506n 0.62
-+ 605n 0.62 606n 0.5 705n 0.5 706n 1.1 805n 1.1 806n 0.62
-* levels at 0.5 V to 0.4 V, 25 mV apart
-+ 905n 0.62 906n 0.5 1005n 0.5 1006n 1.15 1105n 1.15 1106n 0.5 1205n 0.5 1206n 1.15
-+ 1305n 1.15 1306n 0.5 1405n 0.5 1406n 1.15 1505n 1.15 1506n 0.5 1605n 0.5 1606n 1.15
-+ 1705n 1.15 1706n 0.5 1805n 0.5 1806n 1.15
-* vcm through the reset
-+ 1905n 1.15 1906n 0.9
-* up, travel to 1.05 V
-+ 2005n 0.9 2006n 1.3 2105n 1.3 2106n 1.04
-* levels at 1.1 V and 1.2 V
-+ 2205n 1.04 2206n 1.3 2305n 1.3 2306n 0.7 2405n 0.7 2406n 1.03
-+ 2505n 1.03 2506n 1.3 2605n 1.3 2606n 0.7 2705n 0.7 2706n 1.03
-* levels at 1.3 V to 1.4 V
-+ 2805n 1.03 2806n 1.3 2905n 1.3 2906n 0.55 3005n 0.55 3006n 1.3 3105n 1.3 3106n 0.55
-+ 3205n 0.55 3206n 1.3 3305n 1.3 3306n 0.55 3405n 0.55 3406n 1.3 3505n 1.3 3506n 0.55
-+ 3605n 0.55 3606n 1.3 3705n 1.3 3706n 0.55)
+* two cycles at vcm while the switches' boosters rise from the operating
+* point, then five levels, each a full-scale cycle outward and a smaller one
+* back, which leaves vout 25 mV further out; each input is set 5 ns into its
+* cycle, while the bottom plate sits on vcm
+.param outward={0.9 + 0.4*side} inward={0.9 - 0.3*side}
+vvin vin 0 pwl(0 0.9 205n 0.9
++ 206n {outward} 305n {outward} 306n {inward} 405n {inward} 406n {outward} 505n {outward} 506n {inward}
++ 605n {inward} 606n {outward} 705n {outward} 706n {inward} 805n {inward} 806n {outward} 905n {outward} 906n {inward}
++ 1005n {inward} 1006n {outward} 1105n {outward} 1106n {inward})
 
 * the levels' nodes and the switches' nodes only
 .save v(vin) v(vcm) v(vout) v(rst) v(vdd) v(vss) v(xdut.cs_top) v(xdut.cs_bot) v(xdut.sum) v(xdut.p1) v(xdut.p1_b) v(xdut.p1d) v(xdut.p1d_b) v(xdut.p2) v(xdut.p2_b) v(xdut.p2d) v(xdut.p2d_b) v(xdut.rst_buf)
@@ -49,9 +36,14 @@ vvin vin 0 pwl(0 0.9
 .save v(xdut.xs2d.g) v(xdut.xs2d.top) v(xdut.xs2d.bot) v(xdut.xs2d.pg) v(xdut.xs2d.up) v(xdut.xs2d.mid) v(xdut.xs2d.pump) v(xdut.xs2d.pump_b) v(xdut.xs2d.kick) v(xdut.xs2d.kick_b)
 
 .control
-* 38 cycles, the last read at 3824 ns
-* steps of up to 1 ns between edges, as in coeff
-tran 1n 3825n
+* 12 cycles a run, the last read at 1224 ns; steps of up to 1 ns between
+* edges, as in coeff; both runs go into one raw file, one plot each
+set appendwrite
+tran 1n 1225n
+write swing.raw
+alterparam side=1
+reset
+tran 1n 1225n
 write swing.raw
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -132,18 +132,35 @@ proc swing::interval {levels vcm} {
     return $ends
 }
 
+# the worse of two stress measurements, item by item
+proc swing::worse {first second} {
+    dict for {item value} $second {
+        if {[lindex $value 0] > [lindex [dict get $first $item] 0]} {
+            dict set first $item $value
+        }
+    }
+    return $first
+}
+
 proc swing::main {argv} {
     set parsed [stress::arguments $argv swing.tcl]
     dict with parsed {}
     set rawpath $raw
 
-    # everything measured before anything is printed, so a failure prints no figure
-    set raw [rawfile::read_real $rawpath]
-    lassign [cycles $raw] cycles vcm
-    set levels [levels $cycles]
-    lassign [interval $levels $vcm] low high
+    # every run of the deck is a plot of its own, and levels, ends and stress
+    # are taken over all of them; nothing is printed before all is measured
+    set plots [rawfile::read_plots $rawpath]
     set devices [stress::devices $netlist $deck $instances]
-    set best [stress::measure $raw $devices $substrate]
+    set levels {}
+    set best {}
+    foreach plot $plots {
+        lassign [cycles $plot] cycles vcm
+        lappend levels {*}[levels $cycles]
+        set measured [stress::measure $plot $devices $substrate]
+        set best [expr {$best eq "" ? $measured : [worse $best $measured]}]
+    }
+    set levels [lsort -real -index 0 $levels]
+    lassign [interval $levels $vcm] low high
 
     set number 0
     foreach level $levels {

@@ -88,13 +88,40 @@ test integrator-coeff-low-past {0.25 x 0.9949 reads 0.51, fails the coeff_err ma
         [integrator_within [dict get $figures coeff_dev_pct] -0.51 0.005]
 } -result {1 1 1}
 
-# out3 - out1 is two steps up, so the injection shows there
-test integrator-coeff-injection {10 mV injected each cycle moves out3 by 20 mV and the coefficient not at all} -body {
+# out2 - out1 is the step up, so the injection shows there
+test integrator-coeff-injection {10 mV injected each cycle moves out2 by 10 mV, the coefficient not at all, and reads as step_mv} -body {
     lassign [integrator_run coeff injection [integrator_case coeff_injection]] figures
-    set rise [expr {([dict get $figures out3] - [dict get $figures out1]) / 2}]
+    set rise [expr {[dict get $figures out2] - [dict get $figures out1]}]
     list [integrator_within [expr {$rise - 0.4 * 0.251225}] 0.01 1e-5] \
-        [integrator_within [dict get $figures coeff_err_pct] 0.49 0.005]
-} -result {1 1}
+        [integrator_within [dict get $figures coeff_err_pct] 0.49 0.005] \
+        [integrator_within [dict get $figures step_mv] 10 0.01]
+} -result {1 1 1}
+
+# min or max of a [[spec]] row of the project's configuration
+proc integrator_project_bound {name key} {
+    set handle [open [file join $::root signoff sc_integrator.toml]]
+    set text [read $handle]
+    close $handle
+    foreach row [lrange [split [regsub -all -line {^\s*\[\[spec\]\]\s*$} $text \x00] \x00] 1 end] {
+        set row [lindex [split $row \[] 0]
+        if {[regexp -line "^\\s*name\\s*=\\s*\"$name\"" $row]
+                && [regexp -line "^\\s*$key\\s*=\\s*(\\S+)" $row -> bound]} {
+            return $bound
+        }
+    }
+    error "no $key for spec $name"
+}
+
+# the step row's bounds, met just inside and failed just past, at both signs
+foreach {case expected inside} {step_1p99 1.99 1 step_2p01 2.01 0 step_minus_1p99 -1.99 1 step_minus_2p01 -2.01 0} {
+    test integrator-coeff-$case "a constant step of $expected mV reads so, and [expr {$inside ? {meets} : {fails}}] the step row" -body {
+        lassign [integrator_run coeff $case [integrator_case coeff_$case]] figures
+        set step [dict get $figures step_mv]
+        set within [expr {$step >= [integrator_project_bound step min] && $step <= [integrator_project_bound step max]}]
+        list [integrator_within $step $expected 0.002] $within \
+            [integrator_within [dict get $figures coeff_err_pct] 0 0.005]
+    } -result [list 1 $inside 1]
+}
 
 test integrator-coeff-inverted {-0.27 reads a coeff_err of 208 and a coeff_mag_err of +8} -body {
     lassign [integrator_run coeff inverted [integrator_case coeff_inverted]] figures

@@ -109,14 +109,14 @@ proc swing_edges {name} {
         [swing_within [dict get $figures swing_vpp] [expr {$high - $low}] 0.025]
 }
 
-test swing-levels-walk {with 6 mV injected each cycle, 14 levels at the planned centres, 25 mV apart near the ends and 100 mV apart between} -body {
+test swing-levels-walk {10 levels at the planned centres, 25 mV apart from 0.5 V down and from 1.3 V up} -body {
     lassign [swing_run flat [swing_case flat]] figures
     set near {}
-    foreach level [swing_levels $figures] planned {0.404 0.4295 0.455 0.4805 0.506 0.6075 0.709 1.1055 1.2055 1.306 1.3305 1.355 1.379 1.404} {
+    foreach level [swing_levels $figures] planned {0.4 0.425 0.45 0.475 0.5 1.3 1.325 1.35 1.375 1.4} {
         lappend near [swing_within [lindex $level 0] $planned 0.002]
     }
     set near
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test swing-edges-even {edges at 0.445 V and 1.355 V are read within 25 mV} -body {
     swing_edges 445_1355
@@ -138,7 +138,9 @@ test swing-flat {a coefficient 0.3% low everywhere reads 0.3 at every level and 
     }
     set levels [swing_levels $figures]
     set walk [expr {[lindex $levels end 0] - [lindex $levels 0 0]}]
-    list $good [swing_within [dict get $figures swing_vpp] $walk 1e-4]
+
+    # three figures, each printed to 0.1 mV
+    list $good [swing_within [dict get $figures swing_vpp] $walk 1.5e-4]
 } -result {1 1}
 
 test swing-injection {10 mV more injected each cycle moves the levels and none of their errors} -body {
@@ -151,7 +153,7 @@ test swing-injection {10 mV more injected each cycle moves the levels and none o
         set same [expr {$same && [swing_within [lindex $one 1] [lindex $other 1] 0.001]}]
     }
     list [llength [swing_levels $injected]] $moved $same
-} -result {14 1 1}
+} -result {10 1 1}
 
 # the stand-in's reset gate sits at 0 V, so its gate to vout is the largest pair
 test swing-stress-reset {the stress post covers the reset switch, gate to vout at the top of the walk} -body {

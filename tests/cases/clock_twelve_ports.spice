@@ -11,7 +11,7 @@ e_rst_buf rst_buf vss rst vss 1
 .ends clkgen
 
 * open loads
-.subckt bootsw a b clk clk_b vdd vss
+.subckt bootsw a b ref clk clk_b vdd vss
 r_open a b 1g
 .ends bootsw
 

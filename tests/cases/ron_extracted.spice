@@ -1,6 +1,6 @@
 * stand-in bootsw with the header of a magic extraction
 * bootsw, extracted by Magic
-.subckt bootsw a b clk clk_b vdd vss
+.subckt bootsw a b ref clk clk_b vdd vss
 b_switch a b i = v(clk) > 0.9 ? (v(a) - v(b)) / (100 + 100 * v(a)) : 0
 * b leaks to vss, or i(vdv) is exactly 0 once b meets a and the divide stops the bench
 r_leak b vss 1t

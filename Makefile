@@ -71,7 +71,7 @@ pictures: layout
 # the shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ss_cold_caplow ff_cold_caphigh ss_hot_lowvdd ff_hot_lowvdd ss_cold_lowvdd
 crossings: layout
-	for bench in ron stress clock; do \
+	for bench in ron stress stress_lag clock; do \
 		for corner in $(CROSSINGS); do \
 			signoff sim signoff/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \

@@ -13,9 +13,18 @@ While clk is low the switch is off. The gate g is pulled to vss through xoff1
 and xoff2, the bottom plate of the boost capacitor (bot) is held at vss by
 xbot, and its top plate (top) is charged to vdd through xcharge. When clk
 rises, pg falls through xpgclk, xconn joins top to g, and xin then lifts bot
-to the input a. The capacitor carries top and g to a plus the boost. pg
-follows bot through xpgtrack, so xconn sees only the boost between its gate
+to the reference ref. The capacitor carries top and g to ref plus the boost.
+pg follows bot through xpgtrack, so xconn sees only the boost between its gate
 and its source.
+
+ref is a port of its own, because the charge of the boost network flows
+through it every cycle: about 61 fC at tt, which is the boost capacitor's
+share, bot's decoupling and the junctions on bot. The bottom-plate switches of
+the integrator tie ref to their tracked side (vin or vcm), where a source
+delivers it. The top-plate switches tie it to vcm. The first cell had no ref
+and took that charge from its side a, and in the integrator the side a of xs2
+is cs_top, so every cycle xs2 drew it from Cs and Cf and put a constant step of
+about 10.7 mV into vout.
 
 The precharge device xcharge is an nfet from vdd to top. Its gate (pump) is
 lifted to about 3.3 V while the switch is off by a local clock booster, a
@@ -75,12 +84,13 @@ Ports
    * - port
      - direction
      - description
-   * - a
+   * - a, b
      - analog
-     - tracked side, the one whose level the boost follows
-   * - b
+     - the switched terminals
+   * - ref
      - analog
-     - far side
+     - reference of the boost, to which bot is held while on; the gate sits
+       near ref plus the boost
    * - clk
      - input
      - on while high
@@ -112,7 +122,7 @@ Devices
    * - xin
      - nfet_01v8
      - 1/0.15
-     - joins bot to a while on
+     - joins bot to ref while on
    * - xboost
      - cap_mim_m3_1
      - 6.37/6.37
@@ -157,10 +167,11 @@ Devices
      - cap_mim_m3_1
      - 2/2
      - decouple the kick nodes
-   * - xconn
+   * - xconn1, xconn2
      - pfet_01v8
-     - 4.5/0.35
-     - joins top to g while on, body on top
+     - 2.25/0.35 each
+     - joins top to g while on, body on top; the two drawn fingers are
+       written apart so that ngspice bins each as the extraction does
    * - xpgup, xpgcas
      - pfet_01v8
      - 0.5/0.15
@@ -188,6 +199,9 @@ Devices
 
 Benches
 -------
+
+The lone-cell benches tie ref to a, as the bottom-plate switches of the
+integrator do.
 
 ``benches/ron.sp`` runs two cycles at a = 0.4 V, so that the booster rises
 from the operating point, and then steps a through 0.4 V to 1.4 V in steps
@@ -255,7 +269,7 @@ and 4.8 fF on g.
    * - a
      - metal2
      - west
-   * - b
+   * - b, ref
      - metal2
      - east
    * - clk, clk_b
@@ -419,3 +433,41 @@ the three fingers of xsw alone at tt, with their source at 0.9 V, their drain
 at 0.91 V and their gate 1.397 V above the source (the mean of the two
 boosts), gives 101.5 Ω, against ron_0p9 = 101.6 Ω of the ron bench on the
 schematic.
+
+Charge a cycle
+--------------
+
+``benches/switch_charge.sp`` holds a, b and ref of the lone switch at 0.9 V on
+separate sources, clocks it at 10 MHz with two cycles to start, and
+integrates each source's current over one whole later cycle. From
+``signoff sim signoff/study.toml switch_charge --corner tt`` on the extracted
+cell (commit 2aacfa8), with ref on its own source as the top-plate switches
+of the integrator have it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ref
+     - charge through a and b (q_signal_fc)
+     - charge through ref (q_ref_fc)
+   * - on its own 0.9 V source
+     - 0.003 fC
+     - 60.92 fC
+   * - tied to a, as in the first cell (a copy of the deck)
+     - 60.92 fC
+     - none
+
+The 61 fC is the charge of the boost network. While the switch is on, bot
+rises from vss to 0.9 V and top rises with it from 1.80 V to 2.24 V, so the
+boost capacitor's voltage falls by only 0.46 V: 85.0 fF × 0.46 V = 38.9 fC,
+and xbotcap (19.8 fF at 0.9 V) adds 17.9 fC, 56.8 fC by hand. The remaining
+4 fC, on the 11.8 fF of extracted wiring on bot and its junctions, was not
+split up.
+
+In the integrator at tt that charge from cs_top gave a constant step of
+10.7 mV in vout each cycle. With ref on vcm the coeff bench reads step_mv =
+−0.356 mV on the schematic at tt, and the step_fit bench, which fits vout by
+least squares over eight cycles at vcm − 0.2 V and eight at vcm + 0.2 V,
+reads −0.347 mV and a coefficient of 0.24989 (``signoff sim
+signoff/study.toml step_fit --corner tt --schematic``, commit 2aacfa8). The
+remaining step was not broken down by its sources.

@@ -162,3 +162,99 @@ has only 0.27 V above 1.35 V, so the gain there falls to 24 dB at 125 °C,
 and the output range at a low supply ends well below 1.35 V. The
 specification's swing row is set at 1.8 V, and the crossings were run before
 the swing bench was built.
+
+Clock complement lagging the phase
+----------------------------------
+
+A trial deck of the lone switch, started from the operating point with clk_b
+0.15 ns behind clk, once read 2.02 V to 2.07 V on xpgclk's gate-source at tt,
+tt −40 °C and ss −40 °C. ``benches/stress_lag.sp`` keeps that case as a
+crossing bench. It is the stress bench, with its power-up ramp and both
+instances, with both edges of clk_b 0.15 ns behind those of clk, so that both
+clocks are high for 0.15 ns as the switch closes and both low as it opens.
+``make crossings`` runs it at the five crossings. The figures below are from
+``signoff sim signoff/crossings.toml stress_lag`` on the extracted cell with
+ref, at the seven corners of the specification and the five crossings, on
+commit 2aacfa8 with the bench added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stress_max_v
+     - worst pair
+     - junction_fwd_v
+     - stress_max_v without the lag
+   * - tt
+     - 1.917
+     - xpgcas gate-source
+     - 0.117
+     - 1.864 to 1.874 over the seven
+   * - tt_cold
+     - 1.910
+     - xpgcas gate-source
+     - 0.110
+     -
+   * - tt_hot
+     - 1.918
+     - xpgcas gate-source
+     - 0.154
+     -
+   * - ss_cold
+     - 1.920
+     - xconn g to top
+     - 0.114
+     -
+   * - ss_hot
+     - 1.928
+     - xpgcas gate-source
+     - 0.128
+     -
+   * - ff_cold
+     - 1.908
+     - xpgcas gate-source
+     - 0.108
+     -
+   * - ff_hot
+     - 1.906
+     - xpgcas gate-source
+     - 0.121
+     -
+   * - ss_cold_caplow
+     - 1.918
+     - xpgcas gate-source
+     - 0.118
+     - 1.683 to 1.878 over the five
+   * - ff_cold_caphigh
+     - 1.911
+     - xconn g to top
+     - 0.106
+     -
+   * - ss_hot_lowvdd
+     - 1.755
+     - xoff1 g to mid
+     - 0.125
+     -
+   * - ff_hot_lowvdd
+     - 1.729
+     - xpgcas gate-source
+     - 0.123
+     -
+   * - ss_cold_lowvdd
+     - 1.839
+     - xoff1 g to mid
+     - 0.106
+     -
+
+The lag adds about 0.05 V at 1.8 V, and every device stays under 1.98 V, with
+0.05 V to spare at ss 125 °C. xpgclk itself reads 1.852 V to 1.869 V at the
+seven corners. The bench starts from its power-up ramp, and the trial deck
+started from the operating point, which this study did not repeat, so the
+2.02 V to 2.07 V of the trial is not explained here.
+
+The extracted ``clkgen``, loaded by four switches in ``benches/clock.sp``,
+gives every complement a lag behind its phase, largest where the phase falls:
+0.087 ns (ff 125 °C) to 0.125 ns (p2_b behind p2 at ss −40 °C), and 0.062 ns
+to 0.098 ns where the phase rises. The lag that the bench applies is 0.025 ns
+more than the largest that the integrator's own clocks give. The clock bench
+was not run at the crossings for this figure.

@@ -424,3 +424,114 @@ already prints the couplings of cs_bot, cs_top and sum apart from their
 strays to vss.
 
 A finding whose test comes with a later part stays open until that part lands.
+
+The switch's boost reference
+----------------------------
+
+An own deck of eight cycles at vcm − 0.2 V and eight at vcm + 0.2 V, fitted by
+least squares, read a constant step of 10.7 mV in vout each cycle at tt. A
+lone extracted switch with both sides at 0.9 V drew 60.5 fC a cycle through
+its tracked side, the charge of its boost network, and in the integrator the
+tracked side of xs2 is cs_top. The row below was found that way. The
+detector's layout and the views were then added to the architecture and read
+once more, by hand calculation and five small ngspice decks, which gave R5-1
+to R5-9. The rows whose part is not built yet stay open with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+   * - R4-10
+     - high
+     - Each cycle xs2 drew its boost charge from cs_top and so from Cf, a
+       step of 10.7 mV in vout (43 mV at the input), part of which followed
+       the signal. It was most of the coefficient error that R4-5 could not
+       explain.
+     - ``bootsw`` has a port ref, to which xin holds the boost capacitor's
+       bottom plate while on. xs1 and xs2 take it from vcm, xs1d from vin
+       and xs2d from vcm. The coeff bench prints step_mv, the mean of its
+       rise and fall, and the project row step holds it within ±2 mV.
+     - step at every corner, −0.27 mV to −0.48 mV on the schematic; the
+       switch_charge bench at tt, 0.003 fC through the signal terminals
+       against 60.92 fC with ref tied to a; step_fit at tt, −0.347 mV
+       against the coeff bench's −0.356 mV.
+   * - R5-1
+     - serious
+     - From the per-run CPU, the two cuts of R4-4 and the extraction factor
+       of 1.24, the integrator's benches needed 29.9 min of the 2-core CI
+       against 27 and the faults 11.7 against 8, about 52 min before any
+       bench of the views.
+     - The model instances run inside the coeff and detect decks, the budget
+       is 49 min with a CPU line per run on the extracted netlist, held on
+       the slower machine's figures. The coeff bench now measures one step
+       of each sign, and the swing bench walks each end of the range from an
+       initial condition on Cf, in 24 cycles where it took 38.
+     - The 2-core run of ``.ci/run`` in the DR-9 row, with the CPU of each
+       bench.
+   * - R5-2
+     - serious
+     - A model step of 1 mV is 9% of the 41.9 fC step. The charge that a
+       lone switch releases as it opens is about 11 fC, a quarter of the
+       step, because the rest is the boost network's charge through the
+       tracked side, which an ideal source supplies unseen in the ron bench.
+       The cycle in which rst falls carries 10 fC to 12 fC more.
+     - The model's constant step is the net charge a cycle through the
+       signal terminals of the lone extracted switch with both sides at vcm,
+       from a characterisation deck, held once against the coeff bench at
+       tt. The rst cycle is not measured. va_step is 2 mV.
+     - switch_charge at tt (0.003 fC with ref on vcm). va_step comes with
+       the views and is open.
+   * - R5-3
+     - serious
+     - Survivors of a random draw put on the open list would block every
+       release, and a mutation that adds 0.5 fF from cs_bot to sum moves the
+       coefficient by 0.013% and could never leave it.
+     - Survivors are listed misses with the largest move of any figure,
+       never rows of the open list, and never called equivalent. Mutations
+       of matching structures are listed as not judged by simulation.
+     - The survivors' lines in ``tests/misses.txt``, which make test prints.
+   * - R5-4
+     - minor
+     - Eight cycles at vcm + 0.2 V first take vout to 1.386 V, past the
+       1.35 V end of the range, where a clipped model step is 25 mV against
+       61 mV.
+     - The −0.2 V block runs first.
+     - The step_fit bench, whose vout runs from 0.9 V down to 0.5 V and back.
+   * - R5-5
+     - minor
+     - The strays reader sums parasitic capacitors only, but a 4 µm by
+       0.5 µm comparator input takes 5 fC to 6 fC on mid as it rises to
+       0.9 V, 5 mV to 6 mV of trip.
+     - Cp includes the charge of every gate and junction on mid as an
+       effective capacitance.
+     - trip_predict, with the detector's layout; open.
+   * - R5-6
+     - minor
+     - Whole units move the trip in steps of 0.9 V over the units of Ca.
+     - The sizer picks the counts, budgets the residual (at least 23 units
+       in Ca) and predicts from the drawn counts.
+     - The bod sizer's tests and trip_predict; open.
+   * - R5-7
+     - minor
+     - The comparator was to resolve at 1.57 V, but the detect bench runs it
+       at 1.55 V.
+     - It is sized and checked at 1.55 V at ss −40 °C.
+     - detect at ss_cold; open.
+   * - R5-8
+     - minor
+     - Comparing the model's trip repeats trip_predict, and at 1.55 V both
+       flags assert at the first sample whatever the model does.
+     - va_flag steps vdd at four points of the cycle, one 1 ns before the
+       sampling edge, and compares the flag's cycle and time within 2 ns.
+     - va_flag, with the views; open.
+   * - R5-9
+     - minor
+     - The osdi models are loaded by every simulation, but no step built
+       them before signoff ran.
+     - ``make signoff`` runs ``make views`` first.
+     - With the views; open.

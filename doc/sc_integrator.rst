@@ -12,7 +12,10 @@ each MiM faces the summing side, because it carries the smaller stray.
 
 The switch on the top plate opens on the early phase and the switch on the
 bottom plate on the delayed phase, so the charge that the late switch leaves
-behind does not depend on the signal. Every Cs switch is a ``bootsw``. The
+behind does not depend on the signal. Every Cs switch is a ``bootsw``, whose
+boost capacitor takes its charge each cycle from the switch's ref port. The
+bottom-plate switches take ref from their tracked side and the top-plate
+switches from vcm, so that no boost charge is drawn from cs_top and Cf. The
 reset switch across Cf is a plain nfet_01v8 (20 µm, L = 0.15 µm, two fingers)
 whose gate is driven to vdd by rst_buf, so it holds from power-up for as long
 as rst is high. ``clkgen`` makes the phases and rst_buf from clk and rst.
@@ -61,38 +64,44 @@ Switches and phases
    :header-rows: 1
 
    * - instance
-     - tracked side (a)
-     - far side (b)
+     - a
+     - b
+     - ref
      - clock pair
      - closes
      - opens
    * - xs1
      - vcm
      - cs_top
+     - vcm
      - p1, p1_b
      - phase 1
      - first
    * - xs1d
      - vin
      - cs_bot
+     - vin
      - p1d, p1d_b
      - phase 1
      - after p1
    * - xs2
      - cs_top
      - sum
+     - vcm
      - p2, p2_b
      - phase 2
      - first
    * - xs2d
      - vcm
      - cs_bot
+     - vcm
      - p2d, p2d_b
      - phase 2
      - after p2
    * - xreset
      - sum
      - vout
+     -
      - rst_buf
      - while rst is high
      - when rst falls
@@ -104,15 +113,18 @@ The benches take vdd from the corner, drive ibias with 10 µA from vdd, load
 vout with 1 pF and run at reltol = 1e-5 with the full-scale input.
 
 ``benches/coeff.sp`` resets the integrator in cycle 0, integrates vcm in
-cycle 1 without measuring it, then vcm + 0.4 V in cycles 2 and 3 and
-vcm − 0.4 V in cycles 4 and 5. vout is read at the end of each phase 2. The
-coefficient is the mean rise less the mean fall over 0.8 V, so a constant
-injection step cancels. It prints coeff_dev_pct (signed, against 0.25),
+cycle 1 without measuring it, so that the charge released as rst falls lands
+in the reference level, then vcm + 0.4 V in cycle 2 and vcm − 0.4 V in
+cycle 3. vout is read at the end of each phase 2. The coefficient is the rise
+less the fall over 0.8 V, so a constant step cancels, and step_mv is the mean
+of the rise and the fall. It prints coeff_dev_pct (signed, against 0.25),
 coeff_err_pct (its magnitude), coeff_mag_err_pct (the magnitude of the
-coefficient against 0.25, which keeps a one-plate stray visible), idd_ma
-(−1000 times the mean of i(vdd) over the measured cycles, the 10 µA of ibias
-included) and the in-circuit gain of the OTA, −Δvout/Δsum between the ends
-of cycles 3 and 5, for information.
+coefficient against 0.25, which keeps a one-plate stray visible), step_mv,
+idd_ma (−1000 times the mean of i(vdd) over the measured cycles, the 10 µA of
+ibias included) and the in-circuit gain of the OTA, −Δvout/Δsum between the
+ends of cycles 2 and 3, for information. The bench measured two steps of each
+sign until the change that gave the switch its ref port, and one since, which
+took its CPU from about 35 s to about 25 s a run.
 
 ``benches/settle.sp`` resets, samples vcm + 0.4 V in one phase 1 and holds clk
 low so that phase 2 lasts 0.5 µs, then resets again and does the same with
@@ -133,23 +145,31 @@ the two resets. The deck saves only the nodes of the four ``bootsw`` and the
 reset switch, and ``lib/stress.tcl`` reads them for stress_max_v and
 junction_fwd_v over the whole run, as the stress bench of ``bootsw`` does.
 
-``benches/swing.sp`` walks vout from vcm down to 0.35 V, resets it in
-cycle 19, and walks it up to 1.45 V, in 38 cycles with inputs that reach
-vcm ± 0.4 V. A level is a full-scale cycle followed by a smaller one of the
-opposite sign, such as −0.4 V and then +0.25 V. Its coefficient is the step
-difference over the input difference, so a constant injection step cancels,
-and it is named by the centre of the span of the three readings. The levels
-lie 25 mV apart from 0.40 V to 0.50 V and from 1.30 V to 1.40 V, and two
-more on each side lie 100 mV apart, near 0.6 V, 0.7 V, 1.1 V and 1.2 V. The schematic injects about 6 mV each cycle at every
-corner, and the input schedule allows for it, or the down walk would stop
-110 mV short of 0.35 V. The post script ``benches/swing.tcl`` reads the
-inputs and the readings from the raw file and prints each level's centre and
-error against 0.25 (level_NN_v, level_NN_err_pct, lowest level first). It
-then prints swing_vpp, the width of the widest interval around vcm in which
-every level is within the 0.5% of coeff_err. The interval runs between the
-centres of the last good levels below and above vcm. In the same pass it measures stress_max_v
-and junction_fwd_v over the four ``bootsw`` and the reset switch, as the
-reset bench does. It prints nothing when any part fails.
+``benches/swing.sp`` walks each end of the output range in a run of its own,
+both in one ngspice deck (``alterparam`` and ``reset`` between them), so a
+mismatch sample keeps its devices in both. Each run starts from an initial
+condition with Cf charged so that vout sits 350 mV below vcm (the first run)
+or above it (the second), the summing node at vcm and phase 1 on. Two cycles
+at vcm let the switches' boosters rise from the operating point, then five
+levels follow. A level is a full-scale cycle outward followed by a smaller one
+back, −0.4 V and then +0.3 V at the low end, which leaves vout 25 mV further
+out. Its coefficient is the step difference over the input difference, so a
+constant step cancels, and it is named by the centre of the span of the three
+readings. The levels lie 25 mV apart from 0.50 V down to 0.39 V and from
+1.30 V up to 1.39 V, 24 cycles in all. With one warm-up cycle the first level
+of each run read 0.29% and 0.45% at tt, a start-up error, and 0.07% and 0.09%
+with two. The post script ``benches/swing.tcl`` reads both runs from the raw
+file and prints each level's centre and error against 0.25 (level_NN_v,
+level_NN_err_pct, lowest level first). It then prints swing_vpp, the width of
+the widest interval around vcm in which every level is within the 0.5% of
+coeff_err. The interval runs between the centres of the last good levels
+below and above vcm. When the outermost level of a run is still good,
+swing_vpp is the reach of the walk, a lower bound. The levels between 0.5 V
+and 1.3 V are not walked. The coeff bench covers vcm to vcm + 0.1 V, and the
+38-cycle walk that covered them before, run once at tt on the repaired switch,
+read 0.05% to 0.07% at 0.57 V, 0.69 V, 1.09 V, 1.17 V and 1.25 V. In the same pass the post script measures stress_max_v and
+junction_fwd_v over the four ``bootsw`` and the reset switch in both runs, as
+the reset bench does. It prints nothing when any part fails.
 
 Results on the schematic
 ------------------------

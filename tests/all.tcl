@@ -18,8 +18,10 @@ if {[file exists $listing]} {
 }
 
 set failed_names {}
+set test_names {}
 rename tcltest::test tcltest::RealTest
 proc tcltest::test {name args} {
+    lappend ::test_names $name
     set before $tcltest::numTests(Failed)
     uplevel 1 [list tcltest::RealTest $name {*}$args]
     if {$tcltest::numTests(Failed) > $before} {
@@ -40,6 +42,13 @@ foreach name $failed_names {
         puts "listed miss: $name ([dict get $misses $name])"
     } else {
         incr real
+    }
+}
+
+# misses of studies outside make test, such as the survivors of a random draw
+dict for {name reason} $misses {
+    if {$name ni $test_names} {
+        puts "listed miss outside make test: $name ($reason)"
     }
 }
 set passed $tcltest::numTests(Passed)

@@ -10,17 +10,19 @@ The capacitor array (`cap_array`), the bootstrapped switch (`bootsw`) and the
 clock generator (`clkgen`) are drawn, extracted and signed off, with the
 switch's ron and stress benches and the clock bench. The switch charges its
 boost capacitor through an nfet whose gate a local clock booster lifts above
-vdd, and its stress bench starts from a power-up ramp, so that the row
-junction_fwd_cell and the planted fault well_on_top hold its junctions.
-The folded-cascode OTA (`ota_fc`) is sized by the tool and drawn from its netlist, and its extracted
-gain meets the specification, while the sizer's prediction of that gain
-stays open. The integrator (`sc_integrator`) is assembled at the
-schematic with its coeff, settle and reset benches and the faults
-one_plate_bottom, cf_halved and tail_quarter, and its layout is still to be
-drawn. The sizing tool's `coeff`, `sweep` and `ota` commands are written and
-tested. Every
-other cell, bench, command and fault is still open and stands in
-`signoff/pending`, which CI prints.
+vdd, and holds the capacitor's bottom plate on a port of its own, `ref`,
+while it is on. The top-plate switches of the integrator take `ref` from vcm,
+so that the boost charge is not drawn from the summing path, and the project
+row step holds the constant step of vout a cycle within 2 mV. The
+folded-cascode OTA (`ota_fc`) is sized by the tool and drawn from its netlist,
+and its extracted gain meets the specification and lies within 3 dB of the
+sizer's prediction (row gain_predict) at every corner. The integrator
+(`sc_integrator`) is assembled at the schematic with its coeff, settle, swing
+and reset benches and the faults one_plate_bottom, cf_halved and
+tail_quarter, and its layout is still to be drawn. The sizing tool's `coeff`,
+`sweep` and `ota` commands are written and tested. Every other cell, bench,
+command and fault is still open and stands in `signoff/pending`, which CI
+prints.
 
 ## On a fresh machine
 
@@ -35,8 +37,13 @@ into `build/ota/` from the gm/ID tables, which it builds first into
 committed OTA files equal to the new ones. `make drc`, `make lvs` and
 `make pex` build the layouts in the same way and run one check of that
 configuration with `--only`. `make crossings` runs the shortest bench of each
-block at the crossing corners, outside CI, and `make pictures` writes the
-datasheets' pictures of the layouts into `doc/`. `make clean` removes `build/`.
+block at the crossing corners of `signoff/crossings.toml`, outside CI, and
+`make pictures` writes the datasheets' pictures of the layouts into `doc/`.
+`signoff/study.toml` holds two benches of the datasheets that CI does not run,
+switch_charge (the lone switch's charge a cycle) and step_fit (the step a
+cycle fitted over eight cycles of each sign), each run with
+`signoff sim signoff/study.toml BENCH --corner tt`. `make clean` removes
+`build/`.
 
 ## Tools
 

@@ -285,9 +285,11 @@ and 4.8 fF on g.
 Results
 -------
 
-After extraction, from ``make signoff`` of this change (ron, stress and
-junction_fwd_cell as judged; the boost and the pump node from the same
-runs' logs).
+After extraction, from the 2-core run of ``.ci/run`` on commit 2aacfa8, the
+first with the ref port (ron, stress and junction_fwd_cell as judged; the
+boost and the pump node from the same runs' logs). With ref tied to a the
+lone cell is the circuit of the commit before, and no figure moved by more
+than 1 in its last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -299,26 +301,26 @@ runs' logs).
      - boost_lo_v
      - pump_v
    * - tt
-     - 134.6
+     - 134.7
      - 1.869
-     - 0.109
+     - 0.108
      - 1.410
      - 3.20
    * - tt_cold
      - 119.6
      - 1.867
-     - 0.116
+     - 0.115
      - 1.401
      - 3.21
    * - tt_hot
      - 156.2
      - 1.868
-     - 0.151
+     - 0.150
      - 1.416
      - 3.18
    * - ss_cold
-     - 129.3
-     - 1.870
+     - 129.4
+     - 1.871
      - 0.125
      - 1.431
      - 3.26
@@ -331,13 +333,13 @@ runs' logs).
    * - ff_cold
      - 96.5
      - 1.864
-     - 0.112
+     - 0.111
      - 1.369
      - 3.15
    * - ff_hot
      - 147.3
      - 1.864
-     - 0.123
+     - 0.122
      - 1.381
      - 3.12
 
@@ -349,15 +351,16 @@ switch closes, and the worst junction is xconn's drain against its well at the
 first opening after the power-up ramp, 0.15 V at tt_hot. q_inj_lo_fc and q_inj_hi_fc lie between −8.8 fC and −14.4 fC, and
 q_inj_fc of the ron bench between −13.0 fC and −13.8 fC, about twice those of
 the first cell, which had a switch of 8 µm. A ron run took 9.8 s to 13.1 s of
-CPU and a stress run 12.6 s to 16.0 s, in the 2-core run of ``.ci/run`` of
-this change.
+CPU and a stress run 12.6 s to 16.0 s in the 2-core run of edd7eb9, and
+10.1 s to 16.1 s and 13.2 s to 19.2 s in that of 2aacfa8.
 
 With the planted fault well_on_top, the extracted cell reads junction_fwd_v
 of 0.437 V at tt and 0.608 V at ss_cold, on the pfet's vdd side against the
 well on top.
 
 On the schematic, from ``signoff sim signoff/sc_integrator.toml BENCH
---schematic`` on the final schematic of this change.
+--schematic`` on commit edd7eb9, before the ref port and before xconn was
+written as its two drawn fingers. These runs were not repeated.
 
 .. list-table::
    :header-rows: 1

@@ -147,7 +147,16 @@ as the last column states.
        55 s, reset 74 s to 104 s, swing 176 s to 209 s, ron 10 s to 13 s and
        stress 13 s to 16 s. coeff, reset and swing take time steps of up to
        1 ns between edges since that change, which saved 40% of their CPU.
-       The budget for the extracted netlist is still to be held.
+       After ``bootsw`` got its ref port (R4-10), the coeff bench measures
+       one step of each sign and the swing bench walks each end from an
+       initial condition on Cf in 24 cycles. The whole ``.ci/run`` of
+       2aacfa8, on a fresh clone with an empty HOME under
+       ``taskset -c 0,1``, took 2,488 s (41.5 min): make test 110 s and
+       make signoff 2,375 s (spec 1,837 s, faults 513 s, drc 12 s, lvs 32 s,
+       pex 31 s). CPU per run: coeff 23 s to 31 s, a mismatch sample 21 s to
+       29 s, settle 45 s to 57 s, reset 80 s to 102 s, swing 100 s to 126 s,
+       clock 36 s to 44 s, ron 10 s to 16 s, stress 13 s to 19 s and ota_dc
+       under 1 s. The budget for the extracted netlist is still to be held.
    * - DR-10
      - medium
      - The swing bench named each level by its start and swept 150 mV upward

@@ -174,77 +174,84 @@ the reset bench does. It prints nothing when any part fails.
 Results on the schematic
 ------------------------
 
-From the 2-core run of ``.ci/run`` on commit 097198b, which redrew ``ota_fc``
-at the tables' finger widths (``make signoff``), on the schematic of every
-cell and 40 mismatch samples at tt for coeff_mismatch.
+From the 2-core run of ``.ci/run`` on commit 2aacfa8, which gave ``bootsw``
+its ref port (``make signoff``), on the schematic of the integrator with the
+other cells extracted, and 40 mismatch samples at tt for coeff_mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - coeff_dev_pct
+     - step_mv
      - idd_ma
      - settle_pos_ns
      - settle_neg_ns
      - gain_in_circuit
    * - tt
-     - −0.098
+     - −0.058
+     - −0.356
      - 0.322
-     - 20.3
-     - 16.8
-     - 3733
+     - 19.8
+     - 17.1
+     - 3608
    * - tt_cold
-     - −0.099
+     - −0.059
+     - −0.273
      - 0.316
-     - 19.6
-     - 15.4
-     - 3939
+     - 19.2
+     - 15.8
+     - 3796
    * - tt_hot
-     - −0.106
+     - −0.064
+     - −0.479
      - 0.329
-     - 18.5
-     - 18.7
-     - 2976
-   * - ss_cold
-     - −0.087
-     - 0.317
-     - 16.8
-     - 16.8
-     - 3983
-   * - ss_hot
-     - −0.093
-     - 0.329
-     - 16.1
-     - 16.8
-     - 2979
-   * - ff_cold
-     - −0.114
-     - 0.314
+     - 18.4
      - 19.1
-     - 14.1
-     - 3831
+     - 2886
+   * - ss_cold
+     - −0.053
+     - −0.274
+     - 0.317
+     - 16.6
+     - 17.1
+     - 3782
+   * - ss_hot
+     - −0.059
+     - −0.481
+     - 0.330
+     - 18.2
+     - 16.9
+     - 2837
+   * - ff_cold
+     - −0.065
+     - −0.305
+     - 0.315
+     - 18.7
+     - 14.3
+     - 3726
    * - ff_hot
-     - −0.127
+     - −0.071
+     - −0.472
      - 0.329
-     - 21.0
-     - 17.8
-     - 2944
+     - 17.3
+     - 18.1
+     - 2893
 
-coeff_err (at most 0.5%), settle (at most 40 ns), idd (at most 1 mA) and
-coeff_mag_err are met at every corner. Over the 40 samples the signed
-deviation runs from −0.161% to −0.040%, a three sigma of 0.095% against
-0.5%. The rows stay on the open list until the layout is extracted. The
-12 µm switch settles 4 ns faster at ff_hot than the first 8 µm one, and its
-larger charge moves the coefficient by at most 0.014%. Against the 2-core run
-of commit edd7eb9, before ``ota_fc`` was redrawn, coeff_dev_pct moved by at
-most 0.002%, settle_ns by at most 2.5 ns (ss_cold, 19.3 ns to 16.8 ns) with
-its worst corner, ff_hot, from 21.8 ns to 21.0 ns, and
-idd rose by 21 µA to 24 µA, of which 20 µA is the fold source gate's
-(design review R4-9).
+coeff_err (at most 0.5%), step (within ±2 mV), settle (at most 40 ns), idd
+(at most 1 mA) and coeff_mag_err are met at every corner. Over the 40 samples
+the signed deviation runs from −0.120% to −0.003%, with a mean of −0.063% and
+a sigma of 0.032%, so the mean less and plus three sigma are −0.158% and
++0.032%, inside ±0.5%. The rows stay on the open list until the layout is
+extracted.
 
-A coeff run at a corner took 32 s to 44 s of CPU and a settle run 42 s to 57 s (cpu_s),
-with the coeff bench's time step at most 1 ns between edges. At 0.1 ns the
-coeff figures moved by under 0.001% and a run took 40% more CPU.
+With the first switch, which drew its boost charge through cs_top, the same
+bench read a step of 10.4 mV to 11.0 mV a cycle and a coefficient error of
+−0.087% to −0.127% (run of 4c768c5, with two steps of each sign). With ref on
+vcm the error is −0.053% to −0.071%, and the step −0.27 mV to −0.48 mV.
+
+A coeff run at a corner took 23 s to 31 s of CPU and a mismatch sample 21 s to
+29 s, and a settle run 45 s to 57 s (cpu_s).
 
 Reset and overload on the schematic
 -----------------------------------
@@ -261,55 +268,57 @@ From the same run.
      - junction_fwd_v
      - cpu_s
    * - tt
-     - 0.12
-     - 1.768, 0.650
-     - 1.895
-     - 0.095
-     - 98.0
+     - 0.10
+     - 1.767, 0.709
+     - 1.897
+     - 0.120
+     - 83.1
    * - tt_cold
-     - 0.06
-     - 1.773, 0.649
+     - 0.05
+     - 1.773, 0.709
      - 1.899
-     - 0.096
-     - 113.6
-   * - tt_hot
-     - 0.25
-     - 1.760, 0.652
-     - 1.891
      - 0.097
-     - 84.5
+     - 93.8
+   * - tt_hot
+     - 0.24
+     - 1.756, 0.708
+     - 1.892
+     - 0.095
+     - 96.4
    * - ss_cold
-     - 1.74
-     - 1.773, 0.649
+     - 1.67
+     - 1.772, 0.707
      - 1.912
-     - 0.140
-     - 102.3
+     - 0.115
+     - 98.0
    * - ss_hot
-     - 0.15
-     - 1.759, 0.651
-     - 1.894
-     - 0.101
-     - 86.8
+     - 0.16
+     - 1.755, 0.708
+     - 1.895
+     - 0.100
+     - 79.8
    * - ff_cold
      - 0.03
-     - 1.774, 0.649
-     - 1.890
-     - 0.094
-     - 99.8
+     - 1.773, 0.709
+     - 1.891
+     - 0.095
+     - 87.7
    * - ff_hot
-     - 0.13
-     - 1.761, 0.654
+     - 0.12
+     - 1.757, 0.709
      - 1.881
-     - 0.090
-     - 85.2
+     - 0.089
+     - 102.1
 
 reset_hold (at most 10 mV), stress_overload (at most 1.98 V) and
-junction_fwd_overload (at most 0.3 V) are met at every corner. The first
-``bootsw`` forward-biased its precharge pfet's vdd side by 0.53 V to 0.75 V
-while vdd ramped up. The redrawn switch charges top through an nfet and holds
-every junction under 0.15 V (design review R4-1). A reset run takes 85 s to
-114 s of CPU, over the 80 s that the architecture's budget gives it at four
-corners.
+junction_fwd_overload (at most 0.3 V) are met at every corner. The gate of
+xs2 now stands at vcm plus the boost while sum drifts in the overload.
+``lib/stress.tcl`` run again on the raw files of this run with the three
+fingers of xs2 alone reads 1.603 V at tt, 1.691 V at ss_cold, 1.653 V at
+ss_hot and 1.549 V at ff_cold, the gate to the sum side at the end of the
+overload, under the 1.89 V to 1.91 V of the switches' own boosters, which set
+the row. At the end of the overload sum sits at 0.71 V, against 0.65 V with
+the first switch.
 
 Swing and in-circuit stress on the schematic
 --------------------------------------------
@@ -328,69 +337,65 @@ levels.
      - junction_fwd_v
      - cpu_s
    * - tt
-     - 0.477
-     - 1.410
-     - 0.933
-     - 1.893
-     - 0.093
-     - 206
+     - 0.393
+     - 1.392
+     - 0.999
+     - 1.894
+     - 0.094
+     - 109
    * - tt_cold
-     - 0.480
-     - 1.447
-     - 0.967
+     - 0.394
+     - 1.393
+     - 0.999
      - 1.899
-     - 0.095
-     - 213
+     - 0.094
+     - 126
    * - tt_hot
-     - 0.474
-     - 1.341
-     - 0.867
-     - 1.889
-     - 0.089
-     - 197
+     - 0.418
+     - 1.343
+     - 0.925
+     - 1.890
+     - 0.090
+     - 125
    * - ss_cold
-     - 0.477
-     - 1.444
-     - 0.967
+     - 0.395
+     - 1.394
+     - 0.999
      - 1.912
      - 0.118
-     - 244
+     - 124
    * - ss_hot
-     - 0.472
-     - 1.340
-     - 0.868
+     - 0.419
+     - 1.343
+     - 0.925
      - 1.892
      - 0.092
-     - 211
+     - 110
    * - ff_cold
-     - 0.483
-     - 1.450
-     - 0.966
+     - 0.393
+     - 1.392
+     - 0.999
      - 1.892
      - 0.092
-     - 230
+     - 119
    * - ff_hot
-     - 0.473
-     - 1.341
-     - 0.868
+     - 0.392
+     - 1.342
+     - 0.950
      - 1.883
      - 0.083
-     - 172
+     - 100
 
-swing (at least 0.8 V) is met at every corner, with 0.867 V at tt_hot. At the
-hot corners the high end, about 1.34 V, sets the width. The low end is no
-longer the OTA's: every level of the walk is good there, and the walk now
-stops at 0.47 V to 0.48 V instead of 0.40 V, because its inputs allow for the
-6 mV that the first switch injected each cycle and the redrawn one injects
-more. The first switch's walk reached 0.39 V to 0.43 V. Until the walk is
-set again, the low end and swing_vpp at the cold corners read the walk and
-not the OTA, and the case stands on the open list.
+swing (at least 0.8 V) is met at every corner, with 0.925 V at ss_hot. At the
+hot corners the high end, about 1.34 V, sets the width, and the low end is
+found at 0.42 V except at ff_hot. Where the outermost level of a run is still
+good (both ends at tt and the cold corners, the low end at ff_hot), the end is
+the reach of the walk and the true end lies further out, which the open list
+keeps as a study. stress_circuit (at most 1.98 V) and junction_fwd (at most
+0.3 V) are met at every corner, with 1.912 V and 0.118 V at ss_cold.
 
-stress_circuit (at most 1.98 V) and junction_fwd (at most 0.3 V) are met at
-every corner, with 1.912 V and 0.118 V at ss_cold. The first switch missed
-junction_fwd at every corner, on the vdd side of its precharge pfet.
-
-A swing run takes 172 s to 244 s of CPU, with the same 1 ns step as coeff.
+A swing run takes 100 s to 126 s of CPU, where the 38-cycle walk took 172 s
+to 244 s.
 
 At tt the swing is also held against the gain of the OTA alone. The closed
 form gives a per-cycle
@@ -405,19 +410,20 @@ walk reached both ends, the swing bench read 1.00 V at tt, with 0.19% at the
 0.40 V level and 0.38% at the 1.40 V level. The closed form with the DC gain
 at the end of each of a level's two steps, weighted by their inputs, with the
 0.08% that the levels near vcm read added, gave 0.26% and 0.45% for these
-two. With the redrawn switch the 1.41 V level reads 0.49% at tt.
+two. With ref on vcm the walk's 0.39 V level reads 0.14% and its 1.39 V level
+0.26% at tt.
 
 Checks against a second calculation
 -----------------------------------
 
 Coefficient at tt. The closed form of the two-plate gain error is
-(1 + (Cx + Cs + Cp)/Cf)/A. With the in-circuit gain A = 3830, Cs = 979.6 fF,
+(1 + (Cx + Cs + Cp)/Cf)/A. With the in-circuit gain A = 3608, Cs = 979.6 fF,
 Cf = 3918 fF, about 81 fF on sum (half of the input device's 145 fF of cgg,
 as the sizer counts it, and the overlaps of xs2 and xreset) and about 6.1 fF
-of overlap on cs_top (the 12 µm switches of xs1 and xs2 and xin of xs2), it
-gives 0.033%. The bench reads −0.098%. The remaining 0.065% is not in the
-closed form: the switches' charge left on Cs that depends on the signal, and
-what is left of settling.
+of overlap on cs_top (the 12 µm switches of xs1 and xs2), it gives 0.035%.
+The bench reads −0.058%. The remaining 0.023% is not in the closed form. With
+the first switch the bench read −0.098% against 0.033% by hand, and most of
+the difference was the boost charge that xs2 drew from cs_top.
 
 Settling at tt. With no wiring on the schematic, β is
 3918 / (3918 + 979.6 + 81 + 6.1) = 0.786 and the load 1 pF plus Cf in series
@@ -430,11 +436,13 @@ one_plate_bottom. The fault puts the top plate of Cs on vcm and switches the
 bottom plate, so the stray on cs_bot joins Cs. On the schematic that stray is
 only the gate overlap of the switches on cs_bot (the models give no junction
 without drawn areas), about 6.3 fF by hand for the 12 µm switch, or 0.64% of
-Cs. The coeff bench reads coeff_mag_err_pct = 0.344% at tt, which with the
-two-plate error of −0.098% taken out is a stray of 0.44% of Cs (4.3 fF). The
-fault is caught on coeff_err (200.3%, the sign) but not yet on coeff_mag_err
-(0.30% to 0.36% over the corners), which needs the bottom plate's own stray
-of the layout (14.8 fF to vss in the extracted capacitor array) and stands on
-the open list until then.
+Cs. Under the fault the coeff bench reads coeff_mag_err_pct = 0.551% at tt
+(faults run of the 2-core run of 2aacfa8), which with the two-plate error of
+−0.058% taken out is a stray of 0.61% of Cs (6.0 fF). The fault is caught on
+coeff_err (200.5%, the sign) and on coeff_mag_err at every corner, with
+0.502% to 0.595%, but with little margin at ss_hot. The bottom plate's own
+stray of the layout (14.8 fF to vss in the extracted capacitor array) adds
+about 1.5% once the integrator is drawn. With the first switch the fault read
+0.30% to 0.36% and was caught on coeff_err alone.
 cf_halved draws Cf as four units and doubles the coefficient, which
-coeff_err catches at 99.8% at tt.
+coeff_err catches at 99.9% at tt, and tail_quarter reads settle_ns of 70.4 ns to 110.2 ns against 40 ns (same run).

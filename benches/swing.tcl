@@ -157,7 +157,11 @@ proc swing::main {argv} {
         lassign [cycles $plot] cycles vcm
         lappend levels {*}[levels $cycles]
         set measured [stress::measure $plot $devices $substrate]
-        set best [expr {$best eq "" ? $measured : [worse $best $measured]}]
+        if {$best eq ""} {
+            set best $measured
+        } else {
+            set best [worse $best $measured]
+        }
     }
     set levels [lsort -real -index 0 $levels]
     lassign [interval $levels $vcm] low high

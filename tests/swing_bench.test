@@ -172,3 +172,13 @@ test swing-seven-ports {a stand-in without ibias prints no swing_vpp and an erro
     lassign [swing_run seven-ports [swing_case seven_ports]] figures output
     list [dict exists $figures swing_vpp] [regexp -nocase {error} $output]
 } -result {0 1}
+
+# the two runs of the deck are measured apart and the worse of each item kept
+test swing-worse-order {the worse stress, forward and reverse bias of two runs are kept, in either order} -body {
+    source [file join $::root benches swing.tcl]
+    set low {stress {1.5 {xs1.xsw1 gd at 1e-7}} forward {0.10 {xs2.xin sb at 2e-7}} reverse {2.0 {xs1.xin db at 3e-7}}}
+    set high {stress {1.7 {xs2.xsw1 gs at 4e-7}} forward {0.05 {xs1.xin db at 5e-7}} reverse {3.0 {xs2.xin db at 6e-7}}}
+    set first [swing::worse $low $high]
+    set second [swing::worse $high $low]
+    list [dict get $first stress] [dict get $first forward] [dict get $first reverse] [expr {$first eq $second}]
+} -result {{1.7 {xs2.xsw1 gs at 4e-7}} {0.10 {xs2.xin sb at 2e-7}} {3.0 {xs2.xin db at 6e-7}} 1}

@@ -156,7 +156,10 @@ as the last column states.
        pex 31 s). CPU per run: coeff 23 s to 31 s, a mismatch sample 21 s to
        29 s, settle 45 s to 57 s, reset 80 s to 102 s, swing 100 s to 126 s,
        clock 36 s to 44 s, ron 10 s to 16 s, stress 13 s to 19 s and ota_dc
-       under 1 s. The budget for the extracted netlist is still to be held.
+       under 1 s. The same run of 8c88965, which differs only in the open
+       list, passed in 2,553 s (42.6 min): make test 122 s and make signoff
+       2,428 s (spec 1,932 s, faults 470 s). The budget for the extracted
+       netlist is still to be held.
    * - DR-10
      - medium
      - The swing bench named each level by its start and swept 150 mV upward

@@ -175,8 +175,8 @@ Results on the schematic
 ------------------------
 
 From the 2-core run of ``.ci/run`` on commit 2aacfa8, which gave ``bootsw``
-its ref port (``make signoff``), on the schematic of the integrator with the
-other cells extracted, and 40 mismatch samples at tt for coeff_mismatch.
+its ref port (``make signoff``), on the schematic of every cell, and 40
+mismatch samples at tt for coeff_mismatch.
 
 .. list-table::
    :header-rows: 1

@@ -33,19 +33,24 @@ proc integrator_within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# max of a [[spec]] row of the locked limits
-proc integrator_spec_max {name} {
-    set handle [open [file join $::root signoff sc_integrator.limits.toml]]
+# min or max of a [[spec]] row of a configuration file under signoff/
+proc integrator_spec_bound {file name key} {
+    set handle [open [file join $::root signoff $file]]
     set text [read $handle]
     close $handle
     foreach row [lrange [split [regsub -all -line {^\s*\[\[spec\]\]\s*$} $text \x00] \x00] 1 end] {
         set row [lindex [split $row \[] 0]
         if {[regexp -line "^\\s*name\\s*=\\s*\"$name\"" $row]
-                && [regexp -line {^\s*max\s*=\s*(\S+)} $row -> max]} {
-            return $max
+                && [regexp -line "^\\s*$key\\s*=\\s*(\\S+)" $row -> bound]} {
+            return $bound
         }
     }
-    error "no max for spec $name"
+    error "no $key for spec $name in $file"
+}
+
+# max of a [[spec]] row of the locked limits
+proc integrator_spec_max {name} {
+    integrator_spec_bound sc_integrator.limits.toml $name max
 }
 
 # the .param values of a case file, in seconds and volts
@@ -97,27 +102,12 @@ test integrator-coeff-injection {10 mV injected each cycle moves out2 by 10 mV, 
         [integrator_within [dict get $figures step_mv] 10 0.01]
 } -result {1 1 1}
 
-# min or max of a [[spec]] row of the project's configuration
-proc integrator_project_bound {name key} {
-    set handle [open [file join $::root signoff sc_integrator.toml]]
-    set text [read $handle]
-    close $handle
-    foreach row [lrange [split [regsub -all -line {^\s*\[\[spec\]\]\s*$} $text \x00] \x00] 1 end] {
-        set row [lindex [split $row \[] 0]
-        if {[regexp -line "^\\s*name\\s*=\\s*\"$name\"" $row]
-                && [regexp -line "^\\s*$key\\s*=\\s*(\\S+)" $row -> bound]} {
-            return $bound
-        }
-    }
-    error "no $key for spec $name"
-}
-
 # the step row's bounds, met just inside and failed just past, at both signs
 foreach {case expected inside} {step_1p99 1.99 1 step_2p01 2.01 0 step_minus_1p99 -1.99 1 step_minus_2p01 -2.01 0} {
     test integrator-coeff-$case "a constant step of $expected mV reads so, and [expr {$inside ? {meets} : {fails}}] the step row" -body {
         lassign [integrator_run coeff $case [integrator_case coeff_$case]] figures
         set step [dict get $figures step_mv]
-        set within [expr {$step >= [integrator_project_bound step min] && $step <= [integrator_project_bound step max]}]
+        set within [expr {$step >= [integrator_spec_bound sc_integrator.toml step min] && $step <= [integrator_spec_bound sc_integrator.toml step max]}]
         list [integrator_within $step $expected 0.002] $within \
             [integrator_within [dict get $figures coeff_err_pct] 0 0.005]
     } -result [list 1 $inside 1]

@@ -3,7 +3,8 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/sc_integrator.toml
-LAYOUTS := cap_array bootsw clkgen ota_fc
+CELLS := cap_array bootsw clkgen ota_fc
+LAYOUTS := $(CELLS) sc_integrator
 CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 TABLE_KINDS := nfet_10 pfet_20 nfet_1.5 pfet_5
 TABLES := $(foreach corner,$(CORNERS),$(TABLE_KINDS:%=build/gmid/$(corner)/%.csv))
@@ -24,6 +25,9 @@ build/gds/%.gds: layout/%.tcl $(wildcard lib/*.tcl)
 	cd build/layout/$* && ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
 	test -s $@ || { cat build/layout/$*/magic.log; exit 1; }
+
+# the integrator reads the cells' GDS
+build/gds/sc_integrator.gds: $(CELLS:%=build/gds/%.gds)
 
 tables: $(TABLES)
 

@@ -154,16 +154,6 @@ set x1 [expr {[x_of [expr {$ncols - 1}]] + $ring_outer}]
 set y0 [expr {[y_of 0] - $ring_outer}]
 set y1 [expr {[y_of [expr {$nrows - 1}]] + $ring_outer}]
 set width [expr {$ring_outer - $ring_inner}]
-proc ring {layer x0 y0 x1 y1 inset width} {
-    set a [expr {$x0 + $inset}]
-    set b [expr {$y0 + $inset}]
-    set c [expr {$x1 - $inset}]
-    set d [expr {$y1 - $inset}]
-    rect $layer $a $b $c [expr {$b + $width}]
-    rect $layer $a [expr {$d - $width}] $c $d
-    rect $layer $a $b [expr {$a + $width}] $d
-    rect $layer [expr {$c - $width}] $b $c $d
-}
 ring psd $x0 $y0 $x1 $y1 0.0 $width
 ring psc $x0 $y0 $x1 $y1 0.9 0.17
 ring li $x0 $y0 $x1 $y1 0.0 $width

@@ -329,12 +329,6 @@ foreach net $nets_high {
 set width [expr {$right + 0.5}]
 
 # metal2 straps, metal3 drops and their vias
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
-    rect m3 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
-}
-
 # a via onto a track, which then reaches at least that far along x
 proc track_via {key x} {
     via3 $x [dict get $::tracks $key]

@@ -76,3 +76,35 @@ proc wire {layer width points} {
             [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
     }
 }
+
+# via2 centred on x y, with square metal2 and metal3 pads
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+    rect m3 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+}
+
+# via4 centred on x y, with a metal4 pad and a metal5 pad of its minimum width
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m4 [expr {$x - 0.74}] [expr {$y - 0.74}] [expr {$x + 0.74}] [expr {$y + 0.74}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# a rectangular ring of one layer, inset from the box x0 y0 x1 y1
+proc ring {layer x0 y0 x1 y1 inset width} {
+    set a [expr {$x0 + $inset}]
+    set b [expr {$y0 + $inset}]
+    set c [expr {$x1 - $inset}]
+    set d [expr {$y1 - $inset}]
+    rect $layer $a $b $c [expr {$b + $width}]
+    rect $layer $a [expr {$d - $width}] $c $d
+    rect $layer $a $b [expr {$a + $width}] $d
+    rect $layer [expr {$c - $width}] $b $c $d
+}
+
+# a net's name on metal, not a port
+proc tag {name layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    label $name c $layer
+}

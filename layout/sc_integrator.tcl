@@ -6,15 +6,34 @@ foreach cell {cap_array bootsw ota_fc clkgen} {
     gds read $root/build/gds/$cell.gds
 }
 
-# a cell's extent in um, read from the cell itself
+# a cell's extent, and the middle of a pin's box, in um from the cell's origin
 proc extent {cell} {
     load $cell
     select top cell
     return [lmap value [box values] {expr {$value * 0.005}}]
 }
+proc pin_at {cell name} {
+    load $cell
+    select top cell
+    findlabel $name
+    lassign [box values] x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) * 0.0025}] [expr {($y0 + $y1) * 0.0025}]]
+}
 lassign [extent bootsw] - - sw_width sw_height
-lassign [extent ota_fc] - ota_low - ota_high
+lassign [extent ota_fc] - - ota_width ota_height
 lassign [extent cap_array] - - array_east -
+foreach name {a b ref clk clk_b vss vdd} {
+    set sw_pin($name) [lindex [pin_at bootsw $name] 1]
+}
+foreach name {ibias inn inp out vss vdd} {
+    set ota_pin($name) [lindex [pin_at ota_fc $name] 1]
+}
+foreach name {cs_bot cs_top sum vout} {
+    set array_pin($name) [lindex [pin_at cap_array $name] 1]
+}
+foreach name {p1 p1_b p1d p1d_b clk rst_buf rst p2d_b p2d p2_b p2 vdd} {
+    set clk_pin($name) [pin_at clkgen $name]
+}
 
 load sc_integrator -force
 snap internal
@@ -30,14 +49,14 @@ proc place {name cell x y {width 0} {flip ""}} {
     identify $name
 }
 
-# bootsw pins, from its lower left corner, west edge first
-set pin_a 3.5
-set pin_b 2.0
-set pin_ref 4.56
-set pin_clk 6.58
-set pin_clk_b 6.18
-set rail_vss 0.3
-set rail_vdd [expr {$sw_height - 0.3}]
+# bootsw pins, from its lower left corner
+set pin_a $sw_pin(a)
+set pin_b $sw_pin(b)
+set pin_ref $sw_pin(ref)
+set pin_clk $sw_pin(clk)
+set pin_clk_b $sw_pin(clk_b)
+set rail_vss $sw_pin(vss)
+set rail_vdd $sw_pin(vdd)
 
 # floorplan: the array, then a column of three switches mirrored so that
 # their plate side faces the array, a channel of metal3 tracks, and the
@@ -51,14 +70,14 @@ set ring_w 0.6
 set xs2_x 156.0
 set xs2_y 29.6
 set ota_x 177.0
-set sum_y 31.6
-set ota_y [expr {$sum_y - 18.1}]
-set ring_x1 [expr {$ota_x + 115.33 + 2.1}]
-set ring_y1 75.0
+set sum_y $array_pin(sum)
+set ota_y [expr {$sum_y - $ota_pin(inn)}]
+set ring_x1 [expr {$ota_x + $ota_width + 2.1}]
+set ring_y1 [expr {$ota_y + $ota_height + 2.1}]
 set clk_x 150.0
-set clk_y 80.0
+set clk_y [expr {$ring_y1 + 5.0}]
 set south -14.5
-set north 90.3
+set north [expr {$clk_y + 10.3}]
 
 place xarray cap_array 0 0
 dict for {name y} $col_y {
@@ -104,7 +123,7 @@ proc clock_pair {edge y_clk y_clk_b x_clk x_clk_b} {
 }
 
 # cs_bot: the array's strip to the plate side of xs1d and xs2d
-rect m3 $array_east 9.8 [expr {[wx cs_bot] + 0.25}] 10.6
+rect m3 $array_east [expr {$array_pin(cs_bot) - 0.4}] [expr {[wx cs_bot] + 0.25}] [expr {$array_pin(cs_bot) + 0.4}]
 foreach name {xs1d xs2d} {
     stub [wx cs_bot] [at $name $pin_b] $col_x 0.4
 }
@@ -144,7 +163,7 @@ proc drop5 {x y} {
     via3 $x $y
     via2 $x $y
 }
-set cs_top_y 28.4
+set cs_top_y $array_pin(cs_top)
 set cs_top_west 122.2
 set cs_top_east 154.4
 rect m5 $array_east [expr {$cs_top_y - 0.8}] [expr {$cs_top_east + 0.8}] [expr {$cs_top_y + 0.8}]
@@ -177,7 +196,7 @@ foreach name {xs1d xs2d xs1} {
 rect m1 $col_east [expr {[at xs1 $rail_vss] - 0.3}] [expr {$ring_x0 + $ring_w}] [expr {[at xs1 $rail_vss] + 0.3}]
 rect m2 [expr {$vss_strap - 0.2}] [at xs1d $rail_vss] [expr {$vss_strap + 0.2}] [at xs1 $rail_vss]
 # the array's tap ring to the rail of xs1d
-rect m1 116.95 -10.45 $col_x -9.9
+rect m1 [expr {$array_east - 3.5}] -10.45 $col_x -9.9
 
 # guard ring round the summing node: p+ tap, li1 and metal1 on vss
 ring psd $ring_x0 $ring_y0 $ring_x1 $ring_y1 0.0 $ring_w
@@ -194,7 +213,7 @@ set y [expr {$xs2_y + $rail_vdd}]
 via2 [ex vdd] $y
 rect m2 [ex vdd] [expr {$y - 0.15}] [expr {$xs2_x + 0.3}] [expr {$y + 0.15}]
 via1 [expr {$xs2_x + 0.3}] $y h h
-set in_tracks {rst_buf 151.07 p2_b 152.6 p2 153.6}
+set in_tracks [list rst_buf [expr {$clk_x + [lindex $clk_pin(rst_buf) 0]}] p2_b 152.6 p2 153.6]
 lassign [clock_pair $xs2_x [expr {$xs2_y + $pin_clk}] [expr {$xs2_y + $pin_clk_b}] \
     [dict get $in_tracks p2] [dict get $in_tracks p2_b]] low_clk low_clk_b
 dict set track_end p2 $low_clk
@@ -235,13 +254,13 @@ dict set track_end rst_buf $loop_low
 
 # vout: the array's strip up to metal4, east above the switches to a metal3
 # track that takes the reset switch and the OTA's output
-set vout_y 50.0
-rect m3 $array_east 49.6 121.75 50.4
+set vout_y $array_pin(vout)
+rect m3 $array_east [expr {$vout_y - 0.4}] 121.75 [expr {$vout_y + 0.4}]
 via3 121.5 $vout_y
 rect m4 121.5 [expr {$vout_y - 0.25}] $vout_x [expr {$vout_y + 0.25}]
 via3 $vout_x $vout_y
 vtrack $vout_x [expr {$rst_y - 4.0}] $vout_y
-set out_y [expr {$ota_y + 22.1}]
+set out_y [expr {$ota_y + $ota_pin(out)}]
 via3 $vout_x $out_y
 rect m4 $vout_x [expr {$out_y - 0.25}] [expr {$ota_x + 0.5}] [expr {$out_y + 0.25}]
 dict set port_boxes vout [list m4 125.0 [expr {$vout_y - 0.25}] 126.0 [expr {$vout_y + 0.25}]]
@@ -249,26 +268,26 @@ dict set port_boxes vout [list m4 125.0 [expr {$vout_y - 0.25}] 126.0 [expr {$vo
 # OTA: ibias down to its port, the non-inverting input and the reference of
 # xs2 on vcm, vss to the ring, vdd west on metal4 to the vdd track
 set ibias_x [expr {$ota_x - 0.6}]
-set y [expr {$ota_y + 17.3}]
+set y [expr {$ota_y + $ota_pin(ibias)}]
 rect m4 $ibias_x [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
 via3 $ibias_x $y
 vtrack $ibias_x $south $y
 dict set port_boxes ibias [list m3 [expr {$ibias_x - 0.25}] $south [expr {$ibias_x + 0.25}] [expr {$south + 0.5}]]
-set y [expr {$ota_y + 18.9}]
+set y [expr {$ota_y + $ota_pin(inp)}]
 rect m4 $inp_x [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
 via3 $inp_x $y
 set ref_y [expr {$xs2_y + $pin_ref}]
 stub $inp_x $ref_y [expr {$xs2_x + $sw_width}] 0.13
 vtrack $inp_x $bus_vcm $ref_y
 set vss_x 172.0
-set y [expr {$ota_y + 26.1}]
+set y [expr {$ota_y + $ota_pin(vss)}]
 rect m4 $vss_x [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
 via3 $vss_x $y
 set ring_mid [expr {$ring_y0 + $ring_w / 2.0}]
 vtrack $vss_x $ring_mid $y
 via2 $vss_x $ring_mid
 via1 $vss_x $ring_mid h h
-set y [expr {$ota_y + 33.9}]
+set y [expr {$ota_y + $ota_pin(vdd)}]
 set jog_x 172.5
 set vdd_y 48.6
 rect m4 $jog_x [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
@@ -279,11 +298,15 @@ via3 [ex vdd] $vdd_y
 # clocks: p1 group from the clock row's south edge on metal2 levels to their
 # tracks; p2 group and rst_buf from its north edge on metal3 levels, the
 # higher level to the track further west, so that no two cross
-set south_levels {p1 79.0 p1_b 78.2 p1d 77.4 p1d_b 76.6}
-set north_levels {rst_buf 86.3 p2 87.1 p2_b 87.9 p2d 88.7 p2d_b 89.5}
-set clk_pins {p1 26.95 p1_b 28.33 p1d 29.71 p1d_b 31.09 clk 16.125
-    rst_buf 1.07 rst 2.035 p2d_b 6.63 p2d 8.01 p2_b 9.39 p2 10.77}
-proc clk_pin {net} { return [expr {$::clk_x + [dict get $::clk_pins $net]}] }
+set south_levels {}
+foreach {net below} {p1 1.0 p1_b 1.8 p1d 2.6 p1d_b 3.4} {
+    dict set south_levels $net [expr {$clk_y - $below}]
+}
+set north_levels {}
+foreach {net above} {rst_buf 6.3 p2 7.1 p2_b 7.9 p2d 8.7 p2d_b 9.5} {
+    dict set north_levels $net [expr {$clk_y + $above}]
+}
+proc clk_pin {net} { return [expr {$::clk_x + [lindex $::clk_pin($net) 0]}] }
 set clk_south [expr {$clk_y - 0.24}]
 set clk_north [expr {$clk_y + 5.68}]
 dict for {net level} $south_levels {
@@ -315,7 +338,7 @@ dict set port_boxes clk [list m3 [expr {$x - 0.25}] [expr {$north - 0.5}] [expr 
 
 # clock row supplies: vss down to the ring, vdd west to the vdd track
 rect m1 $clk_x $ring_y1 [expr {$clk_x + 0.5}] [expr {$clk_y + 0.24}]
-set y [expr {$clk_y + 2.72}]
+set y [expr {$clk_y + [lindex $clk_pin(vdd) 1]}]
 rect m1 [expr {[ex vdd] - 0.16}] [expr {$y - 0.24}] [expr {$clk_x + 0.5}] [expr {$y + 0.24}]
 via1 [ex vdd] $y h h
 via2 [ex vdd] $y

@@ -150,7 +150,7 @@ proc swing::main {argv} {
     # every run of the deck is a plot of its own, and levels, ends and stress
     # are taken over all of them; nothing is printed before all is measured
     set plots [rawfile::read_plots $rawpath]
-    set devices [stress::devices $netlist $deck $instances]
+    set devices [stress::devices $netlist $deck $instances $schematic]
     set levels {}
     set best {}
     foreach plot $plots {

@@ -62,22 +62,41 @@ set rail_vdd $sw_pin(vdd)
 # their plate side faces the array, a channel of metal3 tracks, and the
 # guard ring round xs2, the reset switch and the OTA
 set col_x 127.0
-set col_gap 1.5
 set col_y {xs1d -10.5 xs2d 9.05 xs1 28.6}
-set ring_x0 150.0
+
+# metal3 tracks west of the column, by centre
+set west_tracks {cs_bot 121.7 vin 123.3 vcm 124.3}
+
+# metal3 tracks east of the column at a pitch of 1 um, with a vss shield
+# ("-") between each two clocks, so that no clock kicks its neighbour past
+# a rail as it switches
+set east_order {vin vcm - p1d_b - p1d - p1_b - p1 - p2d_b - p2d - vdd}
+set east_tracks {}
+set shields {}
+set x 140.4
+foreach net $east_order {
+    if {$net eq "-"} {
+        lappend shields $x
+    } else {
+        dict set east_tracks $net $x
+    }
+    set x [expr {$x + 1.0}]
+}
+set vss_strap $x
+set ring_x0 [expr {$vss_strap + 0.6}]
 set ring_y0 11.6
 set ring_w 0.6
-set xs2_x 156.0
+set xs2_x [expr {$ring_x0 + 7.5}]
 set xs2_y 29.6
-set ota_x 177.0
+set ota_x [expr {$xs2_x + 21.0}]
 set sum_y $array_pin(sum)
 set ota_y [expr {$sum_y - $ota_pin(inn)}]
 set ring_x1 [expr {$ota_x + $ota_width + 2.1}]
 set ring_y1 [expr {$ota_y + $ota_height + 2.1}]
-set clk_x 150.0
-set clk_y [expr {$ring_y1 + 5.0}]
+set clk_x $ring_x0
+set clk_y [expr {$ring_y1 + 6.5}]
 set south -14.5
-set north [expr {$clk_y + 10.3}]
+set north [expr {$clk_y + 12.0}]
 
 place xarray cap_array 0 0
 dict for {name y} $col_y {
@@ -91,13 +110,6 @@ set col_east [expr {$col_x + $sw_width}]
 proc at {name pin} {
     return [expr {[dict get $::col_y $name] + $pin}]
 }
-
-# metal3 tracks west of the column, by centre
-set west_tracks {cs_bot 121.7 vin 123.3 vcm 124.3}
-# metal3 tracks east of the column, by centre
-set east_tracks {vin 140.4 vcm 141.4 p1d_b 142.4 p1d 143.4 p1_b 144.4 p1 145.4
-    p2d_b 146.4 p2d 147.4 vdd 148.4}
-set vss_strap 149.4
 
 proc wx {net} { return [dict get $::west_tracks $net] }
 proc ex {net} { return [dict get $::east_tracks $net] }
@@ -165,7 +177,7 @@ proc drop5 {x y} {
 }
 set cs_top_y $array_pin(cs_top)
 set cs_top_west 122.2
-set cs_top_east 154.4
+set cs_top_east [expr {$xs2_x - 1.6}]
 rect m5 $array_east [expr {$cs_top_y - 0.8}] [expr {$cs_top_east + 0.8}] [expr {$cs_top_y + 0.8}]
 drop5 $cs_top_west $cs_top_y
 rect m2 [expr {$cs_top_west - 0.24}] $cs_top_y [expr {$cs_top_west + 0.24}] [at xs1 $pin_b]
@@ -194,7 +206,7 @@ foreach name {xs1d xs2d xs1} {
     via1 $vss_strap $y h v
 }
 rect m1 $col_east [expr {[at xs1 $rail_vss] - 0.3}] [expr {$ring_x0 + $ring_w}] [expr {[at xs1 $rail_vss] + 0.3}]
-rect m2 [expr {$vss_strap - 0.2}] [at xs1d $rail_vss] [expr {$vss_strap + 0.2}] [at xs1 $rail_vss]
+rect m2 [expr {$vss_strap - 0.2}] -11.3 [expr {$vss_strap + 0.2}] [at xs1 $rail_vss]
 # the array's tap ring to the rail of xs1d
 rect m1 [expr {$array_east - 3.5}] -10.45 $col_x -9.9
 
@@ -213,7 +225,10 @@ set y [expr {$xs2_y + $rail_vdd}]
 via2 [ex vdd] $y
 rect m2 [ex vdd] [expr {$y - 0.15}] [expr {$xs2_x + 0.3}] [expr {$y + 0.15}]
 via1 [expr {$xs2_x + 0.3}] $y h h
-set in_tracks [list rst_buf [expr {$clk_x + [lindex $clk_pin(rst_buf) 0]}] p2_b 152.6 p2 153.6]
+# tracks inside the ring, rst_buf under its pin, with shields between
+set x [expr {$clk_x + [lindex $clk_pin(rst_buf) 0]}]
+set in_tracks [list rst_buf $x p2_b [expr {$x + 2.0}] p2 [expr {$x + 4.0}]]
+set in_shields [list [expr {$x + 1.0}] [expr {$x + 3.0}]]
 lassign [clock_pair $xs2_x [expr {$xs2_y + $pin_clk}] [expr {$xs2_y + $pin_clk_b}] \
     [dict get $in_tracks p2] [dict get $in_tracks p2_b]] low_clk low_clk_b
 dict set track_end p2 $low_clk
@@ -221,7 +236,7 @@ dict set track_end p2_b $low_clk_b
 
 # sum: the array's metal5 strip over xs2 to a stack beside the OTA, metal4 on
 # to the inverting input, metal2 back to the b side of xs2
-set sum_x 169.7
+set sum_x [expr {$xs2_x + 13.7}]
 rect m5 $array_east [expr {$sum_y - 0.8}] [expr {$sum_x + 0.8}] [expr {$sum_y + 0.8}]
 drop5 $sum_x $sum_y
 rect m4 $sum_x [expr {$sum_y - 0.25}] [expr {$ota_x + 0.5}] [expr {$sum_y + 0.25}]
@@ -234,7 +249,7 @@ set rst_y 23.0
 device xreset sky130_fd_pr__nfet_01v8 $rst_x $rst_y w 10 l 0.15 nf 2 guard 0
 via1 $rst_x [expr {$rst_y + 4.5}] v v
 rect m2 [expr {$rst_x - 0.15}] [expr {$rst_y + 4.5}] [expr {$rst_x + 0.15}] $sum_y
-set vout_x 171.0
+set vout_x [expr {$sum_x + 1.3}]
 set y [expr {$rst_y - 4.0}]
 foreach dx {-0.48 0.48} {
     via1 [expr {$rst_x + $dx}] $y v h
@@ -279,7 +294,7 @@ via3 $inp_x $y
 set ref_y [expr {$xs2_y + $pin_ref}]
 stub $inp_x $ref_y [expr {$xs2_x + $sw_width}] 0.13
 vtrack $inp_x $bus_vcm $ref_y
-set vss_x 172.0
+set vss_x [expr {$vout_x + 1.0}]
 set y [expr {$ota_y + $ota_pin(vss)}]
 rect m4 $vss_x [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
 via3 $vss_x $y
@@ -288,7 +303,7 @@ vtrack $vss_x $ring_mid $y
 via2 $vss_x $ring_mid
 via1 $vss_x $ring_mid h h
 set y [expr {$ota_y + $ota_pin(vdd)}]
-set jog_x 172.5
+set jog_x [expr {$vss_x + 0.5}]
 set vdd_y 48.6
 rect m4 $jog_x [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
 rect m4 [expr {$jog_x - 0.25}] [expr {$y - 0.25}] [expr {$jog_x + 0.25}] [expr {$vdd_y + 0.25}]
@@ -299,11 +314,11 @@ via3 [ex vdd] $vdd_y
 # tracks; p2 group and rst_buf from its north edge on metal3 levels, the
 # higher level to the track further west, so that no two cross
 set south_levels {}
-foreach {net below} {p1 1.0 p1_b 1.8 p1d 2.6 p1d_b 3.4} {
+foreach {net below} {p1 1.0 p1_b 2.6 p1d 4.2 p1d_b 5.8} {
     dict set south_levels $net [expr {$clk_y - $below}]
 }
 set north_levels {}
-foreach {net above} {rst_buf 6.3 p2 7.1 p2_b 7.9 p2d 8.7 p2d_b 9.5} {
+foreach {net above} {rst_buf 6.3 p2 7.5 p2_b 8.7 p2d 9.9 p2d_b 11.1} {
     dict set north_levels $net [expr {$clk_y + $above}]
 }
 proc clk_pin {net} { return [expr {$::clk_x + [lindex $::clk_pin($net) 0]}] }
@@ -335,6 +350,34 @@ set x [clk_pin clk]
 via2 $x [expr {$clk_y - 0.1}]
 vtrack $x [expr {$clk_y - 0.1}] [expr {$north - 0.24}]
 dict set port_boxes clk [list m3 [expr {$x - 0.25}] [expr {$north - 0.5}] [expr {$x + 0.25}] $north]
+
+# shields: east of the column from a vss line under it, the one between
+# p2d_b and p2d up to the level of p2d, the rest to the clock row; inside
+# the ring from the rail of xs2 up to the level of p2; metal2 shields
+# between the south levels, each from the clock row's vss strap to just
+# past the pin of the clock above it
+set y -11.3
+rect m2 [lindex $shields 0] [expr {$y - 0.15}] $vss_strap [expr {$y + 0.15}]
+foreach x $shields {
+    via2 $x $y
+    if {$x > [ex p2d_b] && $x < [ex p2d]} {
+        set top [dict get $north_levels p2d]
+    } else {
+        set top [expr {$clk_y - 0.5}]
+    }
+    vtrack $x $y $top
+}
+set y [expr {$xs2_y + $rail_vss}]
+foreach x $in_shields {
+    via1 $x $y h h
+    via2 $x $y
+    vtrack $x $y [dict get $north_levels p2]
+}
+foreach {above level} {p1 1.8 p1_b 3.4 p1d 5.0} {
+    set y [expr {$clk_y - $level}]
+    rect m2 $clk_x [expr {$y - 0.15}] [expr {[clk_pin $above] + 0.5}] [expr {$y + 0.15}]
+    via1 [expr {$clk_x + 0.25}] $y v h
+}
 
 # clock row supplies: vss down to the ring, vdd west to the vdd track
 rect m1 $clk_x $ring_y1 [expr {$clk_x + 0.5}] [expr {$clk_y + 0.24}]

@@ -132,8 +132,64 @@ proc stress::Flatten {cells cell map prefix} {
     return $found
 }
 
-# devices under each instance path (x1 or x1.x2), top-level nodes by the deck
-proc stress::devices {netlist deck paths} {
+# a flat extraction keeps no instance names and names the net n of x1 as
+# x1_n, so the schematic says what x1 was: a kit fet is each finger with
+# its gate, body and sides; a subcircuit is each device on a net of its own,
+# at least one for each device of the schematic's
+proc stress::FlatDevices {cells model map prefix part schematic path} {
+    set drawn {}
+    foreach file $schematic {
+        set drawn [dict merge $drawn [read_netlist $file]]
+    }
+    if {![dict exists $drawn $model]} {
+        error "$path: no subcircuit $model in $schematic"
+    }
+    set match {}
+    foreach instance [dict get $drawn $model instances] {
+        if {[lindex $instance 0] eq $part} {
+            set match $instance
+        }
+    }
+    if {$match eq ""} {
+        error "$path: no instance $part in $model, flat or in $schematic"
+    }
+    lassign $match - nodes kind_model
+    set found {}
+    if {[regexp {^sky130_fd_pr__([np])fet_} $kind_model -> kind]} {
+        lassign $nodes d g s b
+        foreach instance [dict get $cells $model instances] {
+            lassign $instance name flat flat_model
+            if {![regexp {^sky130_fd_pr__([np])fet_} $flat_model -> flat_kind]} continue
+            lassign $flat fd fg fs fb
+            if {$flat_kind eq $kind && $fg eq $g && $fb eq $b && [lsort [list $fd $fs]] eq [lsort [list $d $s]]} {
+                lappend found [list $prefix.$part.$name $kind {*}[lmap node $flat {Node $node $map $prefix}]]
+            }
+        }
+    } else {
+        if {![dict exists $drawn $kind_model]} {
+            error "$path: no subcircuit $kind_model in $schematic"
+        }
+        set ports [dict get $drawn $kind_model ports]
+        set least [llength [Flatten $drawn $kind_model [dict create {*}[concat {*}[lmap port $ports {list $port $port}]]] $part]]
+        foreach instance [dict get $cells $model instances] {
+            lassign $instance name flat flat_model
+            if {![regexp {^sky130_fd_pr__([np])fet_} $flat_model -> kind]} continue
+            if {[lsearch -glob $flat ${part}_*] < 0} continue
+            lappend found [list $prefix.$part.$name $kind {*}[lmap node $flat {Node $node $map $prefix}]]
+        }
+        if {[llength $found] < $least} {
+            error "$path: [llength $found] devices on nets of $part in the flat $model, fewer than the $least of $kind_model"
+        }
+    }
+    if {![llength $found]} {
+        error "$path: no device of $part in the flat $model"
+    }
+    return $found
+}
+
+# devices under each instance path (x1 or x1.x2), top-level nodes by the deck;
+# the schematic's files, when given, read a flat extraction
+proc stress::devices {netlist deck paths {schematic ""}} {
     set cells [read_netlist $netlist]
     set found {}
     foreach path $paths {
@@ -143,6 +199,7 @@ proc stress::devices {netlist deck paths} {
         # gnd is ngspice's other name for node 0, which the raw file does not hold
         set nodes [lmap node $nodes {expr {$node eq "gnd" ? 0 : $node}}]
         set prefix [lindex $parts 0]
+        set flat {}
         foreach part [lrange $parts 1 end] {
             set map [PortMap $cells $model $nodes $path]
             set match {}
@@ -150,6 +207,10 @@ proc stress::devices {netlist deck paths} {
                 if {[lindex $instance 0] eq $part} {
                     set match $instance
                 }
+            }
+            if {$match eq "" && $schematic ne "" && $part eq [lindex $parts end]} {
+                set flat [FlatDevices $cells $model $map $prefix $part $schematic $path]
+                break
             }
             if {$match eq ""} {
                 error "$path: no instance $part in $model"
@@ -161,6 +222,10 @@ proc stress::devices {netlist deck paths} {
             set nodes $inner
             set model [lindex $match 2]
             set prefix $prefix.$part
+        }
+        if {[llength $flat]} {
+            lappend found {*}$flat
+            continue
         }
         # a path may end on a kit fet itself, such as a plain reset switch
         if {[regexp {^sky130_fd_pr__([np])fet_} $model -> kind]} {
@@ -249,22 +314,28 @@ proc stress::measure {raw devices {substrate ""}} {
 # ?-substrate NODE? RAW NETLIST DECK INSTANCE ..., as a dict
 proc stress::arguments {argv script} {
     set substrate ""
-    if {[lindex $argv 0] eq "-substrate"} {
-        set substrate [string tolower [lindex $argv 1]]
+    set schematic ""
+    while {[lindex $argv 0] in {-substrate -schematic} && [llength $argv] > 1} {
+        set value [lindex $argv 1]
+        if {[lindex $argv 0] eq "-substrate"} {
+            set substrate [string tolower $value]
+        } else {
+            lappend schematic $value
+        }
         set argv [lrange $argv 2 end]
     }
     if {[llength $argv] < 4} {
-        error "usage: $script ?-substrate NODE? RAW NETLIST DECK INSTANCE ..."
+        error "usage: $script ?-substrate NODE? ?-schematic FILE ...? RAW NETLIST DECK INSTANCE ..."
     }
     lassign $argv raw netlist deck
-    return [dict create substrate $substrate raw $raw netlist $netlist deck $deck \
-        instances [lrange $argv 3 end]]
+    return [dict create substrate $substrate schematic $schematic raw $raw netlist $netlist \
+        deck $deck instances [lrange $argv 3 end]]
 }
 
 proc stress::main {argv} {
     set parsed [arguments $argv stress.tcl]
     dict with parsed {}
-    set devices [devices $netlist $deck $instances]
+    set devices [devices $netlist $deck $instances $schematic]
     report [measure [rawfile::read_real $raw] $devices $substrate] [llength $devices]
 }
 

@@ -151,7 +151,7 @@ proc stress::FlatDevices {cells model map prefix part schematic path} {
         }
     }
     if {$match eq ""} {
-        error "$path: no instance $part in $model, flat or in $schematic"
+        error "$path: no instance $part in $model, flat or in the schematic"
     }
     lassign $match - nodes kind_model
     set found {}

@@ -424,3 +424,42 @@ vs s 0 0.5
     }
     set found
 } -result {0 {{xdut.xdev n d g s 0}} 1.4000 0.5000 0 {{xdut.xdev n d g s 0}} 1.4000 0.5000}
+
+# a flat extraction read through the schematic's two files
+set flat_cells [file join $::root tests cases stress_flat.spice]
+set flat_deck [file join $::root tests cases stress_flat_deck.sp]
+set flat_schematic [list [file join $::root tests cases stress_flat_schematic.spice] \
+    [file join $::root tests cases stress_flat_switch.spice]]
+
+test stress-flat-subckt {a subcircuit's devices are those on its own nets, xa and not xab} -body {
+    stress::devices $flat_cells $flat_deck xdut.xa $flat_schematic
+} -result {{xdut.xa.x0 n na xdut.xa_g nb 0} {xdut.xa.x1 n xdut.xa_g nvdd xdut.xa_top 0}}
+
+test stress-flat-kit-fet {a kit fet is each finger with its gate, body and two sides, in either order} -body {
+    stress::devices $flat_cells $flat_deck xdut.xr $flat_schematic
+} -result {{xdut.xr.x3 n na ng nb 0} {xdut.xr.x4 n nb ng na 0}}
+
+test stress-flat-fewer {fewer devices on a subcircuit's nets than its schematic holds fails} -body {
+    list [catch {stress::devices $flat_cells $flat_deck xdut.xb $flat_schematic} message] $message
+} -result {1 {xdut.xb: 1 devices on nets of xb in the flat top, fewer than the 2 of sw}}
+
+test stress-flat-no-finger {a kit fet of the schematic with no finger in the extraction fails} -body {
+    list [catch {stress::devices $flat_cells $flat_deck xdut.xq $flat_schematic} message] $message
+} -result {1 {xdut.xq: no device of xq in the flat top}}
+
+test stress-flat-not-drawn {an instance in neither the extraction nor the schematic fails} -body {
+    list [catch {stress::devices $flat_cells $flat_deck xdut.x9 $flat_schematic} message] $message
+} -result {1 {xdut.x9: no instance x9 in top, flat or in the schematic}}
+
+test stress-flat-no-schematic {a flat extraction without the schematic fails} -body {
+    list [catch {stress::devices $flat_cells $flat_deck xdut.xa} message] $message
+} -result {1 {xdut.xa: no instance xa in top}}
+
+test stress-flat-missing-file {a schematic file that is not there fails} -body {
+    catch {stress::devices $flat_cells $flat_deck xdut.xa [list [file join $::root tests cases nofile.spice]]} message
+    string match {*no readable netlist*} $message
+} -result 1
+
+test stress-arguments-schematic {-schematic may be given twice, before or after -substrate} -body {
+    dict get [stress::arguments {-schematic a.spice -substrate VSS -schematic b.spice r.raw n.spice d.sp xdut.x1} t] schematic
+} -result {a.spice b.spice}

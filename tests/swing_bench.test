@@ -165,7 +165,7 @@ test swing-stress-reset {the stress post covers the reset switch, gate to vout a
 test swing-no-switches {a stand-in without the switches prints no swing_vpp and an error} -body {
     lassign [swing_run no-switches [swing_case no_switches]] figures output
     list [dict exists $figures swing_vpp] [dict exists $figures stress_max_v] \
-        [regexp {swing: xdut\.xs1: no instance xs1} $output]
+        [regexp {swing: xdut\.xs1: 0 devices on nets of xs1 in the flat sc_integrator, fewer than the [0-9]+ of bootsw} $output]
 } -result {0 0 1}
 
 test swing-seven-ports {a stand-in without ibias prints no swing_vpp and an error} -body {

@@ -98,35 +98,36 @@ proc swing_levels {figures} {
     return $levels
 }
 
-# the edges by hand, against the ends and the width that the bench reads
+# the edges by hand, against the ends and the width that the bench reads; an
+# edge beyond the walk reads as the walk's outermost level, 0.45 V or 1.35 V
 proc swing_edges {name} {
     set hand [swing_params edges_$name]
     lassign [swing_run edges-$name [swing_case edges_$name]] figures
-    set low [dict get $hand low_edge]
-    set high [dict get $hand high_edge]
+    set low [expr {max([dict get $hand low_edge], 0.45)}]
+    set high [expr {min([dict get $hand high_edge], 1.35)}]
     list [swing_within [dict get $figures swing_low_v] $low 0.025] \
         [swing_within [dict get $figures swing_high_v] $high 0.025] \
         [swing_within [dict get $figures swing_vpp] [expr {$high - $low}] 0.025]
 }
 
-test swing-levels-walk {10 levels at the planned centres, 25 mV apart from 0.5 V down and from 1.3 V up} -body {
+test swing-levels-walk {6 levels at the planned centres, 25 mV apart from 0.5 V down and from 1.3 V up} -body {
     lassign [swing_run flat [swing_case flat]] figures
     set near {}
-    foreach level [swing_levels $figures] planned {0.4 0.425 0.45 0.475 0.5 1.3 1.325 1.35 1.375 1.4} {
+    foreach level [swing_levels $figures] planned {0.45 0.475 0.5 1.3 1.325 1.35} {
         lappend near [swing_within [lindex $level 0] $planned 0.002]
     }
     set near
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test swing-edges-even {edges at 0.445 V and 1.355 V are read within 25 mV} -body {
     swing_edges 445_1355
 } -result {1 1 1}
 
-test swing-edges-low-near {edges at 0.475 V and 1.385 V, the low one nearer vcm, are read within 25 mV} -body {
+test swing-edges-low-near {edges at 0.475 V and 1.385 V: the low one within 25 mV, the high one beyond the walk as 1.35 V} -body {
     swing_edges 475_1385
 } -result {1 1 1}
 
-test swing-edges-high-near {edges at 0.418 V and 1.316 V, the high one nearer vcm, are read within 25 mV} -body {
+test swing-edges-high-near {edges at 0.418 V and 1.316 V: the high one within 25 mV, the low one beyond the walk as 0.45 V} -body {
     swing_edges 418_1316
 } -result {1 1 1}
 
@@ -153,13 +154,14 @@ test swing-injection {10 mV more injected each cycle moves the levels and none o
         set same [expr {$same && [swing_within [lindex $one 1] [lindex $other 1] 0.001]}]
     }
     list [llength [swing_levels $injected]] $moved $same
-} -result {10 1 1}
+} -result {6 1 1}
 
-# the stand-in's reset gate sits at 0 V, so its gate to vout is the largest pair
+# the stand-in's reset gate sits at 0 V, so its gate to vout is the largest
+# pair, near 1.4 V at the top of the walk
 test swing-stress-reset {the stress post covers the reset switch, gate to vout at the top of the walk} -body {
     lassign [swing_run flat [swing_case flat]] figures output
     list [regexp {stress worst: xdut\.xreset gs} $output] \
-        [expr {[dict get $figures stress_max_v] > 1.4}] [dict exists $figures junction_fwd_v]
+        [expr {abs([dict get $figures stress_max_v] - 1.4) < 0.01}] [dict exists $figures junction_fwd_v]
 } -result {1 1 1}
 
 test swing-no-switches {a stand-in without the switches prints no swing_vpp and an error} -body {

@@ -26,7 +26,9 @@ build/gds/%.gds: layout/%.tcl $(wildcard lib/*.tcl)
 		$(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
 	test -s $@ || { cat build/layout/$*/magic.log; exit 1; }
 
-# the integrator reads the cells' GDS
+# the OTA's script reads every size from the committed netlist, and the
+# integrator reads the cells' GDS
+build/gds/ota_fc.gds: design/ota_fc.spice
 build/gds/sc_integrator.gds: $(CELLS:%=build/gds/%.gds)
 
 tables: $(TABLES)

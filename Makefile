@@ -68,7 +68,7 @@ signoff: layout build/ota/ota_fc.spice
 
 # datasheet pictures, committed with this generator
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-PICTURES := cap_array bootsw clkgen ota_fc
+PICTURES := cap_array bootsw clkgen ota_fc sc_integrator
 pictures: layout
 	for cell in $(PICTURES); do \
 		$(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \

@@ -18,14 +18,14 @@ vrst rst 0 0
 .param side=-1
 .ic v(vout)={0.9 + 0.35*side} v(xdut.sum)=0.9
 
-* two cycles at vcm while the switches' boosters rise from the operating
-* point, then three levels, each a full-scale cycle outward and a smaller one
+* three cycles at vcm while the switches' boosters rise from the operating
+* point and the start settles, then three levels, each a full-scale cycle outward and a smaller one
 * back, which leaves vout 25 mV further out; each input is set 5 ns into its
 * cycle, while the bottom plate sits on vcm
 .param outward={0.9 + 0.4*side} inward={0.9 - 0.3*side}
-vvin vin 0 pwl(0 0.9 205n 0.9
-+ 206n {outward} 305n {outward} 306n {inward} 405n {inward} 406n {outward} 505n {outward} 506n {inward}
-+ 605n {inward} 606n {outward} 705n {outward} 706n {inward})
+vvin vin 0 pwl(0 0.9 305n 0.9
++ 306n {outward} 405n {outward} 406n {inward} 505n {inward} 506n {outward} 605n {outward} 606n {inward}
++ 705n {inward} 706n {outward} 805n {outward} 806n {inward})
 
 * the levels' nodes and the switches' nodes only
 .save v(vin) v(vcm) v(vout) v(rst) v(vdd) v(vss) v(xdut.cs_top) v(xdut.cs_bot) v(xdut.sum) v(xdut.p1) v(xdut.p1_b) v(xdut.p1d) v(xdut.p1d_b) v(xdut.p2) v(xdut.p2_b) v(xdut.p2d) v(xdut.p2d_b) v(xdut.rst_buf)
@@ -35,14 +35,14 @@ vvin vin 0 pwl(0 0.9 205n 0.9
 .save v(xdut.xs2d.g) v(xdut.xs2d.top) v(xdut.xs2d.bot) v(xdut.xs2d.pg) v(xdut.xs2d.up) v(xdut.xs2d.mid) v(xdut.xs2d.pump) v(xdut.xs2d.pump_b) v(xdut.xs2d.kick) v(xdut.xs2d.kick_b)
 
 .control
-* 8 cycles a run, the last read at 824 ns; steps of up to 1 ns between
+* 9 cycles a run, the last read at 924 ns; steps of up to 1 ns between
 * edges, as in coeff; both runs go into one raw file, one plot each
 set appendwrite
-tran 1n 825n
+tran 1n 925n
 write swing.raw
 alterparam side=1
 reset
-tran 1n 825n
+tran 1n 925n
 write swing.raw
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -20,7 +20,8 @@ reset switch across Cf is a plain nfet_01v8 (20 µm, L = 0.15 µm, two fingers)
 whose gate is driven to vdd by rst_buf, so it holds from power-up for as long
 as rst is high. ``clkgen`` makes the phases and rst_buf from clk and rst.
 
-The schematic is ``design/sc_integrator.spice``. The layout is not drawn yet.
+The schematic is ``design/sc_integrator.spice`` and the layout
+``layout/sc_integrator.tcl``, which places the cells from their own GDS.
 
 Ports
 -----
@@ -56,6 +57,58 @@ Ports
    * - vss
      - supply
      - ground and substrate
+
+Layout
+------
+
+.. image:: sc_integrator.png
+
+Drawn by ``make pictures`` (``layout/picture.py``) from
+``build/gds/sc_integrator.gds``. The block is 314 µm by 108 µm (33,947 µm², stretch row area).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - place
+   * - cap_array
+     - west, its pins on its east edge: cs_bot and vout on metal3, cs_top
+       and sum on metal5
+   * - xs1d, xs2d, xs1
+     - a column east of the array, mirrored so that their plate side (b and
+       ref) faces it
+   * - channel
+     - metal3 tracks east of the column: vin, vcm, the six clocks of the
+       column and vdd, with a vss shield between each two clocks
+   * - guard ring
+     - p+ tap, li1 and metal1 on vss, 0.6 µm wide, round xs2, the reset
+       switch and the whole of ota_fc; the column's and the clock row's vss
+       join it from outside on metal1, and every wire that crosses it is on
+       metal2 or above
+   * - xs2, xreset
+     - inside the ring west of the OTA; sum runs on metal5 from the array
+       over xs2 to a via stack beside the OTA's inverting input, and from
+       there on metal2 to xs2 and the reset switch's middle strip
+   * - ota_fc
+     - inside the ring, its pins on its west edge, inn level with sum
+   * - clkgen
+     - north of the ring, on the far side of the OTA from the summing
+       node's wiring; p1, p1_b, p1d and p1d_b leave its south edge on metal2
+       levels with vss shields between them, and p2, p2_b, p2d, p2d_b and
+       rst_buf its north edge on metal3 levels
+
+The ports are vin, vcm, ibias and vdd on metal3 at the south edge, clk
+(metal3) and rst (metal2) at the north edge, vout on the metal4 run from the
+array and vss on the ring. p1, p1d, p2, p2d, rst_buf, sum, cs_top and cs_bot
+are labelled on metal in the top cell, so that a bench under a layout fault
+can probe them.
+
+The clock tracks ran side by side at first, 0.5 µm apart. The reset bench
+on that extraction read 2.03 V at tt on the gate-drain of a kick driver of
+xs1d, whose gate p1d_b was pulled 0.23 V below ground by p1d falling next to
+it (11.2 fF between the two tracks against about 13 fF of the rest of
+p1d_b). With a vss shield between each two clocks, the same bench reads
+1.887 V (``signoff sim`` of reset at tt).
 
 Switches and phases
 -------------------
@@ -149,16 +202,24 @@ junction_fwd_v over the whole run, as the stress bench of ``bootsw`` does.
 both in one ngspice deck (``alterparam`` and ``reset`` between them), so a
 mismatch sample keeps its devices in both. Each run starts from an initial
 condition with Cf charged so that vout sits 350 mV below vcm (the first run)
-or above it (the second), the summing node at vcm and phase 1 on. Two cycles
-at vcm let the switches' boosters rise from the operating point, then five
-levels follow. A level is a full-scale cycle outward followed by a smaller one
+or above it (the second), the summing node at vcm and phase 1 on. Three
+cycles at vcm let the switches' boosters rise from the operating point and
+the start settle, then three levels follow. A level is a full-scale cycle outward followed by a smaller one
 back, −0.4 V and then +0.3 V at the low end, which leaves vout 25 mV further
 out. Its coefficient is the step difference over the input difference, so a
 constant step cancels, and it is named by the centre of the span of the three
-readings. The levels lie 25 mV apart from 0.50 V down to 0.39 V and from
-1.30 V up to 1.39 V, 24 cycles in all. With one warm-up cycle the first level
-of each run read 0.29% and 0.45% at tt, a start-up error, and 0.07% and 0.09%
-with two. The post script ``benches/swing.tcl`` reads both runs from the raw
+readings. The levels lie 25 mV apart from 0.50 V down to 0.45 V and from
+1.30 V up to 1.35 V, 18 cycles in all. The walk had five levels of each end,
+to 0.40 V and 1.40 V, in 24 cycles, until the extracted block took 151 s to
+199 s of CPU a run; the two outer levels of each end only widened a swing
+that was already over the row's 0.8 V. On the schematic, one warm-up cycle
+left a start-up error in the first level of each run (0.29% and 0.45% at tt)
+and two cycles did not (0.07% and 0.09%). On the extraction, with two
+warm-up cycles, the first level of the low run read 0.39% at tt and 0.56% at
+ff_cold against 0.19% to 0.21% for the others, because the reading at 224 ns
+still moved; a trial with a full-scale pair as warm-up read the same at its
+first counted level. With three cycles at vcm the first level reads 0.19% at
+ff_cold (``signoff sim`` of swing at ff_cold). The post script ``benches/swing.tcl`` reads both runs from the raw
 file and prints each level's centre and error against 0.25 (level_NN_v,
 level_NN_err_pct, lowest level first). It then prints swing_vpp, the width of
 the widest interval around vcm in which every level is within the 0.5% of

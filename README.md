@@ -17,9 +17,11 @@ row step holds the constant step of vout a cycle within 2 mV. The
 folded-cascode OTA (`ota_fc`) is sized by the tool and drawn from its netlist,
 and its extracted gain meets the specification and lies within 3 dB of the
 sizer's prediction (row gain_predict) at every corner. The integrator
-(`sc_integrator`) is assembled at the schematic with its coeff, settle, swing
-and reset benches and the faults one_plate_bottom, cf_halved and
-tail_quarter, and its layout is still to be drawn. The sizing tool's `coeff`,
+(`sc_integrator`) is drawn whole, with a guard ring of p+ tap, li1 and
+metal1 on vss round the summing node's switch, the reset switch and the OTA,
+and its coeff, settle, swing and reset benches run on its extraction, with
+the faults one_plate_bottom, cf_halved, tail_quarter and cs_plate_open
+caught on the extracted block. The sizing tool's `coeff`,
 `sweep` and `ota` commands are written and tested. Every other cell, bench,
 command and fault is still open and stands in `signoff/pending`, which CI
 prints.

@@ -10,9 +10,10 @@ TABLE_KINDS := nfet_10 pfet_20 nfet_1.5 pfet_5
 TABLES := $(foreach corner,$(CORNERS),$(TABLE_KINDS:%=build/gmid/$(corner)/%.csv))
 TABLE_INPUTS := gmid/tables.tcl lib/rawfile.tcl signoff/sc_integrator.limits.toml
 TABLE_LENGTHS := 0.15 0.25 0.5 1 2
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 SWEEP = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl
 
-.PHONY: all layout tables ota pictures test drc lvs pex signoff crossings clean
+.PHONY: all layout tables ota pictures test drc lvs pex guard-ring signoff crossings clean
 
 all: layout
 
@@ -63,11 +64,14 @@ test:
 drc lvs pex: layout
 	signoff run $(CONFIG) --only $@
 
+# the guard ring round the summing node, by KLayout's Python
+guard-ring: build/gds/sc_integrator.gds
+	$(PYTHON) checks/guard_ring.py build/gds/sc_integrator.gds
+
 signoff: layout build/ota/ota_fc.spice
 	signoff run $(CONFIG)
 
 # datasheet pictures, committed with this generator
-PYTHON ?= $(or $(PYTHON_EXE),python3)
 PICTURES := cap_array bootsw clkgen ota_fc sc_integrator
 pictures: layout
 	for cell in $(PICTURES); do \

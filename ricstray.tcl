@@ -3,6 +3,7 @@ source [file join $ricstray_root lib units.tcl]
 source [file join $ricstray_root lib closed_form.tcl]
 source [file join $ricstray_root lib charge_model.tcl]
 source [file join $ricstray_root lib ota_sizer.tcl]
+source [file join $ricstray_root lib strays.tcl]
 
 namespace eval ricstray {
     # required options, then optional ones with their defaults
@@ -13,7 +14,8 @@ namespace eval ricstray {
     }
     variable usage "usage: tclsh ricstray.tcl coeff -cs C -cf C -cp C \[-cx C -gain A -plates one|two\]
        tclsh ricstray.tcl sweep -cs C -cf C -cp C -vin V -cycles N \[-cx C -gain A -plates one|two\]
-       tclsh ricstray.tcl ota -fclk F -settle E -cload from_coeff|C \[-out FOLDER\]"
+       tclsh ricstray.tcl ota -fclk F -settle E -cload from_coeff|C \[-out FOLDER\]
+       tclsh ricstray.tcl strays NETLIST \[NET ...\]"
 }
 
 proc ricstray::Value {name text} {
@@ -232,10 +234,16 @@ proc ricstray::main {arguments} {
         if {$command eq ""} {
             error "no command given\n$usage"
         }
-        if {![dict exists $commands $command]} {
-            error "unknown command '$command', known: [join [dict keys $commands] {, }]\n$usage"
+        if {$command eq "strays"} {
+            if {![llength $arguments]} {
+                error "strays takes one extracted netlist and the nets to read, cs_bot cs_top sum if none are named\n$usage"
+            }
+            set text [strays::report [lindex $arguments 0] [lrange $arguments 1 end]]
+        } elseif {![dict exists $commands $command]} {
+            error "unknown command '$command', known: [join [list {*}[dict keys $commands] strays] {, }]\n$usage"
+        } else {
+            set text [$command [Options $command $arguments]]
         }
-        set text [$command [Options $command $arguments]]
     } message]} {
         puts stderr "ricstray: $message"
         return 1

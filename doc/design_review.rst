@@ -106,8 +106,11 @@ as the last column states.
        would have ended in a void run, which is no catch.
      - p1, p1d, p2, p2d, sum, cs_top and cs_bot are labelled on metal in the
        top cell of ``sc_integrator``.
-     - Comes with the ``sc_integrator`` layout and its spec faults, where the
-       report.json of each fault must show the row failing on a figure.
+     - The faults run of the 2-core run of 4da22da, on the extracted block:
+       one_plate_bottom fails coeff_mag_err with 4.19% to 5.09% and
+       coeff_err with 204.2% to 205.1%, cf_halved fails coeff_err with
+       99.37% to 99.55% and tail_quarter fails settle with 79.7 ns to
+       128.4 ns, each at all seven corners, and cs_plate_open fails lvs.
    * - DR-7
      - medium
      - The one_plate_bottom fault inverts the coefficient, so coeff_err reads
@@ -116,11 +119,13 @@ as the last column states.
      - coeff also prints coeff_mag_err_pct, a project row at 0.5% that
        one_plate_bottom targets. spec:coeff_err stays as a second entry.
      - The coeff bench prints coeff_mag_err_pct, and one_plate_bottom is a
-       fault on it and on coeff_err. On the schematic the fault reads 0.245%
-       at tt, a stray of 0.33% of Cs against 0.43% by hand, under the 0.5%
-       row, so it is caught on coeff_err only. The catch on coeff_mag_err,
-       against Cp/Cs from ``strays`` on the faulted extraction, comes with the
-       integrator layout and stands on the open list.
+       fault on it and on coeff_err, in the schematic and the layout. On the
+       extracted block it reads 4.63% at tt against 3.8% by hand from the
+       faulted extraction's capacitances (the integrator's datasheet, section
+       Checks against a second calculation), and 4.19% to 5.09% over the
+       corners. ``strays`` on the faulted extraction gives cs_bot 74.61 fF
+       to vss, vdd and vcm, of which 48.0 fF are the capacitor's own plates
+       and the rest, with the junctions by hand, makes up the 3.8%.
    * - DR-8
      - medium
      - ngspice reports i(vdd) = −1 mA for a 1.8 kΩ load on 1.8 V, so an

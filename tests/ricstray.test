@@ -124,7 +124,7 @@ foreach {label arguments} {
     ota-settle-one {ota -fclk 10meg -settle 1 -cload from_coeff -out build/tests/ota/refused}
     ota-garbled-load {ota -fclk 10meg -settle 1e-3 -cload 2pp -out build/tests/ota/refused}
     bod-not-written {bod -vref 0.9 -trip 1.62}
-    strays-not-written {strays design/cap_array.spice}
+    strays-schematic-only {strays design/cap_array.spice}
     predict-not-written {predict -netlist x.spice -gain 1000 -corner tt}
     coeff-unknown-option {coeff -cs 1p -cf 4p -cp 0.1p -foo 1}
     coeff-sweep-option {coeff -cs 1p -cf 4p -cp 0.1p -cycles 4}

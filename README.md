@@ -38,7 +38,9 @@ into `build/ota/` from the gm/ID tables, which it builds first into
 `signoff run signoff/sc_integrator.toml`, whose rebuilt check holds the
 committed OTA files equal to the new ones. `make drc`, `make lvs` and
 `make pex` build the layouts in the same way and run one check of that
-configuration with `--only`. `make crossings` runs the shortest bench of each
+configuration with `--only`. `make guard-ring` runs the project's own
+layout check of the guard ring round the summing node on
+`build/gds/sc_integrator.gds`, with KLayout's Python module. `make crossings` runs the shortest bench of each
 block at the crossing corners of `signoff/crossings.toml`, outside CI, and
 `make pictures` writes the datasheets' pictures of the layouts into `doc/`.
 `signoff/study.toml` holds two benches of the datasheets that CI does not run,
@@ -125,12 +127,31 @@ corners in ngspice and writes `build/gmid/CORNER/DEVICE_WIDTH.csv`, and
 given VGS or gm/ID. The reference "gm/ID tables" describes the columns, the
 grid and the lookup.
 
+    tclsh ricstray.tcl strays NETLIST [NET ...]
+
+`strays` reads an extracted netlist and prints, in fF, the capacitance of
+cs_bot, cs_top and sum (or of the nets named) to the quiet nets vss, vdd and
+vcm as NET_stray_ff, and every other coupling of those nets apart as
+NET_to_OTHER_ff, largest first, a coupling between two of the nets once. The
+MiM capacitors and the transistors are not strays. An unreadable file, a net
+with no capacitor and a line that it can't parse stop it with a message and
+exit status 1.
+
+    $ tclsh ricstray.tcl strays tests/cases/strays_known.spice
+    cs_bot_stray_ff = 15.000
+    cs_top_stray_ff = 4.000
+    sum_stray_ff = 3.000
+    cs_bot_to_vin_ff = 2.000
+    cs_bot_to_vout_ff = 1.000
+    cs_bot_to_sum_ff = 0.750
+    cs_top_to_sum_ff = 6.000
+
 An unknown option or command, a missing value, a garbled number, a
 capacitance or gain that is not above zero, a negative stray (`-cp` and `-cx`
 may be zero), fewer than one cycle or a plates value other than one or two
 stops the tool with a message on stderr and exit status 1, and nothing is
-printed on stdout. The commands `bod`, `strays` and `predict` are not
-written yet and are refused as unknown. The equations, and every figure of
+printed on stdout. The commands `bod` and `predict` are not written yet and
+are refused as unknown. The equations, and every figure of
 the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 
 ## Layout of the repository
@@ -139,12 +160,13 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 |---|---|
 | design/ | SPICE schematics of the cells |
 | layout/ | Magic Tcl layout scripts, and the KLayout Python picture generator |
-| lib/ | Tcl modules: the array placement, the drawing helpers and kit-cell placement of the layout scripts, the netlist reader that the OTA layout draws from, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form, charge model and OTA sizer |
+| lib/ | Tcl modules: the array placement, the drawing helpers and kit-cell placement of the layout scripts, the netlist reader that the OTA layout draws from, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form, charge model, OTA sizer and strays reader |
+| checks/ | the guard-ring check, KLayout Python |
 | gmid/ | the generator of the gm/ID tables |
 | benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
-| doc/ | datasheets with their layout pictures, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
+| doc/ | datasheets with their layout pictures and the generator of their corner tables, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
 
 The locked files under `signoff/` are copies of the specification and are
 refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .`.

@@ -21,7 +21,7 @@ cb2d b2d vss 1p
 xreset cm rst_buf cm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 .control
-tran 20p 260n
+tran 50p 260n
 let half = v(vdd)[0]/2
 
 * edges of the second cycle, counted from the dc state where phase 2 is on

@@ -103,6 +103,19 @@ array and vss on the ring. p1, p1d, p2, p2d, rst_buf, sum, cs_top and cs_bot
 are labelled on metal in the top cell, so that a bench under a layout fault
 can probe them.
 
+``make guard-ring`` runs ``checks/guard_ring.py`` on the block with KLayout's
+Python module. It traces net sum from its label through the layers and
+their contacts (a via3 over capm reaches the top plate only), and passes
+only if every shape of sum on diffusion, tap, poly, li1 and metal1 lies in
+the hole of one closed ring of tap, li1 and metal1 together whose net
+carries the label vss. On the block it passes with 32 such shapes. A
+missing label, a missing layer, an unreadable GDS, a ring with a gap, a ring
+on another net and a shape outside the ring each fail with a message of its
+own, and each has a test on a small layout that the test draws
+(``tests/guard_ring.test``). The fault guard_ring_deleted leaves the ring
+out, and the check then prints "no ring of tap, li1 and met1 surrounds net
+sum".
+
 The clock tracks ran side by side at first, 0.5 µm apart. The reset bench
 on that extraction read 2.03 V at tt on the gate-drain of a kick driver of
 xs1d, whose gate p1d_b was pulled 0.23 V below ground by p1d falling next to
@@ -180,11 +193,13 @@ sign until the change that gave the switch its ref port, and one since, which
 took its CPU from about 35 s to about 25 s a run.
 
 ``benches/settle.sp`` resets, samples vcm + 0.4 V in one phase 1 and holds clk
-low so that phase 2 lasts 0.5 µs, then resets again and does the same with
+low so that phase 2 lasts 0.3 µs, then resets again and does the same with
 vcm − 0.4 V. Each step starts where p2 rises through half of vdd and ends at
 the last time that vout lies more than 0.1 mV (0.1% of the 0.1 V step) from
 its final value. settle_ns is the slower of the two signs. The final value is
-the straight line through vout over the last 200 ns of the long phase. At
+the straight line through vout over the last 100 ns of the long phase. The
+long phase lasted 0.5 µs, with the line through its last 200 ns, until the
+extracted block took 54 s to 69 s of CPU a run. At
 125 °C the on switches leak about 2 nA into the summing node, and vout drifts
 on by 0.1 µV/ns to 0.35 µV/ns after it has settled, which a single final
 value would count as 150 ns to 230 ns of settling. The drift is printed. A
@@ -231,6 +246,60 @@ and 1.3 V are not walked. The coeff bench covers vcm to vcm + 0.1 V, and the
 read 0.05% to 0.07% at 0.57 V, 0.69 V, 1.09 V, 1.17 V and 1.25 V. In the same pass the post script measures stress_max_v and
 junction_fwd_v over the four ``bootsw`` and the reset switch in both runs, as
 the reset bench does. It prints nothing when any part fails.
+
+Results after extraction
+------------------------
+
+From the 2-core run of ``.ci/run`` on commit RUNCOMMIT (``make signoff``), on
+the extraction of the whole block (``parasitics = "c"``), with 40 mismatch
+samples at tt for coeff_mismatch. The schematic figures beside them are from
+the 2-core run of 2aacfa8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - coeff_dev_pct
+     - schematic
+     - step_mv
+     - schematic
+     - settle_ns
+     - schematic
+     - idd_ma
+     - schematic
+EXTRACTEDTABLE
+
+coeff_err (at most 0.5%), coeff_mag_err (at most 0.5%), step (within ±2 mV),
+settle (at most 40 ns) and idd (at most 1 mA) are met at every corner. The
+extraction moves the coefficient about 0.11 points lower, mostly because the
+units' own plate-to-plate capacitance outside the MiM model is 48.0 fF on Cs
+and 195.9 fF on Cf, which is not quite in the ratio of 0.25 (Checks against a
+second calculation), and the step changes sign. Settling grows by 1 ns to
+6 ns, with the wiring on sum and vout. Over the 40 samples the mean less and
+plus three sigma of the signed deviation are MISMATCHLOW and MISMATCHHIGH,
+inside ±0.5% (on the schematic −0.158% and +0.032%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reset_hold (mV)
+     - stress_overload (V)
+     - junction_fwd_overload (V)
+     - stress_circuit (V)
+     - junction_fwd (V)
+     - swing (V)
+RESETTABLE
+
+Every row is met at every corner. On the schematic the worst were
+reset_hold 1.67 mV (ss_cold), stress_overload and stress_circuit 1.912 V
+(ss_cold), junction_fwd 0.118 V (ss_cold), junction_fwd_overload 0.120 V (tt)
+and swing 0.925 V (ss_hot, on the five-level walk). reset_hold at ss_cold,
+RESETSSCOLD mV against 10 mV, has the least margin of the integrator's rows
+after extraction. The stretch row area reads 33,947 µm² against 30,000 µm²,
+the bounding box of the block.
+
+CPU of a run (cpu_s) in that run: CPUTEXT
 
 Results on the schematic
 ------------------------
@@ -493,17 +562,54 @@ with Cs + Cx + Cp, 1.84 pF. ota_dc gives 63.6 MHz into 2.2 pF, so about
 18.4 ns, and the 1.1 ns from p2 to p2d before charge moves brings it to
 19.5 ns, against 20.5 ns for the positive step.
 
+Stray at cs_bot. ``tclsh ricstray.tcl strays`` on the extraction of the
+layout of 4da22da reads cs_bot_stray_ff = 21.98 (18.55 fF to vss, 3.39 fF
+to vcm, 0.05 fF to vdd). By hand from the drawn net (areas and perimeters
+measured on the GDS with KLayout) and the area and perimeter capacitances to
+substrate of Magic's sky130A tech file: metal3 664.2 µm² and 266.6 µm at
+12.37 aF/µm² and 40.99 aF/µm, 19.14 fF; metal2 21.9 µm² and 58.3 µm,
+2.58 fF; metal1 3.8 µm² and 34.2 µm, 1.49 fF; li1 2.8 µm² and 33.7 µm,
+1.47 fF; 24.7 fF in all, 12% over the tool's figure, inside the 20% that
+the requirements allow. The hand figure takes every edge to substrate, where
+the extraction gives part of it to neighbouring nets (3.97 fF to vout,
+3.04 fF to vin, 48.0 fF to cs_top through the capacitor's own plates).
+
+Coefficient at tt after extraction. The extraction puts 48.0 fF between
+cs_top and cs_bot and 195.9 fF between sum and vout beside the MiM devices
+(``signoff extract`` of the layout of 4da22da), the units' own plate-to-plate capacitance
+outside the model's area, about 24 fF a unit on both sides. They scale Cs
+and Cf by 4.9% and 5.0%, so the ratio reads (979.6 + 48.0) / (3918.4 +
+195.9) = 0.24977, −0.093%. With about 1.1 pF on the summing side (Cs, its
+parallel part, 24 fF to vss, 9 fF to vcm and the OTA's input) β is 0.78, and
+1/(βA) with the in-circuit A = 3360 is 0.038%, so −0.13% by hand against
+−0.179% from the bench. The rest, 0.05%, is as on the schematic not in the
+closed form.
+
 one_plate_bottom. The fault puts the top plate of Cs on vcm and switches the
-bottom plate, so the stray on cs_bot joins Cs. On the schematic that stray is
-only the gate overlap of the switches on cs_bot (the models give no junction
-without drawn areas), about 6.3 fF by hand for the 12 µm switch, or 0.64% of
-Cs. Under the fault the coeff bench reads coeff_mag_err_pct = 0.551% at tt
-(faults run of the 2-core run of 2aacfa8), which with the two-plate error of
-−0.058% taken out is a stray of 0.61% of Cs (6.0 fF). The fault is caught on
-coeff_err (200.5%, the sign) and on coeff_mag_err at every corner, with
-0.502% to 0.595%, but with little margin at ss_hot. The bottom plate's own
-stray of the layout (14.8 fF to vss in the extracted capacitor array) adds
-about 1.5% once the integrator is drawn. With the first switch the fault read
-0.30% to 0.36% and was caught on coeff_err alone.
+bottom plate, so every capacitance of cs_bot to a quiet node joins Cs. On the
+extraction of the faulted layout (``signoff extract`` of 4da22da with the
+patch) cs_bot has 50.82 fF to vcm (48.0 fF of it the units' plate-to-plate
+part that the unfaulted block has between cs_top and cs_bot), 23.66 fF to
+vss, 3.04 fF to vin, 0.13 fF to vdd and 3.1 fF to inner nodes of xs1d and
+xs2. The six 4 µm fingers on cs_bot add 5.12 µm² of junction and 24 µm of
+gate edge, 9.4 fF at 0.9 V by hand from the tt model's cjs, cjsws and
+cjswgs. With Cf and its 195.9 fF beside it, (979.6 + 90.2) / (3918.4 +
+195.9) = 0.2600, +4.0%, and +3.8% with the two-plate error of −0.18% taken
+in. ``tclsh ricstray.tcl strays`` on the faulted extraction, with the nets
+cs_bot and sum, reads cs_bot_stray_ff = 74.61 (vss, vdd and vcm, so the
+48.0 fF plate part with it) and 3.04 fF to vin apart; without the plate part
+that is 26.6 fF of stray, 2.6% of Cs and its plate part, before the
+junctions, which the extraction leaves to the models. The coeff bench on the
+faulted block reads coeff_mag_err_pct = 4.63% at tt (``signoff sim`` of
+coeff at tt). The 0.8 points between them, about
+8 fF, are not found by hand; the charge that xs1d leaves on the bottom plate
+as it opens, with no top-plate switch open before it, is not estimated. In
+the faults run of the 2-core run of 4da22da the fault reads 4.19% to 5.09%
+over the corners, caught on coeff_mag_err and on coeff_err (204.2% to
+205.1%). On the schematic, where cs_bot has only the switches' overlap, it
+read 0.502% to 0.595%.
 cf_halved draws Cf as four units and doubles the coefficient, which
-coeff_err catches at 99.9% at tt, and tail_quarter reads settle_ns of 70.4 ns to 110.2 ns against 40 ns (same run).
+coeff_err catches at 99.37% to 99.55% on the extracted block, and
+tail_quarter reads settle_ns of 79.7 ns to 128.4 ns against 40 ns, both at
+every corner (faults run of the 2-core run of 4da22da). cs_plate_open fails
+lvs of cap_array, where the cut plate leaves a third MiM and a sixth net.

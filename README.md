@@ -166,7 +166,7 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 | benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
-| doc/ | datasheets with their layout pictures and the generator of their corner tables, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
+| doc/ | datasheets with their layout pictures, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
 
 The locked files under `signoff/` are copies of the specification and are
 refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .`.

@@ -163,8 +163,22 @@ as the last column states.
        clock 36 s to 44 s, ron 10 s to 16 s, stress 13 s to 19 s and ota_dc
        under 1 s. The same run of 8c88965, which differs only in the open
        list, passed in 2,553 s (42.6 min): make test 122 s and make signoff
-       2,428 s (spec 1,932 s, faults 470 s). The budget for the extracted
-       netlist is still to be held.
+       2,428 s (spec 1,932 s, faults 470 s). With the integrator extracted
+       whole, and the swing walk cut to three levels of each end: the run of
+       4da22da took 2,730 s (45.5 min; make test 91 s, make signoff 2,637 s,
+       of which spec 1,955 s and faults 662 s), with coeff 26 s to 37 s,
+       settle 54 s to 68 s, reset 102 s to 131 s, swing 85 s to 106 s, clock
+       32 s to 35 s, ron 10 s to 11 s and stress 12 s to 14 s a run. The run
+       of 3d316ee, with one warm-up cycle more in the swing walk, took
+       3,216 s (53.6 min; make test 103 s, make signoff 3,109 s, spec
+       2,330 s, faults 759 s), with every bench 10% to 30% slower a run on
+       the same machine (reset 125 s to 171 s, swing 115 s to 141 s). The
+       run of 50d02d7, with the clock bench's steps of up to 50 ps, a
+       0.3 µs settle window and KLU, took 3,322 s (55.4 min; make test
+       133 s, make signoff 3,186 s, spec 2,309 s, faults 846 s with
+       guard_ring_deleted), and KLU cost 204 s on one stress run; b193fa9
+       takes KLU out. The 50-minute
+       line is held on the faster figure only, and stands on the open list.
    * - DR-10
      - medium
      - The swing bench named each level by its start and swept 150 mV upward

@@ -250,10 +250,12 @@ the reset bench does. It prints nothing when any part fails.
 Results after extraction
 ------------------------
 
-From the 2-core run of ``.ci/run`` on commit RUNCOMMIT (``make signoff``), on
+From the 2-core run of ``.ci/run`` on commit 50d02d7 (``make signoff``), on
 the extraction of the whole block (``parasitics = "c"``), with 40 mismatch
-samples at tt for coeff_mismatch. The schematic figures beside them are from
-the 2-core run of 2aacfa8.
+samples at tt for coeff_mismatch. That run used KLU as ngspice's solver,
+which b193fa9 took out again (a coeff run at tt read the same coefficient to
+0.0004 points with either). The schematic figures beside them are from the
+2-core run of 2aacfa8.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +269,69 @@ the 2-core run of 2aacfa8.
      - schematic
      - idd_ma
      - schematic
-EXTRACTEDTABLE
+   * - tt
+     - −0.179
+     - −0.058
+     - 0.353
+     - −0.356
+     - 20.7
+     - 19.8
+     - 0.330
+     - 0.322
+   * - tt_cold
+     - −0.160
+     - −0.059
+     - 0.415
+     - −0.273
+     - 20.0
+     - 19.2
+     - 0.324
+     - 0.316
+   * - tt_hot
+     - −0.182
+     - −0.064
+     - 0.246
+     - −0.479
+     - 23.2
+     - 19.1
+     - 0.337
+     - 0.329
+   * - ss_cold
+     - −0.142
+     - −0.053
+     - 0.382
+     - −0.274
+     - 21.4
+     - 17.1
+     - 0.323
+     - 0.317
+   * - ss_hot
+     - −0.167
+     - −0.059
+     - 0.209
+     - −0.481
+     - 23.4
+     - 18.2
+     - 0.336
+     - 0.330
+   * - ff_cold
+     - −0.183
+     - −0.065
+     - 0.457
+     - −0.305
+     - 18.4
+     - 18.7
+     - 0.324
+     - 0.315
+   * - ff_hot
+     - −0.208
+     - −0.071
+     - 0.375
+     - −0.472
+     - 21.9
+     - 18.1
+     - 0.338
+     - 0.329
 
 coeff_err (at most 0.5%), coeff_mag_err (at most 0.5%), step (within ±2 mV),
 settle (at most 40 ns) and idd (at most 1 mA) are met at every corner. The
@@ -276,7 +340,7 @@ units' own plate-to-plate capacitance outside the MiM model is 48.0 fF on Cs
 and 195.9 fF on Cf, which is not quite in the ratio of 0.25 (Checks against a
 second calculation), and the step changes sign. Settling grows by 1 ns to
 6 ns, with the wiring on sum and vout. Over the 40 samples the mean less and
-plus three sigma of the signed deviation are MISMATCHLOW and MISMATCHHIGH,
+plus three sigma of the signed deviation are −0.243% and −0.112%,
 inside ±0.5% (on the schematic −0.158% and +0.032%).
 
 .. list-table::
@@ -289,17 +353,66 @@ inside ±0.5% (on the schematic −0.158% and +0.032%).
      - stress_circuit (V)
      - junction_fwd (V)
      - swing (V)
-RESETTABLE
+   * - tt
+     - 0.36
+     - 1.887
+     - 0.096
+     - 1.906
+     - 0.106
+     - 0.899
+   * - tt_cold
+     - 0.18
+     - 1.904
+     - 0.085
+     - 1.930
+     - 0.130
+     - 0.899
+   * - tt_hot
+     - 0.13
+     - 1.873
+     - 0.096
+     - 1.889
+     - 0.088
+     - 0.873
+   * - ss_cold
+     - 7.98
+     - 1.918
+     - 0.097
+     - 1.936
+     - 0.136
+     - 0.899
+   * - ss_hot
+     - 1.49
+     - 1.877
+     - 0.090
+     - 1.892
+     - 0.092
+     - 0.874
+   * - ff_cold
+     - 0.20
+     - 1.884
+     - 0.096
+     - 1.925
+     - 0.125
+     - 0.899
+   * - ff_hot
+     - 0.34
+     - 1.866
+     - 0.097
+     - 1.888
+     - 0.088
+     - 0.873
 
 Every row is met at every corner. On the schematic the worst were
 reset_hold 1.67 mV (ss_cold), stress_overload and stress_circuit 1.912 V
 (ss_cold), junction_fwd 0.118 V (ss_cold), junction_fwd_overload 0.120 V (tt)
 and swing 0.925 V (ss_hot, on the five-level walk). reset_hold at ss_cold,
-RESETSSCOLD mV against 10 mV, has the least margin of the integrator's rows
+7.98 mV against 10 mV, has the least margin of the integrator's rows
 after extraction. The stretch row area reads 33,947 µm² against 30,000 µm²,
 the bounding box of the block.
 
-CPU of a run (cpu_s) in that run: CPUTEXT
+CPU of a run (cpu_s) in that run, where the stress bench of ``bootsw`` at
+ff_cold took 204 s under KLU against 14 s before: coeff 27 s to 51 s (47 runs, 1710 s), settle 51 s to 64 s (7 runs, 400 s), reset 110 s to 157 s (7 runs, 895 s), swing 99 s to 132 s (7 runs, 824 s), clock 17 s to 22 s (7 runs, 140 s), ron 11 s to 15 s (7 runs, 90 s), stress 13 s to 204 s (7 runs, 306 s).
 
 Results on the schematic
 ------------------------

@@ -698,6 +698,18 @@ parallel part, 24 fF to vss, 9 fF to vcm and the OTA's input) β is 0.78, and
 −0.179% from the bench. The rest, 0.05%, is as on the schematic not in the
 closed form.
 
+The sizing tool with the extracted strays at tt:
+``tclsh ricstray.tcl coeff -cs 1027.6f -cf 4114.3f -cp 22.0f -cx 106f -gain 3360``
+(Cs and Cf with their plate parts, cp the cs_bot stray from ``strays``, cx
+the 33.3 fF sum stray from ``strays`` and half the input pair's cgg as the
+sizer counts it, A the in-circuit gain) prints coeff = 0.249668, −0.133%
+against 0.25, beside −0.179% from the coeff bench at tt in the run above.
+Under one_plate_bottom, ``-plates one`` with cp = 39.0 fF (26.6 fF from
+``strays`` on the faulted extraction without the plate part, 9.4 fF of
+junction by hand and 3.04 fF to vin) and the fault's in-circuit gain of
+3514 prints coeff = −0.259147, a magnitude 3.66% over 0.25, beside 4.63%
+from the bench on the faulted block.
+
 one_plate_bottom. The fault puts the top plate of Cs on vcm and switches the
 bottom plate, so every capacitance of cs_bot to a quiet node joins Cs. On the
 extraction of the faulted layout (``signoff extract`` of 4da22da with the

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] units.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval strays {
@@ -14,7 +15,6 @@ namespace eval strays {
 proc strays::read {path} {
     variable least
     set found {}
-    set depth 0
     set seen 0
     foreach entry [netlist::lines $path] {
         lassign $entry number line
@@ -23,12 +23,10 @@ proc strays::read {path} {
         switch -- $first {
             .subckt {
                 if {$seen} break
-                incr depth
                 continue
             }
             .ends {
                 set seen 1
-                incr depth -1
                 continue
             }
             .end - .param - .option - .options - .include - .lib {

@@ -49,13 +49,14 @@ build/gmid/%/pfet_5.csv: $(TABLE_INPUTS)
 
 # the sizer writes into build/ota, and the committed copies must match it
 OTA_ARGUMENTS := -fclk 10meg -settle 1e-3 -cload from_coeff
-build/ota/ota_fc.spice build/ota/ota_fc.predict &: $(TABLES) ricstray.tcl lib/ota_sizer.tcl lib/gmid.tcl lib/units.tcl
+build/ota/ota_fc.spice build/ota/ota_fc.predict build/ota/ota_fc.gain &: $(TABLES) ricstray.tcl lib/ota_sizer.tcl lib/gmid.tcl lib/units.tcl
 	mkdir -p build/ota
 	tclsh ricstray.tcl ota $(OTA_ARGUMENTS) -out build/ota > build/ota/ota.log
 
 ota: build/ota/ota_fc.spice
 	cmp build/ota/ota_fc.spice design/ota_fc.spice
 	cmp build/ota/ota_fc.predict design/ota_fc.predict
+	cmp build/ota/ota_fc.gain design/ota_fc.gain
 
 test:
 	tclsh tests/all.tcl

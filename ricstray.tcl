@@ -203,7 +203,8 @@ proc ricstray::ota {options} {
     set figures [ota_sizer::predict $design]
     file mkdir $out
     set files [list [file join $out ota_fc.spice] [ota_sizer::netlist $design $command] \
-        [file join $out ota_fc.predict] [ota_sizer::prediction $figures $command]]
+        [file join $out ota_fc.predict] [ota_sizer::prediction $figures $command] \
+        [file join $out ota_fc.gain] [ota_sizer::level_table [ota_sizer::levels $design] $command]]
     foreach {path text} $files {
         set handle [open $path w]
         puts -nonewline $handle $text

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] gmid.tcl]
 source [file join [file dirname [file normalize [info script]]] units.tcl]
 
 namespace eval ota_sizer {
-    namespace export size predict netlist prediction worst
+    namespace export size predict netlist prediction worst levels level_table
 
     variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
     variable hot {tt_hot ss_hot ff_hot}
@@ -11,6 +11,12 @@ namespace eval ota_sizer {
     variable ibias 10e-6
     variable tail_ratio 10
     variable swing {0.45 0.9 1.35}
+
+    # output levels of the table that the charge and settling models read
+    variable levels {}
+    for {set step 9} {$step <= 27} {incr step} {
+        lappend levels [expr {$step * 0.05}]
+    }
 
     # integrator around the OTA, from the capacitor array and the switches
     variable cs 979.6e-15
@@ -548,15 +554,32 @@ proc ota_sizer::Margin {crossover fold_pole mirror_pole} {
     return [expr {90.0 - $degrees * atan($crossover / $fold_pole) - 0.5 * $degrees * atan($crossover / $mirror_pole)}]
 }
 
+# non-dominant poles at one operating point: the fold node, with the
+# cascode's source side and the drains on it, and the mirror gate
+proc ota_sizer::Poles {design point} {
+    variable junction_per_um
+    set sizes [dict get $design sizes]
+    set two_pi [expr {2 * acos(-1)}]
+    lassign [dict get $sizes fold] fold_width
+    lassign [dict get $sizes input] input_width
+    lassign [dict get $sizes pcascode] cascode_width
+    set fold_cap [expr {0.67 * [dict get $point pcascode cgg] \
+        + $junction_per_um * ($fold_width + $input_width + $cascode_width)}]
+    set fold_pole [expr {[dict get $point pcascode gm] / ($two_pi * $fold_cap)}]
+    lassign [dict get $sizes mirror] mirror_width
+    lassign [dict get $sizes ncascode] ncascode_width
+    set mirror_cap [expr {2 * 0.67 * [dict get $point mirror cgg] \
+        + $junction_per_um * ($ncascode_width + $cascode_width)}]
+    set mirror_pole [expr {[dict get $point mirror gm] / ($two_pi * $mirror_cap)}]
+    return [list $fold_pole $mirror_pole]
+}
+
 # predicted figures of every corner
 proc ota_sizer::predict {design} {
     variable corners
     variable swing
-    variable junction_per_um
     variable phase1
     variable reset
-    variable vdd
-    set sizes [dict get $design sizes]
     set two_pi [expr {2 * acos(-1)}]
     set result {}
     foreach corner $corners {
@@ -572,19 +595,7 @@ proc ota_sizer::predict {design} {
         set gm [dict get $middle input gm]
         set load [dict get $design load]
         set ugf [expr {$gm / ($two_pi * $load)}]
-
-        # fold node: the cascode's source side and the drains on it
-        lassign [dict get $sizes fold] fold_width
-        lassign [dict get $sizes input] input_width
-        lassign [dict get $sizes pcascode] cascode_width
-        set fold_cap [expr {0.67 * [dict get $middle pcascode cgg] \
-            + $junction_per_um * ($fold_width + $input_width + $cascode_width)}]
-        set fold_pole [expr {[dict get $middle pcascode gm] / ($two_pi * $fold_cap)}]
-        lassign [dict get $sizes mirror] mirror_width
-        lassign [dict get $sizes ncascode] ncascode_width
-        set mirror_cap [expr {2 * 0.67 * [dict get $middle mirror cgg] \
-            + $junction_per_um * ($ncascode_width + $cascode_width)}]
-        set mirror_pole [expr {[dict get $middle mirror gm] / ($two_pi * $mirror_cap)}]
+        lassign [Poles $design $middle] fold_pole mirror_pole
 
         set margins {}
         foreach {beta cl} [list 1.0 $load [dict get $design beta] $load {*}$phase1 {*}$reset] {
@@ -600,6 +611,44 @@ proc ota_sizer::predict {design} {
             idd_ua [expr {$current * 1e6}]]
     }
     return $result
+}
+
+# the operating point at each output level of the table, for the charge
+# model and the settling integration
+proc ota_sizer::levels {design} {
+    variable corners
+    variable levels
+    variable junction_per_um
+    lassign [dict get [dict get $design sizes] pcascode] pcascode_width
+    lassign [dict get [dict get $design sizes] ncascode] ncascode_width
+    set output [expr {1e15 * $junction_per_um * ($pcascode_width + $ncascode_width)}]
+    set rows {}
+    foreach corner $corners {
+        set bias [Bias $corner $design]
+        foreach vout $levels {
+            set point [Point $corner $design $vout $bias]
+            lassign [Poles $design $point] fold_pole mirror_pole
+            lappend rows [list $corner $vout [expr {20 * log10([dict get $point gain])}] \
+                [expr {1e6 * [dict get $point input gm]}] [expr {1e15 * [dict get $point input cgg]}] \
+                [expr {1e6 * [dict get $point tail]}] [expr {1e6 * [dict get $point fold]}] \
+                [expr {$fold_pole / 1e6}] [expr {$mirror_pole / 1e6}] $output]
+        }
+    }
+    return $rows
+}
+
+proc ota_sizer::level_table {rows command} {
+    set lines [list "# written by $command" \
+        "corner vout_v gain_db gm_us cin_ff tail_ua fold_ua fold_pole_mhz mirror_pole_mhz cout_ff"]
+    foreach row $rows {
+        set values [lassign $row corner vout]
+        set line [list $corner [format %.2f $vout]]
+        foreach value $values {
+            lappend line [format %.5g $value]
+        }
+        lappend lines [join $line]
+    }
+    return "[join $lines \n]\n"
 }
 
 # drain and source strips of 0.29 um per finger, drains inside

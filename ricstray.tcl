@@ -4,6 +4,7 @@ source [file join $ricstray_root lib closed_form.tcl]
 source [file join $ricstray_root lib charge_model.tcl]
 source [file join $ricstray_root lib ota_sizer.tcl]
 source [file join $ricstray_root lib strays.tcl]
+source [file join $ricstray_root lib prediction.tcl]
 
 namespace eval ricstray {
     # required options, then optional ones with their defaults
@@ -11,14 +12,22 @@ namespace eval ricstray {
         coeff {{cs cf cp} {cx 0.5p gain 1000 plates two}}
         sweep {{cs cf cp vin cycles} {cx 0.5p gain 1000 plates two}}
         ota {{fclk settle cload} {out design}}
+        predict {{netlist gain corner} {lag 1n}}
     }
     variable usage "usage: tclsh ricstray.tcl coeff -cs C -cf C -cp C \[-cx C -gain A -plates one|two\]
        tclsh ricstray.tcl sweep -cs C -cf C -cp C -vin V -cycles N \[-cx C -gain A -plates one|two\]
        tclsh ricstray.tcl ota -fclk F -settle E -cload from_coeff|C \[-out FOLDER\]
-       tclsh ricstray.tcl strays NETLIST \[NET ...\]"
+       tclsh ricstray.tcl strays NETLIST \[NET ...\]
+       tclsh ricstray.tcl predict -netlist FILE -gain FILE -corner NAME \[-lag T\]"
 }
 
-proc ricstray::Value {name text} {
+proc ricstray::Value {command name text} {
+    if {$command eq "predict" && $name in {netlist gain}} {
+        if {![file readable $text]} {
+            error "-$name: no readable file '$text'"
+        }
+        return $text
+    }
     switch -- $name {
         plates {
             if {$text ni {one two}} {
@@ -26,7 +35,7 @@ proc ricstray::Value {name text} {
             }
             return $text
         }
-        out {
+        out - corner {
             return $text
         }
         cload {
@@ -56,7 +65,7 @@ proc ricstray::Value {name text} {
                 error "-settle must lie between 0 and 1, not '$text'"
             }
         }
-        cp - cx {
+        cp - cx - lag {
             if {$value < 0} {
                 error "-$name must not be below zero, not '$text'"
             }
@@ -98,9 +107,9 @@ proc ricstray::Options {command arguments} {
     set options {}
     foreach name $known {
         if {[dict exists $given $name]} {
-            dict set options $name [Value $name [dict get $given $name]]
+            dict set options $name [Value $command $name [dict get $given $name]]
         } else {
-            dict set options $name [Value $name [dict get $defaults $name]]
+            dict set options $name [Value $command $name [dict get $defaults $name]]
         }
     }
     return $options
@@ -223,6 +232,23 @@ proc ricstray::ota {options} {
     }
     lappend lines [string trimright [ota_sizer::prediction $figures $command]]
     return [join $lines \n]
+}
+
+# what the coeff and settle benches will print for a netlist at a corner
+proc ricstray::predict {options} {
+    dict with options {}
+    set coefficient [prediction::coeff $netlist $gain $corner]
+    set settling [prediction::settle $netlist $gain $corner $lag]
+    set deviation [dict get $coefficient coeff_dev_pct]
+    return [join [list "corner = $corner" \
+        [format "coeff = %.6f" [dict get $coefficient coeff]] \
+        [format "coeff_dev_pct = %.4f" $deviation] \
+        [format "coeff_err_pct = %.4f" [expr {abs($deviation)}]] \
+        [format "settle_pos_ns = %.3f" [dict get $settling settle_pos_ns]] \
+        [format "settle_neg_ns = %.3f" [dict get $settling settle_neg_ns]] \
+        [format "settle_ns = %.3f" [dict get $settling settle_ns]] \
+        [format "ron_ohm = %.1f" [dict get $settling ron_ohm]] \
+        [format "lag_ns = %.3f" [expr {1e9 * $lag}]]] \n]
 }
 
 proc ricstray::main {arguments} {

@@ -24,6 +24,9 @@ tran 0.1n 930n
 let half = v(vdd)[0]/2
 meas tran start_pos when v(xdut.p2)=$&half rise=2
 meas tran start_neg when v(xdut.p2)=$&half rise=4
+meas tran transfer_pos when v(xdut.p2d)=$&half rise=2
+meas tran transfer_neg when v(xdut.p2d)=$&half rise=4
+let lag_ns = 1e9*(transfer_pos - start_pos + transfer_neg - start_neg)/2
 meas tran final_pos find v(vout) at=424n
 meas tran early_pos find v(vout) at=324n
 meas tran final_neg find v(vout) at=924n
@@ -49,7 +52,7 @@ else
     let settle_pos_ns = 1e9*(vecmax(out_pos * time) - start_pos)
     let settle_neg_ns = 1e9*(vecmax(out_neg * time) - start_neg)
     let settle_ns = max(settle_pos_ns, settle_neg_ns)
-    print settle_pos_ns settle_neg_ns settle_ns drift_pos_uv_per_ns drift_neg_uv_per_ns
+    print settle_pos_ns settle_neg_ns settle_ns drift_pos_uv_per_ns drift_neg_uv_per_ns lag_ns
 end
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -106,3 +106,70 @@ proc charge_model::run {plates cs cf cx cp gain inputs} {
     }
     return $outputs
 }
+
+# voltage of a net of the network: vx on sum, vo on out
+proc charge_model::Level {net vin vx vo} {
+    switch -- $net {
+        gnd { return 0.0 }
+        vin { return $vin }
+        sum { return $vx }
+        out { return $vo }
+    }
+    error "no voltage for net '$net'"
+}
+
+proc charge_model::Set {capacitors phase vin vx vo} {
+    set state {}
+    foreach capacitor $capacitors {
+        lassign $capacitor name value a b
+        dict set state $name [list \
+            [Level [Net $phase $a] $vin $vx $vo] \
+            [Level [Net $phase $b] $vin $vx $vo]]
+    }
+    return $state
+}
+
+# the output that holds the charge of the sum island, with vx = transfer(vo);
+# the charge falls as vo rises, so a secant search converges in a few steps
+proc charge_model::Solve {capacitors phase vin held transfer start} {
+    set lower [expr {$start - 0.2}]
+    set upper [expr {$start + 0.2}]
+    set f_lower [expr {[Charge $capacitors [Set $capacitors $phase $vin [{*}$transfer $lower] $lower] $phase] - $held}]
+    set f_upper [expr {[Charge $capacitors [Set $capacitors $phase $vin [{*}$transfer $upper] $upper] $phase] - $held}]
+    for {set pass 0} {$pass < 60} {incr pass} {
+        if {$f_upper == $f_lower} break
+        set vo [expr {$upper - $f_upper * ($upper - $lower) / ($f_upper - $f_lower)}]
+        set f [expr {[Charge $capacitors [Set $capacitors $phase $vin [{*}$transfer $vo] $vo] $phase] - $held}]
+        lassign [list $upper $f_upper $vo $f] lower f_lower upper f_upper
+        if {abs($upper - $lower) < 1e-15} {
+            return $vo
+        }
+    }
+    if {abs($upper - $lower) > 1e-12} {
+        error "the charge of the summing node was not met within 60 steps"
+    }
+    return $upper
+}
+
+# named capacitors between nodes that each phase joins to gnd, vin or sum,
+# besides sum and out themselves; the amplifier holds vx = transfer(vo), so
+# every phase conserves the charge of the plates on sum. Every capacitor is
+# discharged at the start, as after a reset at vcm, and vo is returned at the
+# end of the last phase of each cycle.
+proc charge_model::run_network {capacitors phases inputs transfer} {
+    set state {}
+    foreach capacitor $capacitors {
+        dict set state [lindex $capacitor 0] {0.0 0.0}
+    }
+    set vo 0.0
+    set outputs {}
+    foreach vin $inputs {
+        foreach phase $phases {
+            set held [Charge $capacitors $state $phase]
+            set vo [Solve $capacitors $phase $vin $held $transfer $vo]
+            set state [Set $capacitors $phase $vin [{*}$transfer $vo] $vo]
+        }
+        lappend outputs $vo
+    }
+    return $outputs
+}

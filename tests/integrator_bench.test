@@ -167,6 +167,11 @@ test integrator-settle-drift {a 0.3 uV/ns drift after settling still reads 20 an
         [integrator_within [dict get $figures drift_neg_uv_per_ns] 0.3 0.003]
 } -result {1 1 1 1}
 
+test integrator-settle-lag {p2d 1 ns behind p2 reads a lag of 1 ns} -body {
+    lassign [integrator_run settle lag [integrator_case settle_20_30]] figures
+    integrator_within [dict get $figures lag_ns] 1.0 0.01
+} -result 1
+
 test integrator-settle-no-p2 {a stand-in without the p2 net prints no settle_ns and an error} -body {
     lassign [integrator_run settle no-p2 [integrator_case settle_no_p2]] figures output
     list [dict exists $figures settle_ns] [regexp -nocase {error} $output]

@@ -125,7 +125,14 @@ foreach {label arguments} {
     ota-garbled-load {ota -fclk 10meg -settle 1e-3 -cload 2pp -out build/tests/ota/refused}
     bod-not-written {bod -vref 0.9 -trip 1.62}
     strays-schematic-only {strays design/cap_array.spice}
-    predict-not-written {predict -netlist x.spice -gain 1000 -corner tt}
+    predict-no-netlist {predict -netlist x.spice -gain design/ota_fc.gain -corner tt}
+    predict-no-gain-file {predict -netlist tests/cases/prediction_ideal_gain.spice -gain x.gain -corner tt}
+    predict-no-corner {predict -netlist tests/cases/prediction_ideal_gain.spice -gain design/ota_fc.gain}
+    predict-nocorner {predict -netlist tests/cases/prediction_ideal_gain.spice -gain design/ota_fc.gain -corner nocorner}
+    predict-garbled-lag {predict -netlist tests/cases/prediction_ideal_gain.spice -gain design/ota_fc.gain -corner tt -lag 1nn}
+    predict-negative-lag {predict -netlist tests/cases/prediction_ideal_gain.spice -gain design/ota_fc.gain -corner tt -lag -1n}
+    predict-unknown-option {predict -netlist tests/cases/prediction_ideal_gain.spice -gain design/ota_fc.gain -corner tt -cs 1p}
+    predict-schematic-only {predict -netlist design/cap_array.spice -gain design/ota_fc.gain -corner tt}
     coeff-unknown-option {coeff -cs 1p -cf 4p -cp 0.1p -foo 1}
     coeff-sweep-option {coeff -cs 1p -cf 4p -cp 0.1p -cycles 4}
     coeff-bare-word {coeff cs 1p -cf 4p -cp 0.1p}
@@ -165,6 +172,19 @@ foreach {label arguments} {
         refused [tool {*}$arguments]
     } -result {1 1 {}}
 }
+
+test ricstray-predict {predict prints the coeff bench's figures as the charge model gives them, and both settling times} -body {
+    cd $::root
+    set result [tool predict -netlist tests/cases/prediction_ideal_gain.spice \
+        -gain tests/cases/prediction_gain_60db.gain -corner tt -lag 1n]
+    set printed [figures [dict get $result output]]
+    set direct [prediction::coeff [file join $::root tests cases prediction_ideal_gain.spice] \
+        [file join $::root tests cases prediction_gain_60db.gain] tt]
+    list [dict get $result code] \
+        [expr {abs([dict get $printed coeff_dev_pct] - [dict get $direct coeff_dev_pct]) < 1e-4}] \
+        [expr {[dict get $printed settle_ns] == max([dict get $printed settle_pos_ns], [dict get $printed settle_neg_ns])}] \
+        [dict get $printed lag_ns]
+} -result {0 1 1 1.000}
 
 test ricstray-negative-vin {a negative -vin is a value, not a missing one} -body {
     set result [tool sweep -cs 1p -cf 4p -cp 0.3p -vin -10m -cycles 2]

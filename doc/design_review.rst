@@ -51,9 +51,15 @@ as the last column states.
        the bench timed from p2 although charge moves only once p2d closes.
      - Switch resistance enters the settling budget. The gm/ID tables reach
        VSB 1.3 V, and the delay from p2 to p2d is part of the prediction.
-     - Comes with the settling prediction and the ``bootsw`` ron bench, as a
-       tool test of the settling integration against a two-pole ngspice deck
-       with switch resistance and as settle_predict at every corner.
+     - tests/settle_model.test holds the settling integration within 5% of
+       behavioural ngspice decks of a two-pole OTA with the non-dominant
+       poles at 2.5, 4 and 10 times β fu and 0.5 kΩ switches (0.02% at
+       worst), with the bottom-plate switch closing 1 ns after the top one.
+       settle_predict has figures at every corner in the run of
+       ``make signoff`` on 5d8ec33: 0.7% to 26%, missed at ss_cold and
+       ss_hot, where the extracted switches close later and conduct less
+       than the model takes (the integrator's datasheet, section
+       Prediction).
    * - DR-3
      - high
      - With L = 0.5 µm in the output branch the OTA reached 57 dB at ss 125 °C
@@ -201,9 +207,14 @@ as the last column states.
        model over the bench's input sequence with the extracted strays,
        instead of the closed form alone. The in-circuit gain that this fix
        first used is replaced under R2-2.
-     - The coeff bench runs one unmeasured cycle after reset. The charge model
-       over the bench's sequence, its test against an ideal-gain OTA deck at
-       A = 398 and 1000, and coeff_predict are not built yet.
+     - The coeff bench runs one unmeasured cycle after reset. The charge
+       model over the bench's sequence is held within 0.005 points of an
+       ngspice deck with ideal switches and an ideal-gain OTA at A = 398
+       and 1000 (tests/prediction.test, 0.00006 points at worst).
+       coeff_predict has figures at every corner in the run of
+       ``make signoff`` on 5d8ec33: 0.027 to 0.062 points, missed at tt,
+       tt_hot and ff_hot by charge that the top-plate switch leaves on Cs
+       as it opens (the integrator's datasheet, section Prediction).
    * - R2-1
      - high
      - The boost capacitor of a ``bootsw`` is charged only while the switch
@@ -226,10 +237,14 @@ as the last column states.
        corner, fixed before the bench runs. The in-circuit gain is printed for
        information only, because incomplete settling also shows up as a lower
        gain.
-     - Not built yet. The coeff post script run with the gain that the sizer
-       predicted before the run will show it. The case stands on the open
-       list ``signoff/pending`` as
-       ``review:sc_integrator:coeff_predict_gain``.
+     - The coeff post script takes the gain of each output level from
+       ``design/ota_fc.gain``, which the sizer writes. The test
+       prediction-r2-2-gain-70db feeds it a 70 dB gain file against a run
+       of the ideal-gain deck at 60 dB: predict_delta_pct reads 0.080 and
+       fails the 0.05 row. With that deck's capacitors the gain term
+       falls by 0.089 points from 60 dB to 70 dB, and the leak of the
+       integrator's pole over the bench's sequence takes 0.009 of it back.
+       The 0.094% above is the gain term alone at 1/β = 1.37.
    * - R2-3
      - medium
      - The stress bench runs a lone ``bootsw`` whose output follows its input,

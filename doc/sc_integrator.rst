@@ -414,6 +414,178 @@ the bounding box of the block.
 CPU of a run (cpu_s) in that run, where the stress bench of ``bootsw`` at
 ff_cold took 204 s under KLU against 14 s before: coeff 27 s to 51 s (47 runs, 1710 s), settle 51 s to 64 s (7 runs, 400 s), reset 110 s to 157 s (7 runs, 895 s), swing 99 s to 132 s (7 runs, 824 s), clock 17 s to 22 s (7 runs, 140 s), ron 11 s to 15 s (7 runs, 90 s), stress 13 s to 204 s (7 runs, 306 s).
 
+Prediction
+----------
+
+The post scripts of coeff and settle (``benches/coeff_predict.tcl`` and
+``benches/settle_predict.tcl``) and ``tclsh ricstray.tcl predict`` predict
+both benches from the netlist and from the sizer's own figures, and the
+post scripts print predict_delta_pct for the rows coeff_predict (at most
+0.05 points) and settle_predict (at most 10% of the simulated time).
+
+The coefficient comes from the charge model run over the coeff bench's
+sequence: a reset at vcm, a cycle at vcm, then vcm + 0.4 V and vcm − 0.4 V.
+Its capacitors are read from the netlist. Each MiM is valued from the kit's
+area capacitance and width offset at the corner's capacitor level, and every
+parasitic capacitor that touches cs_top, cs_bot, sum or vout is kept, with the
+other end on vin, on another of these nets or, for every other net, on
+ground. A coupling between the plates of Cs thus adds to Cs and one between
+sum and vout to Cf. The amplifier holds sum at −∫ dv/A(v) from vcm, with A
+at each output level from ``design/ota_fc.gain``. ``ricstray.tcl ota`` writes
+that file beside the netlist, with the gain, the input pair's gm and gate
+capacitance, the tail and fold currents, both poles and the output junctions
+of its own operating point at every 50 mV from 0.45 V to 1.35 V, and
+``[[rebuilt]]`` holds it equal to the copy that CI makes. The input
+capacitance is added on sum. The in-circuit gain of the run is never used.
+
+The settling comes from the phase-2 network integrated in time
+(``lib/settle_model.tcl``): Cs, Cf and the strays of cs_top, cs_bot and sum
+from the netlist, 1 pF and the strays of vout and the output junctions on
+vout, the pair as a tanh of the summing node's error limited to the tail
+current, the fold and mirror poles (half the signal passes the mirror), the
+gain, and both Cs switches at the on-resistance that the gm/ID tables give
+for a gate 1.45 V above vcm. The top-plate switch closes at p2 and the
+bottom-plate switch after the run's own lag from p2 to p2d at half vdd, which
+the settle bench prints as lag_ns. Both step signs are integrated and the
+slower last exit from the 0.1% band is taken, as in the bench.
+
+From the run of ``make signoff`` on a clone of 5d8ec33 on 8 cores, on the
+extraction of the whole block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - coeff_dev_pct
+     - predicted
+     - coeff_predict
+     - settle_ns
+     - predicted
+     - settle_predict
+   * - tt
+     - −0.179
+     - −0.127
+     - 0.052
+     - 20.75
+     - 20.03
+     - 3.5%
+   * - tt_cold
+     - −0.160
+     - −0.126
+     - 0.034
+     - 19.99
+     - 18.29
+     - 8.5%
+   * - tt_hot
+     - −0.182
+     - −0.131
+     - 0.051
+     - 23.23
+     - 22.16
+     - 4.6%
+   * - ss_cold
+     - −0.141
+     - −0.114
+     - 0.027
+     - 21.38
+     - 15.83
+     - 26.0%
+   * - ss_hot
+     - −0.167
+     - −0.119
+     - 0.048
+     - 23.53
+     - 20.18
+     - 14.2%
+   * - ff_cold
+     - −0.183
+     - −0.140
+     - 0.043
+     - 18.36
+     - 17.46
+     - 4.9%
+   * - ff_hot
+     - −0.208
+     - −0.146
+     - 0.062
+     - 21.92
+     - 21.77
+     - 0.7%
+
+coeff_predict is missed at tt, tt_hot and ff_hot by up to 0.012 points,
+and settle_predict at ss_cold and ss_hot. Both rows stay on the open list
+with these figures. The prediction is low at every corner, and the part
+that it misses was found with the coeff bench around an ideal-gain
+amplifier, on the extraction of the same layout at tt. The OTA was taken out
+of the netlist and replaced by a transconductor of 1 mS into 10⁹ Ω
+(A = 10⁶), and then parts of the rest were made ideal one at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist at tt
+     - coeff_dev_pct
+   * - the bench, transistor-level OTA
+     - −0.1787
+   * - ideal-gain OTA
+     - −0.1417
+   * - the same, without the couplings cs_top to cs_bot (48.0 fF), sum to vout (195.9 fF) and cs_top to vout (0.3 fF)
+     - −0.0437
+   * - the same, all four Cs switches ideal (150 Ω)
+     - +0.0002
+   * - the same, only xs1 ideal
+     - −0.0101
+   * - the same, only xs1d ideal
+     - −0.0048
+   * - the same, only xs2 ideal
+     - −0.0349
+   * - the same, only xs2d ideal
+     - −0.0410
+   * - the same, only the reset switch ideal
+     - −0.0428
+   * - the schematic with the ideal-gain OTA
+     - −0.0252
+
+The couplings give (979.7 + 48.0)/(3918.7 + 196.2) against 0.25, that is
+−0.099 points by hand, and the charge model carries them. The gain term
+that the model adds at tt is −0.028 points, against −0.037 between the
+first two lines. The rest, −0.044 points, needs both xs1 and xs1d. In the
+same run the voltage across Cs just after xs1 opens, while xs1d still holds
+cs_bot, is 10.13 mV short of the input at vin = 1.3 V and 10.41 mV short at
+0.5 V. That is 0.28 fC of xs1's opening charge that depends on the input,
+and the two signs of the bench turn it into −0.034 points. The gate of xs1d
+sits 1.04 V above vin at 1.3 V and 1.11 V above it at 0.5 V in this run, so
+the resistance through which that charge reaches vin changes with the input.
+
+Three attempts were made at this row. The closed form of ``coeff`` with the
+extracted strays read −0.133% at tt against −0.179% (the datasheet's check
+below). The charge model over the bench's sequence is the table above. A
+charge-injection split of xs1's opening charge between vcm and cs_top
+(channel conductance and gate capacitance from the gm/ID tables, the gate
+falling at the rate that the cell's pull-down gives into 23 fF, xs1d's
+resistance at the two inputs) gave 0.045 fC to 0.065 fC, or −0.006 to
+−0.007 points at every corner, a fifth of what the run shows, so it was not
+taken into the prediction.
+
+The settling prediction is short at every corner except ff_hot. In the
+extraction the bottom-plate switch conducts about 1.0 ns after p2d at tt and
+1.8 ns after it at ss_cold, because its gate follows a clock that the long
+tracks have slowed, and while sum recovers from the first kick at ss_cold
+cs_bot stays 7.7 mV above vcm with about 30 µA through xs2d, about 250 Ω
+where the tables give 91 Ω to 131 Ω. The positive step at ss_cold also ends
+with an overshoot of 0.37 mV that the model does not show. Three attempts:
+the model above; the gate voltage from the charge that the cell's boost
+capacitor shares with the gate (MiM from the kit, gate capacitance from the
+tables, Ron 87 Ω to 166 Ω), which gave −1.8% to −23% and was no better; and
+the closing time of a lone switch with the schematic clock generator, 0.53 ns
+after p2d at tt, which the extraction does not reach. With 200 Ω and a
+closing 1.8 ns after p2d, both read from the run's waveforms, the model gives
+20.3 ns at ss_cold against 21.4 ns. That shows where the gap is, but it is
+not a prediction.
+
+CPU of the post scripts: coeff 0.5 s a run, settle 2 s to 3 s a run
+(mostly the gm/ID table of the corner).
+
 Results on the schematic
 ------------------------
 

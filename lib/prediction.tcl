@@ -258,10 +258,10 @@ proc prediction::network {found} {
         lassign [split $key -] a b
         lappend network [list $key $value $a $b]
     }
-    foreach needed {bottom-top out-sum} {
-        if {![dict exists $sums $needed]} {
-            error "no capacitor between [string map {- { and }} $needed]: not the integrator's netlist"
-        }
+    # without Cs the model integrates nothing and says so by its figures,
+    # but without Cf the summing node has no charge to hold
+    if {![dict exists $sums out-sum]} {
+        error "no capacitor between out and sum: not the integrator's netlist"
     }
     return $network
 }

@@ -205,7 +205,7 @@ foreach {case script log netlist corner arguments unset message} [list \
     coeff-garbled-gain coeff $prediction_good_log $prediction_netlist tt [list [prediction_case gain_garbled.gain]] {} {*:11: '6O' is not a number} \
     coeff-no-cin-column coeff $prediction_good_log $prediction_netlist tt [list [prediction_case gain_no_cin.gain]] {} {*: the header has no cin_ff} \
     coeff-no-subckt coeff $prediction_good_log [prediction_case no_subckt.spice] tt [list $prediction_sizer_gain] {} {*has no subcircuit sc_integrator} \
-    coeff-no-cs coeff $prediction_good_log [prediction_case no_coupling.spice] tt [list $prediction_sizer_gain] {} {no capacitor between bottom and top: *} \
+    coeff-no-cf coeff $prediction_good_log [prediction_case no_cf.spice] tt [list $prediction_sizer_gain] {} {no capacitor between out and sum: *} \
     coeff-nocorner coeff $prediction_good_log $prediction_netlist nocorner [list $prediction_sizer_gain] {} {no corner 'nocorner' in *} \
     coeff-no-pdk-root coeff $prediction_good_log $prediction_netlist tt [list $prediction_sizer_gain] PDK_ROOT {PDK_ROOT is not set*} \
     coeff-no-argument coeff $prediction_good_log $prediction_netlist tt {} {} {usage: tclsh benches/coeff_predict.tcl GAIN_FILE} \
@@ -233,7 +233,7 @@ foreach {case script log netlist corner arguments unset message} [list \
 
 foreach {case netlist gain corner message} [list \
     no-subckt [prediction_case no_subckt.spice] $prediction_sizer_gain tt {*has no subcircuit sc_integrator} \
-    no-cs [prediction_case no_coupling.spice] $prediction_sizer_gain tt {no capacitor between bottom and top: *} \
+    no-cf [prediction_case no_cf.spice] $prediction_sizer_gain tt {no capacitor between out and sum: *} \
     nocorner $prediction_netlist $prediction_sizer_gain nocorner {no corner 'nocorner' in *} \
     no-corner-rows $prediction_netlist [prediction_case gain_no_tt.gain] tt {*has fewer than two levels for corner tt} \
     garbled-gain $prediction_netlist [prediction_case gain_garbled.gain] tt {*:11: '6O' is not a number} \
@@ -242,6 +242,14 @@ foreach {case netlist gain corner message} [list \
         prediction::coeff $netlist $gain $corner
     } -returnCodes error -match glob -result $message
 }
+
+# one_plate_bottom leaves Cs between vcm and cs_bot, so the bench's own rows
+# must still get their figures while the prediction reads no coefficient
+test prediction-no-cs {a netlist without Cs predicts a coefficient of zero, and the post script still prints} -body {
+    set run [prediction_log no_cs {{coeff_dev_pct = -0.2}}]
+    lassign [prediction_post coeff $run [prediction_case no_coupling.spice] tt [list $prediction_sizer_gain]] code figures
+    list $code [dict get $figures predicted_dev_pct] [dict get $figures predict_delta_pct]
+} -result {0 -100.0000 99.8000}
 
 test prediction-settle-error-nocorner {prediction::settle refuses a corner that the limits do not name} -body {
     prediction::settle $prediction_netlist $prediction_sizer_gain nocorner 1e-9

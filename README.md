@@ -2,7 +2,7 @@
 
 ricstray-sizer sizes, draws and signs off a stray-insensitive switched-capacitor
 integrator on SKY130 at 1.8 V, built from `nfet_01v8`, `pfet_01v8` and
-`cap_mim_m3_1`. A sizing tool in Tcl (`tclsh ricstray.tcl coeff|sweep|ota|bod|strays`)
+`cap_mim_m3_1`. A sizing tool in Tcl (`tclsh ricstray.tcl coeff|sweep|ota|bod|strays|predict`)
 sets the capacitors, the switches and the OTA, and a capacitive-divider
 brown-out detector on the same clock follows the integrator.
 
@@ -146,12 +146,39 @@ exit status 1.
     cs_bot_to_sum_ff = 0.750
     cs_top_to_sum_ff = 6.000
 
+    tclsh ricstray.tcl predict -netlist FILE -gain FILE -corner NAME [-lag T]
+
+`predict` prints what the coeff and settle benches will measure on a netlist
+of `sc_integrator` at a corner of the specification. The coefficient comes
+from the charge model run over the coeff bench's input sequence, with every
+capacitor of the netlist (the MiM valued at the corner's capacitor level from
+the kit's own parameters) and with the gain, input capacitance and output
+capacitance that the sizer predicted at each output level, which `ota` writes
+into `ota_fc.gain` beside the other two files. The settling comes from the
+phase-2 network integrated in time, with the switch resistance from the gm/ID
+tables and `-lag` (default 1 ns) from p2 to p2d, which the settle bench
+prints as lag_ns. The coeff and settle benches run the same predictions as
+post scripts and print predict_delta_pct. The reference "Switched-capacitor
+integrator", section Prediction, gives both against the benches.
+
+    $ tclsh ricstray.tcl predict -netlist tests/cases/prediction_ideal_gain.spice -gain tests/cases/prediction_gain_60db.gain -corner tt
+    corner = tt
+    coeff = 0.249470
+    coeff_dev_pct = -0.2119
+    coeff_err_pct = 0.2119
+    settle_pos_ns = 19.574
+    settle_neg_ns = 19.574
+    settle_ns = 19.574
+    ron_ohm = 91.1
+    lag_ns = 1.000
+
 An unknown option or command, a missing value, a garbled number, a
 capacitance or gain that is not above zero, a negative stray (`-cp` and `-cx`
-may be zero), fewer than one cycle or a plates value other than one or two
-stops the tool with a message on stderr and exit status 1, and nothing is
-printed on stdout. The commands `bod` and `predict` are not written yet and
-are refused as unknown. The equations, and every figure of
+may be zero) or lag, fewer than one cycle, a plates value other than one or
+two, an unreadable netlist or gain file and a corner that the specification
+does not name stop the tool with a message on stderr and exit status 1, and
+nothing is printed on stdout. The command `bod` is not written yet and is
+refused as unknown. The equations, and every figure of
 the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 
 ## Layout of the repository
@@ -160,7 +187,7 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 |---|---|
 | design/ | SPICE schematics of the cells |
 | layout/ | Magic Tcl layout scripts, and the KLayout Python picture generator |
-| lib/ | Tcl modules: the array placement, the drawing helpers and kit-cell placement of the layout scripts, the netlist reader that the OTA layout draws from, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form, charge model, OTA sizer and strays reader |
+| lib/ | Tcl modules: the array placement, the drawing helpers and kit-cell placement of the layout scripts, the netlist reader that the OTA layout draws from, an ngspice raw-file reader, the device-voltage measurement, the gm/ID table lookup, and the sizing tool's number reader, closed form, charge model, OTA sizer, strays reader, settling integration and the prediction of the coeff and settle benches |
 | checks/ | the guard-ring check, KLayout Python |
 | gmid/ | the generator of the gm/ID tables |
 | benches/ | ngspice decks that signoff runs, with their post scripts |

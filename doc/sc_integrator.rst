@@ -583,6 +583,16 @@ closing 1.8 ns after p2d, both read from the run's waveforms, the model gives
 20.3 ns at ss_cold against 21.4 ns. That shows where the gap is, but it is
 not a prediction.
 
+On the schematic, where the prediction reads only the MiM and the sizer's
+gain, coeff_predict is met at every corner (0.029 to 0.039 points in
+``signoff sim ... coeff --schematic`` on 59c9d01). Four survivors of the
+random draws fail it there at all 7 corners: the phase-1 bottom-plate switch
+on p1 and the phase-1 top-plate switch on p1d (0.27 to 0.36 points), and the
+phase-2 bottom-plate switch on p2 and the phase-2 top-plate switch on p2d
+(0.056 to 0.099 points). They have left the listed misses. The phase-1
+top-plate switch with its sides swapped still moves the row by at most
+0.0001 points and stays listed.
+
 CPU of the post scripts: coeff 0.5 s a run, settle 2 s to 3 s a run
 (mostly the gm/ID table of the corner).
 

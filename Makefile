@@ -13,7 +13,7 @@ TABLE_LENGTHS := 0.15 0.25 0.5 1 2
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SWEEP = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh gmid/tables.tcl
 
-.PHONY: all layout tables ota pictures test drc lvs pex guard-ring signoff crossings clean
+.PHONY: all layout tables ota pictures plots test drc lvs pex guard-ring signoff sim mc crossings clean
 
 all: layout
 
@@ -72,6 +72,40 @@ guard-ring: build/gds/sc_integrator.gds
 signoff: layout build/ota/ota_fc.spice
 	signoff run $(CONFIG)
 
+# every bench at the corners of one process, and the coefficient over mismatch
+BENCHES := array ron stress coeff settle reset swing clock ota_dc
+SIM_CORNERS_tt := tt tt_cold tt_hot
+SIM_CORNERS_ss := ss_cold ss_hot
+SIM_CORNERS_ff := ff_cold ff_hot
+CORNER ?= tt
+N ?= 40
+
+# both are checked before anything is built
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+ifneq ($(words $(CORNER)),1)
+$(error make sim: CORNER must be tt, ss or ff, not '$(CORNER)')
+endif
+ifeq ($(filter $(CORNER),tt ss ff),)
+$(error make sim: CORNER must be tt, ss or ff, not '$(CORNER)')
+endif
+endif
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+ifeq ($(shell echo '$(N)' | grep -Ex '[1-9][0-9]*'),)
+$(error make mc: N must be a positive whole number, not '$(N)')
+endif
+endif
+
+sim: layout build/ota/ota_fc.spice
+	for bench in $(BENCHES); do \
+		for corner in $(SIM_CORNERS_$(CORNER)); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
+mc: layout build/ota/ota_fc.spice
+	signoff sim $(CONFIG) coeff --corner tt --samples $(N)
+	tclsh benches/mc_spread.tcl build/signoff/sc_integrator.sim.coeff/spec/coeff $(N)
+
 # datasheet pictures, committed with this generator
 PICTURES := cap_array bootsw clkgen ota_fc sc_integrator
 pictures: layout
@@ -79,10 +113,16 @@ pictures: layout
 		$(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
+# the settling of both steps at the worst corner, committed with this generator
+PLOT_CORNER := ss_hot
+plots: layout build/ota/ota_fc.spice
+	signoff sim $(CONFIG) settle --corner $(PLOT_CORNER)
+	tclsh doc/settle_plot.tcl build/signoff/sc_integrator.sim.settle/spec/settle/$(PLOT_CORNER) doc/settle_$(PLOT_CORNER).png
+
 # the shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ss_cold_caplow ff_cold_caphigh ss_hot_lowvdd ff_hot_lowvdd ss_cold_lowvdd
 crossings: layout
-	for bench in ron stress stress_lag clock; do \
+	for bench in ron stress stress_lag clock coeff_crossing; do \
 		for corner in $(CROSSINGS); do \
 			signoff sim signoff/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \

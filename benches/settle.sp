@@ -17,6 +17,7 @@ vvin vin 0 pwl(0 1.3 450n 1.3 450.1n 0.5)
 
 .control
 tran 0.1n 930n
+write settle.raw v(vout)
 
 * p2 rising at half vdd starts each step; the final value is the line through
 * the last 100 ns of each long phase, because at 125 C the on switches leak

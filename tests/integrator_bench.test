@@ -14,8 +14,12 @@ proc integrator_run {bench name netlist} {
     puts $handle [join [lrange $lines 1 end] \n]
     close $handle
 
-    # progress lines end in a carriage return, and the next line follows it
+    # progress lines end in a carriage return, and the next line follows it;
+    # the run folder is the working one, as under signoff, for what the deck writes
+    set here [pwd]
+    cd $folder
     catch {exec ngspice -b $deck 2>@1} output
+    cd $here
     set figures {}
     foreach line [split $output \r\n] {
         if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {

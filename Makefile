@@ -121,7 +121,7 @@ pictures: layout
 # the settling of both steps at the worst corner, committed with this generator
 PLOT_CORNER := ss_hot
 plots: layout build/ota/ota_fc.spice
-	signoff sim $(CONFIG) settle --corner $(PLOT_CORNER)
+	signoff sim $(CONFIG) settle --corner $(PLOT_CORNER); \
 	tclsh doc/settle_plot.tcl build/signoff/sc_integrator.sim.settle/spec/settle/$(PLOT_CORNER) doc/settle_$(PLOT_CORNER).png
 
 # the shortest bench of each block at the crossing corners, outside CI

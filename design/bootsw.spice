@@ -38,9 +38,11 @@ xpump_b pump_b pump vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xkick pump kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xkick_b pump_b kick_b sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* local drivers of the booster, so that it does not couple clk into clk_b
-xkickup kick clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-xkickdn kick clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* local drivers of the booster, so that it does not couple clk into clk_b;
+* kick follows kick_b, because with clk on this driver pump rose while pump_b
+* was still high and xpump clamped it to vdd in the integrator at ss -40 C
+xkickup kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xkickdn kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xkickup_b kick_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 xkickdn_b kick_b clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * kick decoupling; the first edge after a stopped clock charges the other

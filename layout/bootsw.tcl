@@ -212,15 +212,12 @@ rect m1 3.105 8.37 3.56 8.63
 # up
 rect m1 1.105 8.25 1.895 8.75
 
-# clk, along to the east end and up to the gates of xkickup and xkickdn
+# clk, along the track to its two drops
 rect m1 8.02 $pad_lo 8.28 6.58
 drop clk 8.15
-track clk 0 10.73
+track clk 0 8.45
 drop clk 2.0
 rect m1 1.87 6.58 2.13 8.045
-rect m2 10.47 6.45 10.73 14.4
-via1 10.6 14.4 v h
-rect m1 10.155 14.16 10.73 14.93
 
 # clk_b, with a metal1 hop over mid and pg up to the gates of xkickup_b and
 # xkickdn_b
@@ -252,6 +249,14 @@ foreach {x tab} {4.22 3.9 10.08 10.08} {
 rect m4 3.7 14.06 4.1 16.1
 rect m4 3.7 15.7 4.8 16.3
 rect m4 9.88 14.06 10.28 16.1
+
+# kick_b over the top of both drivers and down to the gates of xkickup and
+# xkickdn, so that kick rises only after kick_b has fallen
+rect m2 4.09 15.3 4.35 15.91
+rect m2 4.09 15.65 10.73 15.91
+rect m2 10.47 14.4 10.73 15.91
+via1 10.6 14.4 v h
+rect m1 10.155 14.16 10.73 14.93
 
 # vss: xmidcap and xbot to the rail, xoff2, the xpgcas gate and xkickdn_b
 # from the west edge, xkickdn and the upper plate from the east edge, and

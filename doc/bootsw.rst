@@ -67,6 +67,15 @@ clock edges of 0.1 ns, from power-up on. The details that hold it there:
   same on kick_b) and not by clk and clk_b, because through the pump pair the
   booster coupled one clock line into the other and took the clkgen outputs
   0.19 V below vss, past 1.98 V on xmidup.
+- The kick inverter takes kick_b and not clk, so that kick rises only after
+  kick_b has fallen. Driven from clk, kick rose about 0.3 ns before kick_b
+  fell in the integrator, where clk_b lags clk, and xpump, its gate still on
+  the boosted pump_b, clamped pump to vdd. At ss −40 °C with low capacitance
+  pump then reached 2.05 V instead of about 3.2 V, top precharged to 1.2 V
+  and the bottom-plate switch of phase 2 stayed open (the crossing study,
+  section Integrator). At the rising edge of clk, pump_b now rises for one
+  inverter delay while pump is still high and keeps less of its kick, which
+  only weakens the hold of pump at vdd while the switch is on.
 - xkickcap and xkickcap_b (2 µm MiMs) decouple the kick nodes. The first edge
   after a stopped clock charges the other pump node through its restore
   device, and without them the kick node rose 0.28 V above vdd.
@@ -158,7 +167,7 @@ Devices
    * - xkickup, xkickdn
      - pfet_01v8, nfet_01v8
      - 1.5/0.15, 1/0.15
-     - drive kick from clk
+     - drive kick from kick_b
    * - xkickup_b, xkickdn_b
      - pfet_01v8, nfet_01v8
      - 1.5/0.15, 1/0.15

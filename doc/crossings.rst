@@ -5,9 +5,9 @@ The specification's corners pair each process with its own resistor and
 capacitor corner at 1.8 V. Before the corners count as closed, the shortest
 bench of each block is run once outside CI at the crossings that the
 specification's ranges allow: slow and cold, fast and hot at a low supply,
-and the passives against the transistors. ``make crossings`` runs ron, stress
-and clock at the five corners of ``signoff/crossings.toml``, which adds them
-to the specification's seven. The supply is taken 10% low, at 1.62 V.
+and the passives against the transistors. ``make crossings`` runs ron,
+stress, stress_lag, clock and the integrator's coeff at the five corners of
+``signoff/crossings.toml``, which adds them to the specification's seven. The supply is taken 10% low, at 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,80 @@ gives every complement a lag behind its phase, largest where the phase falls:
 to 0.098 ns where the phase rises. The lag that the bench applies is 0.025 ns
 more than the largest that the integrator's own clocks give. The clock bench
 was not run at the crossings for this figure.
+
+Integrator
+----------
+
+The integrator's shortest bench, coeff, runs on the extracted block at the
+five crossings as the bench ``coeff_crossing`` of ``signoff/crossings.toml``,
+which is ``benches/coeff.sp`` without the prediction's post script, because
+the sizer predicts no gain at these corners. The figures are from
+``signoff sim signoff/crossings.toml coeff_crossing --corner CORNER`` on the
+layout of 5d8ec33 (the bench itself was added in 6e295f9, with no change to
+the block).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - coeff_dev_pct
+     - step_mv
+     - idd_ma
+     - in-circuit gain
+   * - ss_cold_caplow
+     - −96.5
+     - −3.51
+     - 0.322
+     - 1.2
+   * - ff_cold_caphigh
+     - −0.155
+     - 0.220
+     - 0.325
+     - 3471
+   * - ss_hot_lowvdd
+     - −0.184
+     - 0.355
+     - 0.329
+     - 2098
+   * - ff_hot_lowvdd
+     - −0.218
+     - 0.450
+     - 0.331
+     - 2164
+   * - ss_cold_lowvdd
+     - −101.6
+     - 1.66
+     - 0.314
+     - 117
+
+At ff −40 °C with high capacitance and at both 125 °C crossings with 1.62 V
+the block meets coeff_err, coeff_mag_err and step as at the specification's
+corners. At ss −40 °C with low capacitance, and at ss −40 °C with 1.62 V, it
+stops integrating: the output barely moves with the input.
+
+The cause was found by probing the same decks. Each ``bootsw`` precharges
+its boost capacitor through xcharge, whose gate is the pump node that the
+kick capacitor lifts above vdd when clk falls. In the integrator the kick on
+the other side (kick_b, from clk_b) falls about 0.3 ns after kick
+rises, so the cross-coupled xpump still conducts from pump to vdd while pump
+rises. At ss_cold_caplow the pump of xs2d reaches only 2.05 V where its
+other side reaches 3.23 V, the boost capacitor's top precharges to 1.2 V
+instead of vdd, and in phase 2 of the cycle at vcm + 0.4 V the gate of xs2d
+stays between 1.3 V and 1.6 V while cs_bot sits at 1.3 V, so the
+bottom-plate switch never closes. At ss_cold_lowvdd the pump reaches 2.01 V
+and the gate 1.05 V. Widening xin, the device that ties the boost
+capacitor's bottom plate to ref, from 1 µm to 4 µm in all four switches made
+no difference at ss_cold_caplow (−102.7%).
+
+The same weakness is present at the specification's ss_cold corner, where
+the block still works: the pump of xs2d reaches 2.28 V and the gate of the
+closed switch 1.97 V, about 1.07 V over vcm, where the lone cell in the ron
+bench is boosted by 1.36 V or more. It is why the extracted switches conduct
+at about twice the resistance that the tables give in the settling
+prediction (the integrator's datasheet, section Prediction).
+
+The mend belongs in ``bootsw`` or in ``clkgen``: kick and kick_b must not
+overlap in the sense that lets the cross-coupled pair clamp the rising side,
+either by a non-overlapping drive of the two kick inverters inside the cell
+or by complements that lead their phases at the falling edge. Neither was
+made in this change. Both crossings stay on the open list with their figures.

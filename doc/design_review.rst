@@ -581,3 +581,85 @@ to R5-9. The rows whose part is not built yet stay open with that part.
        them before signoff ran.
      - ``make signoff`` runs ``make views`` first.
      - With the views; open.
+
+The brown-out detector
+----------------------
+
+The architecture's section on the detector was given, with the requirements
+and the locked limits, to one more reviewer who had no part in it, before any
+part of the detector was drawn. It worked by hand calculation and by small
+ngspice decks of a trial detector written only as a probe (23 units of
+4.5 µm in Ca and 18 in Cb, a StrongARM with the 4 µm by 0.5 µm input pair on
+p2d_b, an SR latch of two kit nand2 cells, and ``clkgen``), one thread a run.
+It showed four serious faults and one minor one. The plan is to be fixed as
+each row says when the detector is built, and each row names the test that
+will cover it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - B-1
+     - serious
+     - Fired at the end of phase 2 on p2d_b, the comparator stays in
+       evaluation through phase 1 while mid is reset to vss. The mid-side
+       input is then off, the output that holds the healthy decision has no
+       pull-down, and at ff 125 °C and 1.8 V it drifted from 0 V to 0.88 V
+       and flipped the latch late in phase 1. The bisection over 1.50 V to
+       1.75 V then read 1.7495 V, the flag asserted at every supply.
+     - The comparator must be back in reset before mid is reset, with the
+       latch alone holding the flag. In the trial, evaluation on clk and
+       p2d_b and p1_b removed the fault (1.641 V at ff 125 °C). The decision
+       took 1.20 ns of a 3.17 ns window at ss −40 °C, so it must be held
+       below the smallest gap from p2d falling to p1 rising (1.74 ns at
+       ff −40 °C and 1.8 V).
+     - trip at ff_hot, and detect's check that the flag stays low at 1.8 V;
+       open.
+   * - B-2
+     - serious
+     - With ``clkgen`` (160 transistors) in the trip deck, a run of eight
+       evaluations of two clocks took 72 s to 78 s of CPU at reltol 1e-5, so
+       47 trip runs and 7 detect runs need about 31 minutes on 2 cores
+       against the detector's 6-minute line.
+     - The trip bench drives the detector from pulse sources at the edges
+       that ``clkgen`` gives at each corner, and starts each evaluation in
+       phase 1, so that one clock gives a valid decision. detect keeps
+       ``clkgen``. The trial then took 10.6 s a run at the same trip
+       (1.6284 V at tt), about 3.4 minutes in all on 2 cores.
+     - The CPU of trip and detect in the first 2-core CI with the detector;
+       open.
+   * - B-3
+     - serious
+     - At ngspice's default reltol the trial's trip read 1.6001 V at tt
+       125 °C against 1.6313 V at reltol 1e-5, and 1.6440 V against
+       1.6265 V at tt −40 °C, up to 60% of the ±50 mV band.
+     - ``signoff/bod.toml`` sets reltol = 1e-5, and one trip is held once
+       against a run at 1e-6.
+     - The detector's configuration and that one run; open.
+   * - B-4
+     - serious
+     - The comparator took about 14 fC from mid as it fired, and the trip sat
+       16.3 mV to 23.0 mV above the divider's own 1.6101 V at four corners.
+       Over 40 mismatch samples at tt the trip spread by σ = 8.5 mV (−22.4 mV
+       to +14.7 mV), and the pair's offset enters the trip times about 1.8
+       at any Ca. Counts at the +19.6 mV that 23 units in Ca allow then give
+       1.675 V, over the 1.67 V of trip_mismatch.
+     - The sizer predicts the trip with the comparator's own term from a
+       characterisation deck, or cancels it by giving vref the impedance of
+       mid, holds the residual of the counts to about ±10 mV (a search above
+       23 units or about 45 units in Ca), and budgets the offset by the
+       input pair's area with about 2.5 σ for the largest of 40 samples.
+     - trip and trip_mismatch, and the sizer's tests; open.
+   * - B-5
+     - minor
+     - A detector whose flag is already asserted at 1.8 V reads 0 clocks and
+       passes detect, as the trial of B-1 would, and one step phase times
+       one delay only.
+     - detect holds 1.8 V for two clocks and fails unless the flag is low at
+       each, then steps 1 ns after the comparator's decision, the slowest
+       phase.
+     - detect; open.

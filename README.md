@@ -43,6 +43,20 @@ layout check of the guard ring round the summing node on
 `build/gds/sc_integrator.gds`, with KLayout's Python module. `make crossings` runs the shortest bench of each
 block at the crossing corners of `signoff/crossings.toml`, outside CI, and
 `make pictures` writes the datasheets' pictures of the layouts into `doc/`.
+
+    make sim CORNER=ss   # every bench of the integrator at ss_cold and ss_hot (tt, ss or ff)
+    make mc N=40         # the coeff bench over N mismatch samples at tt, and their spread
+
+`make sim` runs each bench of `signoff/sc_integrator.toml` with
+`signoff sim` at the corners of the named process and prints its figures.
+`make mc` runs coeff over N fixed-seed mismatch samples and prints the mean,
+the sigma (with N − 1) and three sigma of coeff_dev_pct, from
+`benches/mc_spread.tcl`. A corner other than tt, ss or ff, and an N that is
+not a positive whole number, stop either target before anything is built.
+`make plots` draws the settling of both steps at ss_hot from a settle run
+into `doc/settle_ss_hot.png` with `doc/settle_plot.tcl`, which needs
+ImageMagick (`magick`) and the DejaVu fonts, and `python3 doc/rows.py`
+writes the integrator datasheet's table of rows from the values of a run.
 `signoff/study.toml` holds two benches of the datasheets that CI does not run,
 switch_charge (the lone switch's charge a cycle) and step_fit (the step a
 cycle fitted over eight cycles of each sign), each run with
@@ -193,7 +207,7 @@ the reference essay beside the tool's value, are in `doc/reproduction.rst`.
 | benches/ | ngspice decks that signoff runs, with their post scripts |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | tcltest files, with cases/ for inputs and faults/ for planted faults |
-| doc/ | datasheets with their layout pictures, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText |
+| doc/ | datasheets with their layout pictures and settling plot, the design review, the crossing study, the reproduction of the reference essay and the gm/ID tables, in reStructuredText, with the generators of the settling plot and of the integrator's table of rows |
 
 The locked files under `signoff/` are copies of the specification and are
 refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .`.

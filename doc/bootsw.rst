@@ -294,11 +294,11 @@ and 4.8 fF on g.
 Results
 -------
 
-After extraction, from the 2-core run of ``.ci/run`` on commit 2aacfa8, the
-first with the ref port (ron, stress and junction_fwd_cell as judged; the
-boost and the pump node from the same runs' logs). With ref tied to a the
-lone cell is the circuit of the commit before, and no figure moved by more
-than 1 in its last printed digit.
+After extraction, from the run of ``make signoff`` on a clone of ca3ef19, the
+first with the kick inverter on kick_b (ron, stress and junction_fwd_cell as
+judged; the boost and the pump node from the same runs' logs). Before that
+change (the 2-core run of 2aacfa8) ron read 96.5 Ω to 173.0 Ω and stress
+1.864 V to 1.874 V.
 
 .. list-table::
    :header-rows: 1
@@ -310,55 +310,59 @@ than 1 in its last printed digit.
      - boost_lo_v
      - pump_v
    * - tt
-     - 134.7
-     - 1.869
-     - 0.108
-     - 1.410
-     - 3.20
-   * - tt_cold
-     - 119.6
-     - 1.867
-     - 0.115
-     - 1.401
-     - 3.21
-   * - tt_hot
-     - 156.2
-     - 1.868
-     - 0.150
-     - 1.416
-     - 3.18
-   * - ss_cold
-     - 129.4
-     - 1.871
-     - 0.125
-     - 1.431
-     - 3.26
-   * - ss_hot
-     - 173.0
-     - 1.874
-     - 0.126
-     - 1.449
+     - 141.3
+     - 1.865
+     - 0.114
+     - 1.389
      - 3.23
+   * - tt_cold
+     - 127.2
+     - 1.873
+     - 0.116
+     - 1.378
+     - 3.23
+   * - tt_hot
+     - 161.0
+     - 1.868
+     - 0.162
+     - 1.400
+     - 3.25
+   * - ss_cold
+     - 135.1
+     - 1.871
+     - 0.124
+     - 1.414
+     - 3.27
+   * - ss_hot
+     - 178.0
+     - 1.871
+     - 0.136
+     - 1.433
+     - 3.29
    * - ff_cold
-     - 96.5
-     - 1.864
-     - 0.111
-     - 1.369
-     - 3.15
+     - 103.5
+     - 1.870
+     - 0.112
+     - 1.343
+     - 3.18
    * - ff_hot
-     - 147.3
-     - 1.864
+     - 152.3
+     - 1.865
      - 0.122
-     - 1.381
-     - 3.12
+     - 1.363
+     - 3.20
 
-ron, stress and junction_fwd_cell are met at every corner. The extracted cell
-reads 13% to 20% more on-resistance than the schematic, because the junctions
-and wiring on g and top lower the boost by 0.03 V at a = 0.4 V and by 0.08 V
-at a = 1.4 V. The worst stress is mostly xconn's gate-drain voltage as the
-switch closes, and the worst junction is xconn's drain against its well at the
-first opening after the power-up ramp, 0.15 V at tt_hot. q_inj_lo_fc and q_inj_hi_fc lie between −8.8 fC and −14.4 fC, and
-q_inj_fc of the ron bench between −13.0 fC and −13.8 fC, about twice those of
+ron, stress and junction_fwd_cell are met at every corner. In the run of
+2aacfa8 the extracted cell read 13% to 20% more on-resistance than the
+schematic, because the junctions and wiring on g and top lower the boost by
+0.03 V at a = 0.4 V and by 0.08 V at a = 1.4 V, the worst stress was mostly
+xconn's gate-drain voltage as the switch closes, and the worst junction was
+xconn's drain against its well at the first opening after the power-up ramp.
+In the run of ca3ef19 that junction reads 0.16 V at tt_hot. Against the run of
+2aacfa8 the boost at a = 0.4 V is 0.016 V to 0.026 V lower and ron 3% to 7%
+higher, and the pump node reaches 3.18 V to 3.29 V (3.12 V to 3.26 V before).
+q_inj_lo_fc and q_inj_hi_fc lie between −8.7 fC and −14.2 fC, and
+q_inj_fc of the ron bench between −12.8 fC and −13.6 fC, about twice those of
 the first cell, which had a switch of 8 µm. A ron run took 9.8 s to 13.1 s of
 CPU and a stress run 12.6 s to 16.0 s in the 2-core run of edd7eb9, and
 10.1 s to 16.1 s and 13.2 s to 19.2 s in that of 2aacfa8.

@@ -46,9 +46,9 @@ stress, stress_lag, clock and the integrator's coeff at the five corners of
 Results
 -------
 
-Both cells on their extracted netlists, from ``make crossings`` of the change
-that redrew ``bootsw`` with its nfet precharge, which runs
-``signoff sim signoff/crossings.toml BENCH --corner CORNER``.
+Both cells on their extracted netlists, from ``make crossings`` on a clone of
+ca3ef19, the change that drives the switch's kick inverter from kick_b,
+which runs ``signoff sim signoff/crossings.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -62,53 +62,53 @@ that redrew ``bootsw`` with its nfet precharge, which runs
      - delay_ns
      - phase2_ns
    * - ss_cold_caplow
-     - 172.7
-     - 1.878
-     - 1.362
-     - 0.124
-     - 3.254
-     - 1.323
-     - 45.46
+     - 189.1
+     - 1.884
+     - 1.339
+     - 0.125
+     - 3.241
+     - 1.325
+     - 45.47
    * - ff_cold_caphigh
-     - 78.7
-     - 1.865
-     - 1.438
-     - 0.112
-     - 2.314
-     - 0.943
+     - 81.4
+     - 1.861
+     - 1.420
+     - 0.109
+     - 2.305
+     - 0.944
      - 46.77
    * - ss_hot_lowvdd
-     - 240.5
-     - 1.775
-     - 1.307
-     - 0.105
-     - 4.113
-     - 1.658
-     - 44.29
+     - 250.2
+     - 1.767
+     - 1.293
+     - 0.113
+     - 4.102
+     - 1.659
+     - 44.30
    * - ff_hot_lowvdd
-     - 206.6
-     - 1.683
-     - 1.244
-     - 0.116
-     - 2.917
-     - 1.183
-     - 45.94
+     - 216.4
+     - 1.685
+     - 1.229
+     - 0.125
+     - 2.908
+     - 1.185
+     - 45.95
    * - ss_cold_lowvdd
-     - 206.6
-     - 1.857
-     - 1.295
+     - 224.4
+     - 1.841
+     - 1.278
      - 0.121
-     - 4.732
-     - 1.928
-     - 43.39
+     - 4.715
+     - 1.930
+     - 43.40
 
 The clock generator holds its three rows at every crossing, with the least
-margin on phase 2 at ss −40 °C and 1.62 V (43.39 ns against 43 ns). The switch
+margin on phase 2 at ss −40 °C and 1.62 V (43.40 ns against 43 ns). The switch
 keeps its stress under 1.98 V and every junction under 0.3 V of forward bias
-everywhere. Its on-resistance is largest at ss 125 °C and 1.62 V, 240.5 Ω
-against the 400 Ω of the ron row, where the first cell read 441 Ω. The boost
-at 1.8 V is largest at ff −40 °C with high capacitance, 1.438 V, under the
-1.5 V of the architecture.
+everywhere. Its on-resistance is largest at ss 125 °C and 1.62 V, 250.2 Ω
+against the 400 Ω of the ron row (240.5 Ω before the kick drive was changed,
+and 441 Ω with the first cell). The boost at 1.8 V is largest at ff −40 °C
+with high capacitance, 1.420 V, under the 1.5 V of the architecture.
 
 The OTA was run on its extracted netlist with
 ``signoff sim signoff/crossings.toml ota_dc --corner CORNER``, whose post
@@ -246,6 +246,11 @@ commit 2aacfa8 with the bench added.
      - 0.106
      -
 
+After the kick inverter was moved onto kick_b, ``make crossings`` on ca3ef19
+read stress_max_v of 1.909 V, 1.921 V, 1.747 V, 1.726 V and 1.860 V at the
+five crossings in the order above, and junction_fwd_v of at most 0.119 V.
+The seven corners of the specification were not run again with the lag.
+
 The lag adds about 0.05 V at 1.8 V, and every device stays under 1.98 V, with
 0.05 V to spare at ss 125 °C. xpgclk itself reads 1.852 V to 1.869 V at the
 seven corners. The bench starts from its power-up ramp, and the trial deck
@@ -266,72 +271,74 @@ The integrator's shortest bench, coeff, runs on the extracted block at the
 five crossings as the bench ``coeff_crossing`` of ``signoff/crossings.toml``,
 which is ``benches/coeff.sp`` without the prediction's post script, because
 the sizer predicts no gain at these corners. The figures are from
-``signoff sim signoff/crossings.toml coeff_crossing --corner CORNER`` on the
-layout of 5d8ec33 (the bench itself was added in 6e295f9, with no change to
-the block).
+``signoff sim signoff/crossings.toml coeff_crossing --corner CORNER``, first
+on the layout of 5d8ec33 and then, after the repair below, from
+``make crossings`` on a clone of ca3ef19.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - coeff_dev_pct
-     - step_mv
-     - idd_ma
-     - in-circuit gain
+     - coeff_dev_pct, 5d8ec33
+     - coeff_dev_pct, ca3ef19
+     - step_mv, ca3ef19
+     - idd_ma, ca3ef19
+     - in-circuit gain, ca3ef19
    * - ss_cold_caplow
      - −96.5
-     - −3.51
-     - 0.322
-     - 1.2
+     - −0.183
+     - 0.376
+     - 0.323
+     - 3781
    * - ff_cold_caphigh
      - −0.155
-     - 0.220
-     - 0.325
-     - 3471
+     - −0.143
+     - 0.078
+     - 0.326
+     - 3477
    * - ss_hot_lowvdd
      - −0.184
-     - 0.355
-     - 0.329
-     - 2098
+     - −0.175
+     - 0.200
+     - 0.330
+     - 2102
    * - ff_hot_lowvdd
      - −0.218
-     - 0.450
+     - −0.208
+     - 0.303
      - 0.331
-     - 2164
+     - 2191
    * - ss_cold_lowvdd
      - −101.6
-     - 1.66
+     - −0.156
+     - 0.311
      - 0.314
-     - 117
+     - 3150
 
-At ff −40 °C with high capacitance and at both 125 °C crossings with 1.62 V
-the block meets coeff_err, coeff_mag_err and step as at the specification's
-corners. At ss −40 °C with low capacitance, and at ss −40 °C with 1.62 V, it
-stops integrating: the output barely moves with the input.
+On the layout of 5d8ec33 the block stopped integrating at ss −40 °C with low
+capacitance and at ss −40 °C with 1.62 V: the output barely moved with the
+input. Probing the same decks gave the cause. Each ``bootsw`` precharges its
+boost capacitor through xcharge, whose gate is the pump node that the kick
+capacitor lifts above vdd when clk falls. In the integrator, where clk_b
+lags clk, the other side (kick_b, from clk_b) fell about 0.3 ns after kick
+rose, so the cross-coupled xpump, its gate still on the boosted pump_b,
+clamped pump to vdd while it rose. At ss_cold_caplow the pump of xs2d
+reached only 2.05 V where its other side reached 3.23 V, the boost
+capacitor's top precharged to 1.2 V instead of vdd, and in phase 2 of the
+cycle at vcm + 0.4 V the gate of xs2d stayed between 1.3 V and 1.6 V while
+cs_bot sat at 1.3 V, so the bottom-plate switch never closed. At
+ss_cold_lowvdd the pump reached 2.01 V and the gate 1.05 V. Widening xin,
+the device that ties the boost capacitor's bottom plate to ref, from 1 µm
+to 4 µm in all four switches made no difference (−102.7%). At the
+specification's ss_cold corner the block worked, with the pump of xs2d at
+2.28 V and the gate of the closed switch at 1.97 V, about 1.07 V over vcm
+where the lone cell is boosted by 1.36 V or more.
 
-The cause was found by probing the same decks. Each ``bootsw`` precharges
-its boost capacitor through xcharge, whose gate is the pump node that the
-kick capacitor lifts above vdd when clk falls. In the integrator the kick on
-the other side (kick_b, from clk_b) falls about 0.3 ns after kick
-rises, so the cross-coupled xpump still conducts from pump to vdd while pump
-rises. At ss_cold_caplow the pump of xs2d reaches only 2.05 V where its
-other side reaches 3.23 V, the boost capacitor's top precharges to 1.2 V
-instead of vdd, and in phase 2 of the cycle at vcm + 0.4 V the gate of xs2d
-stays between 1.3 V and 1.6 V while cs_bot sits at 1.3 V, so the
-bottom-plate switch never closes. At ss_cold_lowvdd the pump reaches 2.01 V
-and the gate 1.05 V. Widening xin, the device that ties the boost
-capacitor's bottom plate to ref, from 1 µm to 4 µm in all four switches made
-no difference at ss_cold_caplow (−102.7%).
-
-The same weakness is present at the specification's ss_cold corner, where
-the block still works: the pump of xs2d reaches 2.28 V and the gate of the
-closed switch 1.97 V, about 1.07 V over vcm, where the lone cell in the ron
-bench is boosted by 1.36 V or more. It is why the extracted switches conduct
-at about twice the resistance that the tables give in the settling
-prediction (the integrator's datasheet, section Prediction).
-
-The mend belongs in ``bootsw`` or in ``clkgen``: kick and kick_b must not
-overlap in the sense that lets the cross-coupled pair clamp the rising side,
-either by a non-overlapping drive of the two kick inverters inside the cell
-or by complements that lead their phases at the falling edge. Neither was
-made in this change. Both crossings stay on the open list with their figures.
+The repair drives the kick inverter from kick_b instead of clk, so that
+kick rises only after kick_b has fallen (the ``bootsw`` datasheet). The same
+edit of the flat extraction at ss_cold_caplow took pump to 3.17 V, the boost
+capacitor's top to 1.79 V and the gate of xs2d to 2.13 V, and the block
+integrated again. Both crossings are now within the specification's rows
+of the coeff bench, and at the specification's corners every row is still
+met (the integrator's datasheet), with stress_circuit at 1.920 V and
+reset_hold at 4.11 mV at ss_cold, where they were 1.936 V and 7.98 mV.

@@ -421,6 +421,12 @@ the switches' booster drive was changed (the run of 5d8ec33) reset_hold read
 7.98 mV and stress_circuit 1.936 V at ss_cold. The stretch row area reads
 33,947 µm² against 30,000 µm².
 
+At the five crossings of the crossing study (slow and cold with low
+capacitance, fast and cold with high capacitance, and three at 1.62 V) the
+coeff bench on the same layout reads −0.14% to −0.21% (``make crossings`` on
+ca3ef19). Before the switches' kick drive was changed it did not integrate
+at the two slow and cold crossings.
+
 CPU of a run (cpu_s) in that run, on 6 cores: coeff 32 s to 48 s (47 runs,
 1,823 s), settle 66 s to 75 s (7 runs, 498 s), reset 116 s to 171 s
 (7 runs, 1,067 s), swing 111 s to 130 s (7 runs, 848 s), clock 21 s to 26 s

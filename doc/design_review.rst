@@ -56,9 +56,9 @@ as the last column states.
        poles at 2.5, 4 and 10 times β fu and 0.5 kΩ switches (0.02% at
        worst), with the bottom-plate switch closing 1 ns after the top one.
        settle_predict has figures at every corner in the run of
-       ``make signoff`` on 5d8ec33: 0.7% to 26%, missed at ss_cold and
-       ss_hot, where the extracted switches close later and conduct less
-       than the model takes (the integrator's datasheet, section
+       ``make signoff`` on ca3ef19: 0.2% to 22%, missed at ss_cold, ff_cold
+       and ss_hot, where the extracted switches close later and conduct
+       less than the model takes (the integrator's datasheet, section
        Prediction).
    * - DR-3
      - high
@@ -211,10 +211,12 @@ as the last column states.
        model over the bench's sequence is held within 0.005 points of an
        ngspice deck with ideal switches and an ideal-gain OTA at A = 398
        and 1000 (tests/prediction.test, 0.00006 points at worst).
-       coeff_predict has figures at every corner in the run of
-       ``make signoff`` on 5d8ec33: 0.027 to 0.062 points, missed at tt,
-       tt_hot and ff_hot by charge that the top-plate switch leaves on Cs
-       as it opens (the integrator's datasheet, section Prediction).
+       coeff_predict is met at every corner in the run of
+       ``make signoff`` on ca3ef19, at 0.032 to 0.044 points. On 5d8ec33,
+       before the switches' kick drive was changed, it read 0.027 to 0.062
+       points, missed at tt, tt_hot and ff_hot by charge that the top-plate
+       switch left on Cs as it opened (the integrator's datasheet, section
+       Prediction).
    * - R2-1
      - high
      - The boost capacitor of a ``bootsw`` is charged only while the switch

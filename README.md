@@ -21,10 +21,13 @@ sizer's prediction (row gain_predict) at every corner. The integrator
 metal1 on vss round the summing node's switch, the reset switch and the OTA,
 and its coeff, settle, swing and reset benches run on its extraction, with
 the faults one_plate_bottom, cf_halved, tail_quarter and cs_plate_open
-caught on the extracted block. The sizing tool's `coeff`,
-`sweep` and `ota` commands are written and tested. Every other cell, bench,
-command and fault is still open and stands in `signoff/pending`, which CI
-prints.
+caught on the extracted block. The coeff and settle benches print the
+sizing tool's prediction of their own figures beside them (rows
+coeff_predict and settle_predict), and the integrator's coeff bench runs at
+the crossing corners outside CI. The sizing tool's `coeff`, `sweep`, `ota`,
+`strays` and `predict` commands are written and tested. The brown-out
+detector, its `bod` command and every other cell, bench, command and fault
+still open stand in `signoff/pending`, which CI prints.
 
 ## On a fresh machine
 

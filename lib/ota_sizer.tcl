@@ -571,7 +571,7 @@ proc ota_sizer::Poles {design point} {
     set mirror_cap [expr {2 * 0.67 * [dict get $point mirror cgg] \
         + $junction_per_um * ($ncascode_width + $cascode_width)}]
     set mirror_pole [expr {[dict get $point mirror gm] / ($two_pi * $mirror_cap)}]
-    return [list $fold_pole $mirror_pole]
+    return [list $fold_pole $mirror_pole $fold_cap $mirror_cap]
 }
 
 # predicted figures of every corner
@@ -627,11 +627,12 @@ proc ota_sizer::levels {design} {
         set bias [Bias $corner $design]
         foreach vout $levels {
             set point [Point $corner $design $vout $bias]
-            lassign [Poles $design $point] fold_pole mirror_pole
+            lassign [Poles $design $point] fold_pole mirror_pole fold_cap mirror_cap
             lappend rows [list $corner $vout [expr {20 * log10([dict get $point gain])}] \
                 [expr {1e6 * [dict get $point input gm]}] [expr {1e15 * [dict get $point input cgg]}] \
                 [expr {1e6 * [dict get $point tail]}] [expr {1e6 * [dict get $point fold]}] \
-                [expr {$fold_pole / 1e6}] [expr {$mirror_pole / 1e6}] $output]
+                [expr {$fold_pole / 1e6}] [expr {$mirror_pole / 1e6}] $output \
+                [expr {1e15 * $fold_cap}] [expr {1e15 * $mirror_cap}]]
         }
     }
     return $rows
@@ -639,7 +640,7 @@ proc ota_sizer::levels {design} {
 
 proc ota_sizer::level_table {rows command} {
     set lines [list "# written by $command" \
-        "corner vout_v gain_db gm_us cin_ff tail_ua fold_ua fold_pole_mhz mirror_pole_mhz cout_ff"]
+        "corner vout_v gain_db gm_us cin_ff tail_ua fold_ua fold_pole_mhz mirror_pole_mhz cout_ff fold_cap_ff mirror_cap_ff"]
     foreach row $rows {
         set values [lassign $row corner vout]
         set line [list $corner [format %.2f $vout]]

@@ -289,7 +289,7 @@ proc prediction::levels {path corner} {
                 error "$path:$number: the header must start with corner, not '$line'"
             }
             set header $words
-            foreach name {vout_v gain_db gm_us cin_ff tail_ua fold_ua fold_pole_mhz mirror_pole_mhz cout_ff} {
+            foreach name {vout_v gain_db gm_us cin_ff tail_ua fold_ua fold_pole_mhz mirror_pole_mhz cout_ff fold_cap_ff mirror_cap_ff} {
                 if {$name ni $header} {
                     error "$path: the header has no $name"
                 }
@@ -384,8 +384,23 @@ proc prediction::switch_resistance {corner_name {tables ""}} {
     return [expr {0.01 / ([dict get $point id] * $switch_width)}]
 }
 
+# wiring capacitance of a net inside the OTA, by its flat or its
+# hierarchical name; a schematic has none
+proc prediction::wiring {found net} {
+    set total 0.0
+    foreach capacitor $found {
+        lassign $capacitor a b value
+        if {$a eq $b} continue
+        if {$a in [list xota_$net xota/$net] || $b in [list xota_$net xota/$net]} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
 # the settling integration's network for a corner, from the netlist's
-# capacitors and the sizer's operating point at vcm
+# capacitors and the sizer's operating point at vcm; the wiring on the fold
+# nodes and the mirror gate lowers the sizer's poles in proportion
 proc prediction::settle_params {netlist gain_file corner_name lag resistance {limits ""}} {
     variable vcm
     variable load
@@ -394,7 +409,12 @@ proc prediction::settle_params {netlist gain_file corner_name lag resistance {li
     variable long_phase
     set corner [corner $corner_name $limits]
     set rows [levels $gain_file $corner_name]
-    set network [network [capacitors $netlist sc_integrator [mim [dict get $corner cap]]]]
+    set found [capacitors $netlist sc_integrator [mim [dict get $corner cap]]]
+    set network [network $found]
+    set fold_cap [expr {1e-15 * [at $rows fold_cap_ff $vcm]}]
+    set mirror_cap [expr {1e-15 * [at $rows mirror_cap_ff $vcm]}]
+    set fold_wiring [expr {([wiring $found fl] + [wiring $found fr]) / 2.0}]
+    set mirror_wiring [wiring $found mir]
     set sums [dict create top 0.0 bottom 0.0 sum 0.0 out 0.0]
     foreach capacitor $network {
         lassign $capacitor key value a b
@@ -416,8 +436,8 @@ proc prediction::settle_params {netlist gain_file corner_name lag resistance {li
         gm [expr {1e-6 * [at $rows gm_us $vcm]}] \
         gain [expr {pow(10, [at $rows gain_db $vcm] / 20.0)}] \
         islew_up $tail islew_down [expr {min($tail, $fold)}] \
-        fold_pole [expr {1e6 * [at $rows fold_pole_mhz $vcm]}] \
-        mirror_pole [expr {1e6 * [at $rows mirror_pole_mhz $vcm]}] \
+        fold_pole [expr {1e6 * [at $rows fold_pole_mhz $vcm] * $fold_cap / ($fold_cap + $fold_wiring)}] \
+        mirror_pole [expr {1e6 * [at $rows mirror_pole_mhz $vcm] * $mirror_cap / ($mirror_cap + $mirror_wiring)}] \
         rtop $resistance rbot $resistance delay $lag tend $long_phase vstep $step band $band]
 }
 

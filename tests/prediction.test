@@ -251,6 +251,20 @@ test prediction-no-cs {a netlist without Cs predicts a coefficient of zero, and 
     list $code [dict get $figures predicted_dev_pct] [dict get $figures predict_delta_pct]
 } -result {0 -100.0000 99.8000}
 
+# a tenth of the sizer's 962.57 fF and 551.24 fF of node capacitance, so both
+# poles of 178.24 MHz and 338.24 MHz fall by 1/1.1
+foreach {case file} {flat wiring.spice hierarchy wiring_hierarchy.spice} {
+    test prediction-wiring-$case "wiring on the fold nodes and the mirror gate lowers both poles, $case names" -body {
+        set params [prediction::settle_params [prediction_case $file] [prediction_case gain_60db.gain] tt 1e-9 100]
+        list [format %.2f [expr {[dict get $params fold_pole] / 1e6}]] [format %.2f [expr {[dict get $params mirror_pole] / 1e6}]]
+    } -result {162.04 307.49}
+}
+
+test prediction-wiring-none {a netlist without the OTA's nets keeps the sizer's poles} -body {
+    set params [prediction::settle_params $prediction_netlist [prediction_case gain_60db.gain] tt 1e-9 100]
+    list [format %.2f [expr {[dict get $params fold_pole] / 1e6}]] [format %.2f [expr {[dict get $params mirror_pole] / 1e6}]]
+} -result {178.24 338.24}
+
 test prediction-settle-error-nocorner {prediction::settle refuses a corner that the limits do not name} -body {
     prediction::settle $prediction_netlist $prediction_sizer_gain nocorner 1e-9
 } -returnCodes error -match glob -result {no corner 'nocorner' in *}

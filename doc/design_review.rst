@@ -55,11 +55,10 @@ as the last column states.
        behavioural ngspice decks of a two-pole OTA with the non-dominant
        poles at 2.5, 4 and 10 times β fu and 0.5 kΩ switches (0.02% at
        worst), with the bottom-plate switch closing 1 ns after the top one.
-       settle_predict has figures at every corner in the run of
-       ``make signoff`` on ca3ef19: 0.2% to 22%, missed at ss_cold, ff_cold
-       and ss_hot, where the extracted switches close later and conduct
-       less than the model takes (the integrator's datasheet, section
-       Prediction).
+       settle_predict has figures at every corner in ``signoff sim`` of
+       settle on 19c50ec, with the extracted wiring of the OTA's fold nodes
+       and mirror gate in the poles: 0.9% to 12.4%, missed at ff_cold
+       (the integrator's datasheet, section Prediction).
    * - DR-3
      - high
      - With L = 0.5 µm in the output branch the OTA reached 57 dB at ss 125 °C

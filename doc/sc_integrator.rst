@@ -468,8 +468,11 @@ bottom-plate switch after the run's own lag from p2 to p2d at half vdd, which
 the settle bench prints as lag_ns. Both step signs are integrated and the
 slower last exit from the 0.1% band is taken, as in the bench.
 
-From the run of ``make signoff`` on a clone of ca3ef19 on 6 cores, on the
-extraction of the whole block:
+The coefficient columns are from the run of ``make signoff`` on a clone of
+ca3ef19 on 6 cores, and the settling columns from ``signoff sim
+signoff/sc_integrator.toml settle`` on a clone of 19c50ec, the same layout
+with the OTA's wiring taken into the poles, both on the extraction of the
+whole block:
 
 .. list-table::
    :header-rows: 1
@@ -487,61 +490,62 @@ extraction of the whole block:
      - −0.127
      - 0.037
      - 20.44
-     - 20.03
-     - 2.0%
+     - 20.67
+     - 1.1%
      - 1.00
    * - tt_cold
      - −0.161
      - −0.126
      - 0.035
      - 18.72
-     - 18.29
-     - 2.3%
+     - 18.93
+     - 1.1%
      - 0.99
    * - tt_hot
      - −0.172
      - −0.131
      - 0.041
      - 23.15
-     - 22.16
-     - 4.3%
+     - 23.67
+     - 2.3%
      - 1.03
    * - ss_cold
      - −0.146
      - −0.114
      - 0.032
      - 20.32
-     - 15.83
-     - 22.1%
+     - 20.14
+     - 0.9%
      - 1.19
    * - ss_hot
      - −0.158
      - −0.119
      - 0.039
      - 23.15
-     - 20.18
-     - 12.8%
+     - 24.86
+     - 7.4%
      - 1.23
    * - ff_cold
      - −0.179
      - −0.140
      - 0.038
      - 20.18
-     - 17.46
-     - 13.5%
+     - 17.67
+     - 12.4%
      - 0.84
    * - ff_hot
      - −0.190
      - −0.146
      - 0.044
      - 21.82
-     - 21.77
-     - 0.2%
+     - 22.35
+     - 2.4%
      - 0.90
 
 coeff_predict is met at every corner, at 0.044 points at worst (ff_hot).
-settle_predict is missed at ss_cold, ff_cold and ss_hot, and stays on the
-open list with these figures. Both predictions are low at every corner.
+settle_predict is met at every corner but ff_cold, where the positive step
+reads 20.18 ns against 16.99 ns for the negative one and the prediction of
+17.67 ns is 12.4% short. That row stays on the open list with this figure.
 
 The first run with both post scripts (``make signoff`` on 5d8ec33, before
 the switches' booster drive was changed) read coeff_predict 0.027 to 0.062
@@ -604,23 +608,30 @@ resistance at the two inputs) gave 0.045 fC to 0.065 fC, or −0.006 to
 −0.007 points at every corner, a fifth of what the run of 5d8ec33 showed,
 so it was not taken into the prediction.
 
-The settling prediction is short at every corner. In the extraction the
-bottom-plate switch conducts about 1 ns after p2d at tt and up to 2 ns after
-it at ss_cold, because its gate follows a clock that the long tracks have
-slowed. In the run of 5d8ec33, while sum recovered from the first kick at
-ss_cold, cs_bot stayed 7.7 mV above vcm with about 30 µA through xs2d,
-about 250 Ω where the tables give 91 Ω to 131 Ω. The positive step at the
-cold corners also ends with an overshoot of a few tenths of a millivolt that
-the model does not show, which sets the settling time at ss_cold and
-ff_cold. Three attempts: the model above; the gate voltage from the charge
-that the cell's boost capacitor shares with the gate (MiM from the kit, gate
+The settling integration takes the sizer's fold and mirror poles, each
+lowered by the wiring that the extraction puts on its node (``xota_fl`` and
+``xota_fr`` for the fold, ``xota_mir`` for the mirror gate, all of their
+parasitic capacitance) against the node capacitance that the sizer counts
+(963 fF and 551 fF at tt, written into ``design/ota_fc.gain``). The
+extraction of ca3ef19 has about 90 fF to 100 fF on each fold node and
+62 fF on the mirror gate, so both poles fall by about 9% to 13%. The time to
+the 0.1% band is set by the ringing that these poles leave, so the
+prediction moves with them: a fold pole 20% lower alone moves the prediction
+at ss_cold from 15.8 ns to 20.6 ns.
+
+Three attempts were made at the settling before the wiring was taken in,
+all against the run of 5d8ec33, where settle_predict read 0.7% to 26%: the
+model with the sizer's poles; the gate voltage from the charge that the
+cell's boost capacitor shares with the gate (MiM from the kit, gate
 capacitance from the tables, Ron 87 Ω to 166 Ω), which gave −1.8% to −23%
-against the run of 5d8ec33 and was no better; and the closing time of a
-lone switch with the schematic clock generator, 0.53 ns after p2d at tt,
-which the extraction does not reach. With 200 Ω and a closing 1.8 ns after
-p2d, both read from the waveforms of that run, the model gave 20.3 ns at
-ss_cold against 21.4 ns. That shows where the gap is, but it is not a
-prediction.
+and was no better; and the closing time of a lone switch with the schematic
+clock generator, 0.53 ns after p2d at tt, where the extracted integrator's
+switch closes about 1 ns after p2d. With the booster drive changed (ca3ef19)
+the sizer's poles read 0.2% to 22%, missed at ss_cold, ff_cold and ss_hot,
+and with the wiring (19c50ec) 0.9% to 12.4%, missed at ff_cold only. What is
+left at ff_cold is the positive step's tail, 3.2 ns slower than the negative
+step in the bench, where the model treats both signs alike apart from the
+slew limit.
 
 On the schematic, where the prediction reads only the MiM and the sizer's
 gain, coeff_predict is met at every corner (0.029 to 0.039 points in
@@ -963,8 +974,8 @@ lvs of cap_array, where the cut plate leaves a third MiM and a sixth net.
 Known limits
 ------------
 
-settle_predict is missed at ss_cold, ff_cold and ss_hot (section
-Prediction).
+settle_predict is missed at ff_cold, 12.4% against 10%, on the positive
+step's tail (section Prediction).
 
 reset_hold has the least margin of the rows after extraction, 4.11 mV
 against 10 mV at ss_cold. The swing figure is the reach of the walk, a lower

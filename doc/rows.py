@@ -35,19 +35,24 @@ def margin(row, value):
 
 
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: python3 doc/rows.py CONFIG VALUES_CSV RUN OUT_RST")
-    config, values_path, run, out = sys.argv[1:]
+    if len(sys.argv) < 5:
+        sys.exit("usage: python3 doc/rows.py CONFIG RUN OUT_RST VALUES_CSV...")
+    config, run, out = sys.argv[1:4]
+    values_paths = sys.argv[4:]
     figures = {}
-    with open(values_path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record.get("netlist") != "layout":
-                continue
-            try:
-                value = float(record["value"])
-            except ValueError:
-                sys.exit(f"{values_path}: '{record['value']}' of row {record['row']} is not a number")
-            figures.setdefault(record["row"], []).append((record["where"], value))
+    # a later file's rows replace those of an earlier one
+    for values_path in values_paths:
+        found = {}
+        with open(values_path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                if record.get("netlist") != "layout":
+                    continue
+                try:
+                    value = float(record["value"])
+                except ValueError:
+                    sys.exit(f"{values_path}: '{record['value']}' of row {record['row']} is not a number")
+                found.setdefault(record["row"], []).append((record["where"], value))
+        figures.update(found)
 
     lines = [
         f".. written by python3 doc/rows.py from the values of {run}; not edited by hand",
@@ -64,7 +69,7 @@ def main():
     for row in rows_of(config):
         name = row["name"]
         if name not in figures:
-            sys.exit(f"{values_path} has no figure of row {name}")
+            sys.exit(f"no values file has a figure of row {name}")
         found = figures[name]
         cells = {corner: "" for corner in CORNERS}
         worst = None

@@ -1,4 +1,4 @@
-.. written by python3 doc/rows.py from the values of the run of make signoff on a clone of ca3ef19 (6 cores); not edited by hand
+.. written by python3 doc/rows.py from the values of the run of make signoff on a clone of ca3ef19 (6 cores), with settle and settle_predict from signoff sim of settle on 19c50ec; not edited by hand
 
 .. list-table::
    :header-rows: 1
@@ -94,14 +94,14 @@
    * - settle_predict
      - ≤ 10
      - %
-     - 1.987
-     - 2.273
-     - 4.254
-     - 22.07
-     - 12.83
-     - 13.47
-     - 0.225
-     - -12.07 (ss_cold)
+     - 1.141
+     - 1.126
+     - 2.27
+     - 0.881
+     - 7.374
+     - 12.44
+     - 2.419
+     - -2.439 (ff_cold)
    * - area (stretch)
      - ≤ 30000
      - um2

@@ -59,7 +59,7 @@ not a positive whole number, stop either target before anything is built.
 `make plots` draws the settling of both steps at ss_hot from a settle run
 into `doc/settle_ss_hot.png` with `doc/settle_plot.tcl`, which needs
 ImageMagick (`magick`) and the DejaVu fonts, and `python3 doc/rows.py`
-writes the integrator datasheet's table of rows from the values of a run.
+writes the integrator datasheet's table of rows from the values of one or more runs, a later file's rows replacing those of an earlier one.
 `signoff/study.toml` holds two benches of the datasheets that CI does not run,
 switch_charge (the lone switch's charge a cycle) and step_fit (the step a
 cycle fitted over eight cycles of each sign), each run with

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib prediction.tcl]
+
 # coeff_dev_pct of every mismatch sample of a coeff run, and their spread
 proc spread_read {folder count} {
     set logs [lsort -dictionary [glob -nocomplain -directory $folder -type d *_sample_*]]
@@ -6,26 +8,7 @@ proc spread_read {folder count} {
     }
     set values {}
     foreach run $logs {
-        set path [file join $run run.log]
-        if {![file readable $path]} {
-            error "no readable log $path"
-        }
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set found ""
-        foreach line [split $text \n] {
-            if {[regexp {^\s*coeff_dev_pct\s*=\s*(\S+)\s*$} $line -> value]} {
-                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                    error "$path: '$line' holds no number"
-                }
-                set found $value
-            }
-        }
-        if {$found eq ""} {
-            error "$path has no coeff_dev_pct"
-        }
-        lappend values $found
+        lappend values [prediction::printed [file join $run run.log] coeff_dev_pct]
     }
     return $values
 }

@@ -592,9 +592,9 @@ part of the detector was drawn. It worked by hand calculation and by small
 ngspice decks of a trial detector written only as a probe (23 units of
 4.5 µm in Ca and 18 in Cb, a StrongARM with the 4 µm by 0.5 µm input pair on
 p2d_b, an SR latch of two kit nand2 cells, and ``clkgen``), one thread a run.
-It showed four serious faults and one minor one. The plan is to be fixed as
-each row says when the detector is built, and each row names the test that
-will cover it.
+It showed four serious faults and one minor one. Each fix is made as its row
+says when the detector is built, and each row names the test that will cover
+it.
 
 .. list-table::
    :header-rows: 1

@@ -113,9 +113,7 @@ proc prediction::mim {level} {
 # every capacitor of a subcircuit and of the subcircuits under it, as
 # {net net farads}, with the nets inside an instance named by its path
 proc prediction::capacitors {path top mim} {
-    variable mim_models
     set definitions {}
-    set outside {}
     set current ""
     foreach entry [netlist::lines $path] {
         lassign $entry number line
@@ -131,9 +129,7 @@ proc prediction::capacitors {path top mim} {
                 continue
             }
         }
-        if {$current eq ""} {
-            lappend outside [list $number $line]
-        } else {
+        if {$current ne ""} {
             dict with definitions $current {
                 lappend lines [list $number $line]
             }

@@ -182,8 +182,14 @@ as the last column states.
        0.3 µs settle window and KLU, took 3,322 s (55.4 min; make test
        133 s, make signoff 3,186 s, spec 2,309 s, faults 846 s with
        guard_ring_deleted), and KLU cost 204 s on one stress run; b193fa9
-       takes KLU out. The 50-minute
-       line is held on the faster figure only, and stands on the open list.
+       takes KLU out. The run of eb70870, with the prediction post scripts
+       on coeff and settle and the sizer's table of output levels, took
+       3,070 s (51.2 min; make test 135 s, make signoff 2,932 s, spec
+       2,348 s, faults 550 s), with coeff 29 s to 56 s, settle 59 s to
+       71 s, reset 110 s to 146 s, swing 112 s to 139 s, clock 20 s to
+       22 s, ron 10 s to 13 s, stress 12 s to 17 s and ota_dc 1 s a run.
+       The 50-minute line is held on the faster figure only, and stands on
+       the open list.
    * - DR-10
      - medium
      - The swing bench named each level by its start and swept 150 mV upward

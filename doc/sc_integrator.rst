@@ -262,11 +262,11 @@ where the settling prediction takes the OTA's wiring into its poles:
 
 coeff_mismatch is the mean less and plus three sigma of the signed deviation
 over the 40 samples, −0.231% and −0.102%, inside ±0.5%, and area is the
-bounding box. ``make mc N=40`` on a clone of 6e295f9, before the change to
-the switches' booster drive, ran the 40 samples again and printed a mean of
-−0.1777%, a sigma of 0.0218% (with N − 1), and −0.2431% and −0.1124% at three
-sigma, the same figures as signoff's coeff_mismatch row in the run of that
-design. ``make sim CORNER=ss`` runs every bench at ss_cold and ss_hot.
+bounding box. ``make mc N=40`` on a fresh clone of 9cfbe5c, the same design,
+ran the 40 samples again and printed a mean of −0.1668%, a sigma of 0.0215%
+(with N − 1), and −0.2313% and −0.1023% at three sigma, the same figures as
+signoff's coeff_mismatch row. ``make sim CORNER=ss`` runs every bench at
+ss_cold and ss_hot.
 
 The same run, bench by bench:
 

@@ -310,7 +310,12 @@ proc prediction::levels {path corner} {
     if {[llength $rows] < 2} {
         error "$path has fewer than two levels for corner $corner"
     }
-    set rows [lsort -real -command [list prediction::By vout_v] $rows]
+    set rows [lsort -command [list prediction::By vout_v] $rows]
+    foreach below [lrange $rows 0 end-1] above [lrange $rows 1 end] {
+        if {[dict get $above vout_v] <= [dict get $below vout_v]} {
+            error "$path gives corner $corner the level [dict get $above vout_v] V twice"
+        }
+    }
     return $rows
 }
 

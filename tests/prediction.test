@@ -237,6 +237,7 @@ foreach {case netlist gain corner message} [list \
     nocorner $prediction_netlist $prediction_sizer_gain nocorner {no corner 'nocorner' in *} \
     no-corner-rows $prediction_netlist [prediction_case gain_no_tt.gain] tt {*has fewer than two levels for corner tt} \
     garbled-gain $prediction_netlist [prediction_case gain_garbled.gain] tt {*:11: '6O' is not a number} \
+    repeated-level $prediction_netlist [prediction_case gain_repeated.gain] tt {*gives corner tt the level 0.55 V twice} \
 ] {
     test prediction-coeff-error-$case "prediction::coeff refuses $case" -body {
         prediction::coeff $netlist $gain $corner

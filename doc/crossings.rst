@@ -342,3 +342,9 @@ integrated again. Both crossings are now within the specification's rows
 of the coeff bench, and at the specification's corners every row is still
 met (the integrator's datasheet), with stress_circuit at 1.920 V and
 reset_hold at 4.11 mV at ss_cold, where they were 1.936 V and 7.98 mV.
+
+At 1.62 V on slow devices the reset does not hold vout within the 10 mV of
+reset_hold when the input is away from vcm during reset, because the reset
+switch's gate is only at vdd. The coeff bench resets with vin at vcm, so the
+crossing run does not show it, and the reset bench is not run at the
+crossings. The miss at ss_cold_lowvdd and ss_hot_lowvdd is on the open list.

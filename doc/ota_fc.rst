@@ -309,5 +309,6 @@ the non-dominant poles.
 The phase margin above is that of the open loop into 2.2 pF. The sizer also
 predicts the margin in phase 2 (β = 0.737, 2.18 pF), phase 1 (β = 0.9,
 1.55 pF) and reset (β = 1, 1.35 pF), from the fold-node and mirror poles:
-at least 69.7°, 56.5° and 48.6° over the corners. The ota_dc bench does not
-measure these three.
+at least 69.7°, 56.5° and 48.6° over the corners. These three are
+predictions for 1 pF of next stage and are not measured on the extracted
+block; the ota_dc bench does not measure them.

@@ -34,14 +34,19 @@ Ports
      - description
    * - vin
      - input
-     - signal, full scale vcm ± 0.4 V
+     - signal, full scale vcm ± 0.4 V, from a low-impedance source, which
+       must charge Cs (about 1 pF) within phase 1; the benches use an ideal
+       source
    * - vcm
      - input
      - analog ground, 0.9 V, on the OTA's non-inverting input and the
-       reference side of the switches
+       reference side of the switches, from a low-impedance source, ideal in
+       the benches
    * - vout
      - output
-     - integrator output
+     - integrator output; drives 1 pF of next stage, the load for which the
+       OTA is sized and which compensates it; with no load on vout the OTA
+       oscillates in phase 1 and in reset
    * - clk
      - input
      - 10 MHz, 50% duty, phase 1 while high
@@ -175,8 +180,9 @@ Switches and phases
 Benches
 -------
 
-The benches take vdd from the corner, drive ibias with 10 µA from vdd, load
-vout with 1 pF and run at reltol = 1e-5 with the full-scale input.
+The benches take vdd from the corner, drive ibias with 10 µA from vdd, drive
+vin and vcm from ideal sources, load vout with 1 pF and run at
+reltol = 1e-5 with the full-scale input.
 
 ``benches/coeff.sp`` resets the integrator in cycle 0, integrates vcm in
 cycle 1 without measuring it, so that the charge released as rst falls lands
@@ -988,4 +994,12 @@ The stretch row area is missed (33,947 µm² against 30,000 µm²).
 At 1.62 V and 125 °C the OTA's gain at 1.35 V falls to about 24 dB (the
 crossing study), so the output range at a low supply is narrower than the
 0.45 V to 1.35 V of the specification's corners.
+
+The OTA is compensated by its load alone, and every bench loads vout with
+1 pF: with no load on vout the OTA oscillates in phase 1 and in reset.
+
+At 1.62 V on slow devices the reset does not hold vout within the 10 mV of
+reset_hold when the input is away from vcm during reset, because the reset
+switch's gate is only at vdd. The crossing run's coeff bench resets with vin
+at vcm and does not show it.
 

@@ -1000,6 +1000,4 @@ The OTA is compensated by its load alone, and every bench loads vout with
 
 At 1.62 V on slow devices the reset does not hold vout within the 10 mV of
 reset_hold when the input is away from vcm during reset, because the reset
-switch's gate is only at vdd. The crossing run's coeff bench resets with vin
-at vcm and does not show it.
-
+switch's gate is only at vdd.

@@ -995,8 +995,8 @@ At 1.62 V and 125 °C the OTA's gain at 1.35 V falls to about 24 dB (the
 crossing study), so the output range at a low supply is narrower than the
 0.45 V to 1.35 V of the specification's corners.
 
-The OTA is compensated by its load alone, and every bench loads vout with
-1 pF: with no load on vout the OTA oscillates in phase 1 and in reset.
+The OTA is compensated by its load alone, the 1 pF of next stage on vout:
+with no load on vout it oscillates in phase 1 and in reset.
 
 At 1.62 V on slow devices the reset does not hold vout within the 10 mV of
 reset_hold when the input is away from vcm during reset, because the reset
